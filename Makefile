@@ -1,0 +1,37 @@
+# Grisel: build, tests and sign-off
+
+CONFIG := signoff/grisel.toml
+IVERILOG ?= iverilog
+COSIM := build/cosim/alr_bench.vvp
+
+.PHONY: all deps test main signoff sim clean
+
+all: $(COSIM)
+
+# Debian packages that the scripts call; ngspice, Icarus and signoff come with the machine
+deps:
+	@command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
+	@for tool in ngspice $(IVERILOG) signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+$(COSIM): rtl/alr_ctrl.sv benches/cosim/alr_bench.sv | deps
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ rtl/alr_ctrl.sv benches/cosim/alr_bench.sv
+
+test: deps all
+	tclsh scripts/run_tests.tcl
+
+# Whole circuit at the typical corner, with the code trajectory and held values
+main: deps all
+	signoff sim $(CONFIG) system_tt --corner tt
+
+signoff: deps all
+	signoff run $(CONFIG)
+
+# One bench at one corner: make sim BENCH=linearity CORNER=ss_cold
+sim: deps all
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build spec

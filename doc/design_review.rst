@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it
+(headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time
+of the longest runs). Each fault below was shown with a failing case and then fixed in the plan. A
+second reading of the plan later added two cases on the benches themselves (R10 and R11). No limit
+was eased for any of them.
+
+Where the covering run is still on the pending list, the fault is not yet shown to be fixed, and the
+row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed up-step level (photodiode at 0.95 V) leaves a window of swing ratio 1.58 to 1.90,
+       narrower than the factor of 2 from code 1 to code 2. At ff_hot with 6 nA the loop cycles
+       between code 1 (too little swing) and code 2 (saturated).
+     - breaks a locked row
+     - The half-span threshold is a swing, 0.48 V below vdd in the hold domain, so the window ratio
+       becomes 2.04 to 2.7.
+     - ``system`` at every corner (6 nA, walks to code 1 and holds), ``system_tt`` with a light of
+       4.6 to 5.4 nA at code 1 or 2
+   * - R2
+     - The switch gate-source voltage reaches 1.986 V at ff_hot with the plan's 10 fF of gate
+       parasitics, and more with a saturated photodiode at or below 0 V, which the bench never
+       drove.
+     - breaks a locked row
+     - A MIM capacitor of at least 0.11 C_boost on the gate net keeps alpha at 0.90 or less at every
+       cap corner.
+     - ``switch_vgs`` with the photodiode at 0 V and below, at every corner
+   * - R3
+     - An 8 um2 pfet_01v8_lvt input pair alone gives 5.4 mV of offset sigma.
+     - breaks a locked row
+     - Input pair of at least 60 um2 each, folding sinks and loads of at least 16 um2 with small gm
+       ratios. The larger gates stretch the settle phase to 1 ms and the second look to 400 us.
+     - ``offset``, 30 samples at every corner
+   * - R4
+     - The hold node floated through the whole integration with the hold reset device at
+       Vgs = 0, so leakage at ff, 70 C sagged it by up to 200 mV before the sample.
+     - threatens the model row
+     - The hold is reset in the last two ticks before the sample, and both input-side devices are
+       long or stacked.
+     - ``droop`` at 70 C at every corner; ``model_agreement`` (pending)
+   * - R5
+     - A 4-bit register holding the code cannot hold 16, so stepping up from 15 wraps to 0.
+     - breaks function
+     - The register holds code - 1, resets to 7 and saturates at 0 and 15.
+     - Icarus testbench of the controller (``make test``); ``logic_bench`` (pending)
+   * - R6
+     - 1.8 V devices in the gate pull-down see 2.3 to 3.8 V from the boosted net every frame.
+     - device overstress
+     - Every device between the boosted net and a low node is a g5v0d10v5 thick-oxide device.
+     - ``switch_vgs`` prints the worst terminal voltage of every boot_switch device
+   * - R7
+     - The sample and the photodiode reset ended and started on the same edge, so the reset poured
+       current into the closing switch and moved the held value by 0.3 to 4 mV.
+     - breaks margin
+     - One idle tick separates every pair of switches that must not conduct together.
+     - ``linearity`` at every corner; Icarus testbench of the controller checks the idle ticks
+   * - R8
+     - With the clock as an analog pulse, nine frames of the whole circuit take over half an hour
+       a corner.
+     - breaks CI time
+     - clk and frame_sync stay in the event domain, frame_sync follows each frame's end by 1 ms,
+       and the light-step run stays within 12 frames.
+     - CPU time and timepoints logged by ``system`` and ``system_tt``
+   * - R9
+     - The comparator common mode at the half-span threshold at ss_cold came to 0.97 V against a
+       range of 1.0 V.
+     - breaks margin
+     - The follower runs at 0.1 to 0.2 V of overdrive, which brings the half-span threshold to 0.70
+       to 0.85 V at the comparator.
+     - ``system`` at ss_cold, which uses both thresholds
+   * - R10
+     - The all-corner ``system`` run only walks down to code 1, the counter's lower stop. A
+       comparator stuck at "saturated" would walk the same way and pass, so no slow or fast corner
+       shows an upward step or a working low-swing decision.
+     - hides a fault
+     - See the note below this table.
+     - See the note below this table.
+   * - R11
+     - The start-up figure is measured against the current's own final value, so a constant-gm cell
+       that stays in its zero-current state passes. The fast 10 us ramp can also kick the loop on
+       through coupling where a slow supply would not.
+     - hides a fault
+     - The bench also ramps the supply over 10 ms, and the project's own rows hold the final current
+       near its design value after both ramps and the slow start-up time to 100 us.
+     - ``bias_startup``: rows ``bias_startup_slow`` and ``bias_current``

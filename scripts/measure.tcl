@@ -1,0 +1,201 @@
+# Measurements on bench data, shared by the post scripts
+namespace eval measure {
+    namespace export *
+}
+
+# Read a wrdata table (header of vector names, then numbers) into a dict of columns.
+# Every error is fatal: a missing file, a short or non-numeric row, or an empty table.
+proc measure::table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+
+    set names [lindex $lines 0]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path has no header line"
+        }
+    }
+    set columns [dict create]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            dict set columns $name {}
+        }
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "$path line $row has [llength $line] fields, expected [llength $names]"
+        }
+        set seen {}
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            if {$name in $seen} {
+                continue
+            }
+            lappend seen $name
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {columns name} {
+    if {![dict exists $columns $name]} {
+        error "no column '$name' (have: [dict keys $columns])"
+    }
+    return [dict get $columns $name]
+}
+
+# Least-squares line through (x, y): returns {slope intercept}
+proc measure::fit_line {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "fit_line: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {$count < 3} {
+        error "fit_line: needs at least 3 points, got $count"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0.0} {
+        error "fit_line: every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Largest deviation of y from its best-fit line against x, in the unit of y
+proc measure::inl {xs ys} {
+    lassign [fit_line $xs $ys] slope intercept
+    set worst 0.0
+    foreach x $xs y $ys {
+        set deviation [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+# Largest |end - start| over paired samples
+proc measure::droop {starts ends} {
+    if {[llength $starts] == 0 || [llength $starts] != [llength $ends]} {
+        error "droop: [llength $starts] start values against [llength $ends] end values"
+    }
+    set worst 0.0
+    foreach start $starts end $ends {
+        set change [expr {abs($end - $start)}]
+        if {$change > $worst} {
+            set worst $change
+        }
+    }
+    return $worst
+}
+
+# x where y first crosses level, interpolated linearly between samples
+proc measure::crossing {xs ys level} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "crossing: needs matching x and y with at least 2 points"
+    }
+    set previous_x [lindex $xs 0]
+    set previous_y [lindex $ys 0]
+    if {$previous_y == $level} {
+        return $previous_x
+    }
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
+        if {$y == $level} {
+            return $x
+        }
+        if {($previous_y - $level) * ($y - $level) < 0} {
+            return [expr {$previous_x + ($level - $previous_y) * ($x - $previous_x) / ($y - $previous_y)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    error "crossing: y never reaches $level"
+}
+
+# Time from t_start after which y stays within tolerance (a share of the final value) of its final
+# value. The final value is the last sample.
+proc measure::settle_time {ts ys tolerance t_start} {
+    if {[llength $ts] != [llength $ys] || [llength $ts] < 2} {
+        error "settle_time: needs matching t and y with at least 2 points"
+    }
+    set final [lindex $ys end]
+    set band [expr {abs($final) * $tolerance}]
+    if {$band == 0.0} {
+        error "settle_time: the final value is zero"
+    }
+    set settled [lindex $ts end]
+    for {set index [expr {[llength $ys] - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $ys $index] - $final) > $band} {
+            break
+        }
+        set settled [lindex $ts $index]
+    }
+    return [expr {max(0.0, $settled - $t_start)}]
+}
+
+# Held value as a share of the window between the saturation level (0) and the half-span level (1)
+proc measure::window_position {held saturation half_span} {
+    if {$half_span == $saturation} {
+        error "window_position: the two thresholds are equal"
+    }
+    return [expr {($held - $saturation) / double($half_span - $saturation)}]
+}
+
+proc measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Lowest of a list of values (the brightest channel holds the lowest value)
+proc measure::lowest {values} {
+    if {[llength $values] == 0} {
+        error "lowest: no values"
+    }
+    set low [lindex $values 0]
+    foreach value $values {
+        if {$value < $low} {
+            set low $value
+        }
+    }
+    return $low
+}
+
+# Directory that a post script reads: the run folder that signoff gives it
+proc measure::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc measure::supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set to a number"
+    }
+    return $::env(SIGNOFF_VDD)
+}

@@ -1,0 +1,139 @@
+# Tests of the bench measurements and their post scripts
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+
+proc check {name ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name $detail"
+    }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc fails {script} {
+    expr {[catch {uplevel 1 $script}] != 0}
+}
+
+# Run a post script on a case folder; returns a dict of the figures it printed
+proc post {script folder {vdd 1.8}} {
+    global root cases
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) [file join $cases $folder]
+    set ::env(SIGNOFF_VDD) $vdd
+    set status [catch {exec tclsh [file join $root benches $script] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error $output
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# fit_line and inl
+lassign [measure::fit_line {0.35 0.95 1.55} {0.64 1.12 1.60}] slope intercept
+check fit_slope [near $slope 0.8 1e-12] $slope
+check fit_intercept [near $intercept 0.36 1e-12] $intercept
+check inl_straight [near [measure::inl {0.35 0.95 1.55} {0.64 1.12 1.60}] 0.0 1e-12]
+check inl_parabola [near [measure::inl {-1 0 1} {1 0 1}] [expr {2.0 / 3}] 1e-12]
+check inl_parabola_doubled [near [measure::inl {-1 0 1} {2 0 2}] [expr {4.0 / 3}] 1e-12]
+check inl_parabola_negated [near [measure::inl {-1 0 1} {-1 0 -1}] [expr {2.0 / 3}] 1e-12]
+check inl_reversed_order [near [measure::inl {1 0 -1} {1 0 1}] [expr {2.0 / 3}] 1e-12]
+check inl_worst_first [near [measure::inl {0 1 2 3} {0.004 1 2 3}] [measure::inl {3 2 1 0} {3 2 1 0.004}] 1e-15]
+check fit_too_few [fails {measure::fit_line {1 2} {1 2}}]
+check fit_mismatched [fails {measure::fit_line {1 2 3} {1 2}}]
+check fit_flat_x [fails {measure::fit_line {1 1 1} {1 2 3}}]
+
+# droop picks the larger change in either order
+check droop_first [near [measure::droop {0.64 1.62} {0.628 1.617}] 0.012 1e-12]
+check droop_second [near [measure::droop {1.62 0.64} {1.617 0.628}] 0.012 1e-12]
+check droop_rising [near [measure::droop {0.64} {0.65}] 0.010 1e-12]
+check droop_empty [fails {measure::droop {} {}}]
+check droop_mismatched [fails {measure::droop {1 2} {1}}]
+
+# crossing, rising and falling
+check crossing_rising [near [measure::crossing {0 1 2} {0 0.6 1.8} 0.9] 1.25 1e-12]
+check crossing_falling [near [measure::crossing {0 1 2} {1.8 1.2 0} 0.9] 1.25 1e-12]
+check crossing_first [near [measure::crossing {0 1 2 3} {0 1 0 1} 0.5] 0.5 1e-12]
+check crossing_none [fails {measure::crossing {0 1 2} {0 0.1 0.2} 0.9}]
+
+# settle time against a known exponential: within 5% after ln(20) time constants
+set times {}
+set values {}
+for {set step 0} {$step <= 20000} {incr step} {
+    set time [expr {$step * 1e-9}]
+    lappend times $time
+    lappend values [expr {3e-6 * (1 - exp(-$time / 2e-6))}]
+}
+lappend times 1e-3
+lappend values 3e-6
+set expected [expr {2e-6 * log(20)}]
+check settle_exponential [near [measure::settle_time $times $values 0.05 0.0] $expected 2e-9] \
+    [measure::settle_time $times $values 0.05 0.0]
+check settle_from_start [near [measure::settle_time $times $values 0.05 1e-6] [expr {$expected - 1e-6}] 2e-9]
+check settle_overshoot [near [measure::settle_time {0 1 2 3 4} {0 1.5 0.9 1.02 1.0} 0.05 0] 3 1e-12]
+check settle_zero_final [fails {measure::settle_time {0 1 2} {1 0.5 0} 0.05 0}]
+
+# window position and the brightest channel
+check window_saturation [near [measure::window_position 0.64 0.64 1.32] 0.0 1e-12]
+check window_half [near [measure::window_position 1.32 0.64 1.32] 1.0 1e-12]
+check window_inside [near [measure::window_position 0.98 0.64 1.32] 0.5 1e-12]
+check window_below [near [measure::window_position 0.30 0.64 1.32] -0.5 1e-12]
+check window_equal [fails {measure::window_position 1 1 1}]
+check lowest_first [expr {[measure::lowest {0.9 1.2 1.5}] == 0.9}]
+check lowest_last [expr {[measure::lowest {1.5 1.2 0.9}] == 0.9}]
+check lowest_empty [fails {measure::lowest {}}]
+
+# tables that must fail
+check table_missing [fails {measure::table [file join $cases nothing_here.txt]}]
+check table_empty [fails {measure::table [file join $cases empty.txt]}]
+check table_no_header [fails {measure::table [file join $cases no_header.txt]}]
+check table_short_row [fails {measure::table [file join $cases short_row.txt]}]
+check table_garbled [fails {measure::table [file join $cases linearity_garbled linearity.txt]}]
+check table_no_column [fails {measure::column [measure::table [file join $cases droop_both droop.txt]] vheld}]
+
+# post scripts on known cases
+set figures [post linearity.tcl linearity_bow]
+check post_linearity_inl [near [dict get $figures inl_mv] 1.0 1e-4] $figures
+check post_linearity_gain [near [dict get $figures gain] 0.8 1e-6] $figures
+check post_linearity_garbled [fails {post linearity.tcl linearity_garbled}]
+check post_linearity_missing [fails {post linearity.tcl droop_both}]
+
+set figures [post droop.tcl droop_both]
+check post_droop [near [dict get $figures droop_mv] 12.0 1e-4] $figures
+
+set figures [post offset.tcl offset_positive]
+check post_offset_positive [near [dict get $figures offset_mv] 3.0 1e-4] $figures
+set figures [post offset.tcl offset_negative]
+check post_offset_negative [near [dict get $figures offset_mv] -1.0 1e-4] $figures
+check post_offset_no_vdd [fails {post offset.tcl offset_positive garbage}]
+
+set figures [post system.tcl system_window]
+check post_system_position [near [dict get $figures window_position] 0.5 1e-6] $figures
+check post_system_brightest [near [dict get $figures brightest_v] 0.98 1e-6] $figures
+
+set figures [post bias_startup.tcl startup_known]
+check post_startup_fast [near [dict get $figures start_us] 20.0 1e-6] $figures
+check post_startup_slow [near [dict get $figures start_slow_us] 50.0 1e-6] $figures
+check post_startup_current [near [dict get $figures iref_ua] 3.0 1e-6] $figures
+set figures [post bias_startup.tcl startup_stuck]
+check post_startup_stuck_current [expr {[dict get $figures iref_slow_ua] < 1e-3}] $figures
+check post_startup_missing [fails {post bias_startup.tcl startup_missing}]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
