@@ -199,3 +199,82 @@ proc measure::supply {} {
     }
     return $::env(SIGNOFF_VDD)
 }
+
+# MOS devices of a hand-written subcircuit: a list of {name drain gate source bulk model}
+proc measure::mos_devices {path subckt} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* [lindex $words 0]] && [string match *fet* [lindex $words 5]]} {
+            lappend devices [lrange $words 0 5]
+        }
+    }
+    if {[llength $ports] == 0} {
+        error "$path has no subcircuit $subckt"
+    }
+    if {[llength $devices] == 0} {
+        error "$path: subcircuit $subckt has no MOS device"
+    }
+    return [list $ports $devices]
+}
+
+# Waveform of a node inside an instance: ports map to outer nets, other nodes take the prefix
+proc measure::node_wave {columns prefix ports connections node} {
+    set index [lsearch -exact $ports $node]
+    if {$index >= 0} {
+        set net [lindex $connections $index]
+    } else {
+        set net $prefix.$node
+    }
+    if {$net eq "0"} {
+        return [lrepeat [llength [lindex [dict values $columns] 0]] 0.0]
+    }
+    return [column $columns v($net)]
+}
+
+# Worst voltage over time across the channel and junction terminal pairs of one MOS
+# (drain-gate, gate-source, drain-source, drain-bulk, source-bulk). Gate to bulk is left out
+# because an inverted channel shields the oxide from the bulk, as in a bootstrapped switch.
+proc measure::terminal_stress {drain gate source bulk} {
+    set worst 0.0
+    foreach d $drain g $gate s $source b $bulk {
+        foreach pair [list [expr {$d - $g}] [expr {$g - $s}] [expr {$d - $s}] [expr {$d - $b}] [expr {$s - $b}]] {
+            if {abs($pair) > $worst} {
+                set worst [expr {abs($pair)}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Largest gate voltage above the lower of the switch's two terminals
+proc measure::switch_vgs {gate side_a side_b} {
+    if {[llength $gate] == 0 || [llength $gate] != [llength $side_a] || [llength $gate] != [llength $side_b]} {
+        error "switch_vgs: waveforms of unequal or zero length"
+    }
+    set worst -inf
+    foreach g $gate a $side_a b $side_b {
+        set vgs [expr {$g - min($a, $b)}]
+        if {$vgs > $worst} {
+            set worst $vgs
+        }
+    }
+    return $worst
+}

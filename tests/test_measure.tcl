@@ -99,6 +99,31 @@ check lowest_first [expr {[measure::lowest {0.9 1.2 1.5}] == 0.9}]
 check lowest_last [expr {[measure::lowest {1.5 1.2 0.9}] == 0.9}]
 check lowest_empty [fails {measure::lowest {}}]
 
+# terminal stress and switch gate-source voltage
+lassign [measure::mos_devices [file join $cases stress two_devices.spice] pair] ports devices
+check devices_ports [expr {$ports eq {in out on vdd vss}}] $ports
+check devices_found [expr {[llength $devices] == 2 && [lindex $devices 1 0] eq "xhigh"}] $devices
+check devices_no_subckt [fails {measure::mos_devices [file join $cases stress two_devices.spice] other}]
+check devices_missing [fails {measure::mos_devices [file join $cases stress none.spice] pair}]
+set waves [measure::table [file join $cases stress waves.txt]]
+set connections {b a c vdd 0}
+set drain [measure::node_wave $waves x $ports $connections mid]
+set gate [measure::node_wave $waves x $ports $connections gate]
+set source [measure::node_wave $waves x $ports $connections in]
+set bulk [measure::node_wave $waves x $ports $connections vss]
+check node_wave_port [expr {$source eq {0.2 0.3 0.4}}] $source
+check node_wave_inner [expr {$gate eq {0.0 3.6 0.0}}] $gate
+check node_wave_ground [expr {$bulk eq {0.0 0.0 0.0}}] $bulk
+check node_wave_unknown [fails {measure::node_wave $waves y $ports $connections gate}]
+check stress_gate_source [near [measure::terminal_stress $drain $gate $source $bulk] 3.3 1e-12]
+check stress_reversed [near [measure::terminal_stress $source $gate $drain $bulk] 3.3 1e-12]
+check stress_drain_bulk [near [measure::terminal_stress {2.5 0} {1 1} {1 1} {0 0}] 2.5 1e-12]
+check stress_skips_gate_bulk [near [measure::terminal_stress {3 3} {3.5 3.5} {3 3} {0 0}] 3.0 1e-12]
+check vgs_lower_first [near [measure::switch_vgs {3.6 3.4} {1.8 0.3} {0.2 1.8}] 3.4 1e-12]
+check vgs_lower_second [near [measure::switch_vgs {3.4 3.6} {0.3 1.8} {1.8 0.2}] 3.4 1e-12]
+check vgs_negative [near [measure::switch_vgs {0 0} {1.8 1.8} {1.0 0.9}] -0.9 1e-12]
+check vgs_unequal [fails {measure::switch_vgs {1 2} {1} {1 2}}]
+
 # tables that must fail
 check table_missing [fails {measure::table [file join $cases nothing_here.txt]}]
 check table_empty [fails {measure::table [file join $cases empty.txt]}]

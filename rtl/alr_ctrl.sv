@@ -1,0 +1,157 @@
+`timescale 1ns / 1ns
+
+// Integration-time search for the pixel array. Each frame_sync starts one frame: the photodiodes
+// integrate for 125 * (code + 1) clock ticks, the hold capacitors are reset and sampled, and the
+// comparators are read twice, first against vref (saturated) and then against vref_half
+// (low_swing). At the end of the frame the code steps down after saturation or up after a low swing.
+module alr_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        frame_sync,
+    input  logic [15:0] sat,
+    output logic        rst_pd_b,
+    output logic        rst_hold,
+    output logic        sample,
+    output logic        ref_sel,
+    output logic [3:0]  code,
+    output logic        saturated,
+    output logic        low_swing
+);
+
+    typedef enum logic [2:0] {
+        WAIT,
+        INTEGRATE,
+        HOLD_RESET,
+        GAP_BEFORE,
+        SAMPLE,
+        GAP_AFTER,
+        PD_RESET,
+        SECOND_LOOK
+    } phase_t;
+
+    localparam int COUNT_BITS = 11;
+    localparam logic [COUNT_BITS-1:0] HOLD_RESET_TICKS = 2;
+    localparam logic [COUNT_BITS-1:0] PD_RESET_TICKS = 99;
+    localparam logic [COUNT_BITS-1:0] SECOND_LOOK_TICKS = 40;
+
+    // Comparator OR and synchroniser
+    logic sat_any;
+    logic sat_meta;
+    logic sat_sync;
+
+    assign sat_any = |sat;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sat_meta <= 1'b0;
+            sat_sync <= 1'b0;
+        end else begin
+            sat_meta <= sat_any;
+            sat_sync <= sat_meta;
+        end
+    end
+
+    // Frame start
+    logic frame_sync_last;
+    logic frame_start;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            frame_sync_last <= 1'b0;
+        else
+            frame_sync_last <= frame_sync;
+    end
+
+    assign frame_start = frame_sync && !frame_sync_last;
+
+    // Sequencer
+    phase_t phase;
+    phase_t phase_next;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count_next;
+    logic [COUNT_BITS-1:0] integrate_ticks;
+    logic phase_done;
+
+    // The integrate phase ends three ticks early, so the photodiode sees exactly N ticks up to
+    // the sample.
+    assign integrate_ticks = COUNT_BITS'(125) * ({7'd0, code} + 1'b1) - 3'd3;
+    assign phase_done = (count == '0);
+
+    always_comb begin
+        phase_next = phase;
+        count_next = count - 1'b1;
+        if (phase == WAIT) begin
+            count_next = '0;
+            if (frame_start) begin
+                phase_next = INTEGRATE;
+                count_next = integrate_ticks - 1'b1;
+            end
+        end else if (phase_done) begin
+            count_next = '0;
+            case (phase)
+                INTEGRATE: begin
+                    phase_next = HOLD_RESET;
+                    count_next = HOLD_RESET_TICKS - 1'b1;
+                end
+                HOLD_RESET:  phase_next = GAP_BEFORE;
+                GAP_BEFORE:  phase_next = SAMPLE;
+                SAMPLE:      phase_next = GAP_AFTER;
+                GAP_AFTER: begin
+                    phase_next = PD_RESET;
+                    count_next = PD_RESET_TICKS - 1'b1;
+                end
+                PD_RESET: begin
+                    phase_next = SECOND_LOOK;
+                    count_next = SECOND_LOOK_TICKS - 1'b1;
+                end
+                default:     phase_next = WAIT;
+            endcase
+        end
+    end
+
+    // The controls are decoded from the next phase and registered, so the analog side never sees
+    // a decoding glitch.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= WAIT;
+            count <= '0;
+            rst_pd_b <= 1'b0;
+            rst_hold <= 1'b0;
+            sample <= 1'b0;
+            ref_sel <= 1'b0;
+        end else begin
+            phase <= phase_next;
+            count <= count_next;
+            rst_pd_b <= (phase_next == INTEGRATE) || (phase_next == HOLD_RESET) ||
+                        (phase_next == GAP_BEFORE) || (phase_next == SAMPLE) ||
+                        (phase_next == GAP_AFTER);
+            rst_hold <= (phase_next == HOLD_RESET);
+            sample <= (phase_next == SAMPLE);
+            ref_sel <= (phase_next == SECOND_LOOK);
+        end
+    end
+
+    // Decisions and code
+    logic low_swing_next;
+
+    assign low_swing_next = !sat_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            saturated <= 1'b0;
+            low_swing <= 1'b0;
+            code <= 4'd7;
+        end else if (phase_done) begin
+            if (phase == PD_RESET)
+                saturated <= sat_sync;
+            if (phase == SECOND_LOOK) begin
+                low_swing <= low_swing_next;
+                if (saturated && code != 4'd0)
+                    code <= code - 1'b1;
+                else if (!saturated && low_swing_next && code != 4'd15)
+                    code <= code + 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,22 @@
+* One pixel channel: photodiode reset, sample core, hold reset, follower and comparator
+.subckt channel pd out sat rst_pd_b rst_hold sample vcmp vbn vbp vcn vcp vdd vss
+
+xpd_reset pd rst_pd_b vdd pd_reset
+xcore pd hold sample vdd vss sample_core
+xhold_reset hold vdd rst_hold vdd vss boot_switch
+xfollower hold out vbn vdd vss sf_buffer
+xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+
+* estimated wiring
+* pd runs about 100 um from the photodiode pad, out about 200 um to the stimulator input, and
+* vcmp and the bias lines about 100 um across the cell, all near 0.2 fF/um. hold stays inside the
+* drawn core and reaches the follower over a short hop.
+cwire_pd pd vss 20f
+cwire_hold hold vss 5f
+cwire_out out vss 40f
+cwire_vcmp vcmp vss 20f
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_vcn vcn vss 20f
+cwire_vcp vcp vss 20f
+.ends

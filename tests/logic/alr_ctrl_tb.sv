@@ -1,0 +1,280 @@
+`timescale 1ns / 1ns
+
+// Self-checking testbench for the integration-time controller
+module alr_ctrl_tb;
+
+    localparam int TICK_NS = 10_000;
+    localparam int TAIL_TICKS = 30;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        frame_sync = 1'b0;
+    logic [15:0] sat = '0;
+    logic        rst_pd_b;
+    logic        rst_hold;
+    logic        sample;
+    logic        ref_sel;
+    logic [3:0]  code;
+    logic        saturated;
+    logic        low_swing;
+
+    alr_ctrl dut (.*);
+
+    always #(TICK_NS / 2) clk = ~clk;
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    // A reduction XOR is unknown when any bit is
+    function automatic bit outputs_known();
+        return (^{rst_pd_b, rst_hold, sample, ref_sel, code, saturated, low_swing}) !== 1'bx;
+    endfunction
+
+    // Inputs change on the falling edge, outputs are read just before it
+    task automatic next_tick();
+        @(negedge clk);
+    endtask
+
+    // Comparator model for one frame: sat_first is the comparator state while ref_sel is low,
+    // sat_second while it is high. late_tick, when not negative, keeps sat low in the first look
+    // until that tick of the frame.
+    typedef struct packed {
+        logic [15:0] sat_first;
+        logic [15:0] sat_second;
+        int          late_tick;
+        int          early_sync_tick;
+    } frame_stimulus_t;
+
+    // One frame from frame_sync to TAIL_TICKS ticks after its end. Every control is compared
+    // with the timing table at every tick, and the decisions and code at the strobes.
+    task automatic run_frame(input frame_stimulus_t stimulus, input string name);
+        int ticks;
+        int n;
+        int wrong_pd;
+        int wrong_hold;
+        int wrong_sample;
+        int wrong_ref;
+        int first_wrong;
+        logic [3:0] code_before;
+        logic saturated_before;
+        logic low_swing_before;
+        logic expect_saturated;
+        logic expect_low_swing;
+        logic [3:0] expect_code;
+        logic expected_pd;
+        logic expected_hold;
+        logic expected_sample;
+        logic expected_ref;
+
+        code_before = code;
+        saturated_before = saturated;
+        low_swing_before = low_swing;
+        n = 125 * (code_before + 1);
+        ticks = n + 141 + TAIL_TICKS;
+        wrong_pd = 0;
+        wrong_hold = 0;
+        wrong_sample = 0;
+        wrong_ref = 0;
+        first_wrong = -1;
+
+        // The synchroniser takes two edges, so a comparator that flips on the last tick of the
+        // settle phase is read only in the next frame.
+        expect_saturated = |stimulus.sat_first && stimulus.late_tick <= n + 99;
+        expect_low_swing = ~|stimulus.sat_second;
+        expect_code = code_before;
+        if (expect_saturated && code_before != 0)
+            expect_code = code_before - 1;
+        else if (!expect_saturated && expect_low_swing && code_before != 15)
+            expect_code = code_before + 1;
+
+        // frame_sync is high for one rising edge, which starts tick 0
+        frame_sync = 1'b1;
+        sat = (stimulus.late_tick >= 0) ? '0 : stimulus.sat_first;
+        next_tick();
+        frame_sync = 1'b0;
+
+        for (int t = 0; t < ticks; t++) begin
+            expected_pd = (t < n + 2);
+            expected_hold = (t == n - 3) || (t == n - 2);
+            expected_sample = (t == n);
+            expected_ref = (t >= n + 101) && (t < n + 141);
+
+            if (rst_pd_b !== expected_pd) wrong_pd++;
+            if (rst_hold !== expected_hold) wrong_hold++;
+            if (sample !== expected_sample) wrong_sample++;
+            if (ref_sel !== expected_ref) wrong_ref++;
+            if (first_wrong < 0 && {rst_pd_b, rst_hold, sample, ref_sel} !==
+                {expected_pd, expected_hold, expected_sample, expected_ref})
+                first_wrong = t;
+
+            // Decisions hold their old values up to their strobe edges
+            if (t == n + 100) begin
+                check(saturated === saturated_before,
+                      $sformatf("%s: saturated moved before its strobe", name));
+            end
+            if (t == n + 101) begin
+                check(saturated === expect_saturated,
+                      $sformatf("%s: saturated is %b, expected %b", name, saturated, expect_saturated));
+            end
+            if (t == n + 140) begin
+                check(code === code_before && low_swing === low_swing_before,
+                      $sformatf("%s: code or low_swing moved before the end of the second look", name));
+            end
+            if (t == n + 141) begin
+                check(low_swing === expect_low_swing,
+                      $sformatf("%s: low_swing is %b, expected %b", name, low_swing, expect_low_swing));
+                check(code === expect_code,
+                      $sformatf("%s: code is %0d, expected %0d", name, code, expect_code));
+            end
+
+            // Comparator inputs for the next tick, as the analog side would give them
+            if (ref_sel || (t + 1 == n + 101))
+                sat = stimulus.sat_second;
+            else if (stimulus.late_tick >= 0 && t + 1 < stimulus.late_tick)
+                sat = '0;
+            else
+                sat = stimulus.sat_first;
+            if (t + 1 >= n + 141)
+                sat = stimulus.sat_second;
+
+            frame_sync = (t + 1 == stimulus.early_sync_tick);
+            next_tick();
+        end
+        frame_sync = 1'b0;
+
+        check(wrong_pd == 0, $sformatf("%s: rst_pd_b wrong in %0d ticks (N = %0d, first tick %0d)",
+                                       name, wrong_pd, n, first_wrong));
+        check(wrong_hold == 0, $sformatf("%s: rst_hold wrong in %0d ticks (N = %0d, first tick %0d)",
+                                         name, wrong_hold, n, first_wrong));
+        check(wrong_sample == 0, $sformatf("%s: sample wrong in %0d ticks (N = %0d, first tick %0d)",
+                                           name, wrong_sample, n, first_wrong));
+        check(wrong_ref == 0, $sformatf("%s: ref_sel wrong in %0d ticks (N = %0d, first tick %0d)",
+                                        name, wrong_ref, n, first_wrong));
+    endtask
+
+    // No frame may start without a frame_sync
+    task automatic check_quiet(input int ticks, input string name);
+        int moved;
+        logic [3:0] code_before;
+
+        moved = 0;
+        code_before = code;
+        for (int t = 0; t < ticks; t++) begin
+            if ({rst_pd_b, rst_hold, sample, ref_sel} !== 4'b0000 || code !== code_before)
+                moved++;
+            next_tick();
+        end
+        check(moved == 0, $sformatf("%s: controls moved in %0d idle ticks", name, moved));
+    endtask
+
+    frame_stimulus_t stimulus;
+
+    initial begin
+        // Reset, with the clock and frame_sync running
+        repeat (3) next_tick();
+        check(outputs_known(), "outputs unknown during reset");
+        check({rst_pd_b, rst_hold, sample, ref_sel} === 4'b0000, "controls not low during reset");
+        check(code === 4'd7, $sformatf("reset code is %0d, expected 7", code));
+        check(saturated === 1'b0 && low_swing === 1'b0, "decisions not clear during reset");
+        frame_sync = 1'b1;
+        sat = '1;
+        repeat (3) next_tick();
+        check({rst_pd_b, rst_hold, sample, ref_sel} === 4'b0000,
+              "frame_sync started a frame during reset");
+        frame_sync = 1'b0;
+        sat = '0;
+        rst_n = 1'b1;
+        repeat (5) next_tick();
+        check(outputs_known(), "outputs unknown after reset");
+        check_quiet(20, "after reset");
+
+        // Constant saturation: the code walks down to 0 and stays there. Each frame drives a
+        // different input of the OR.
+        for (int frame = 0; frame < 16; frame++) begin
+            stimulus.sat_first = 16'd1 << frame;
+            stimulus.sat_second = 16'd1 << frame;
+            stimulus.late_tick = -1;
+            stimulus.early_sync_tick = -1;
+            run_frame(stimulus, $sformatf("saturated frame %0d", frame));
+        end
+        check(code === 4'd0, $sformatf("code %0d after constant saturation, expected 0", code));
+
+        // Constant low swing: the code walks up to 15 and stays there
+        for (int frame = 0; frame < 18; frame++) begin
+            stimulus.sat_first = '0;
+            stimulus.sat_second = '0;
+            stimulus.late_tick = -1;
+            stimulus.early_sync_tick = -1;
+            run_frame(stimulus, $sformatf("low swing frame %0d", frame));
+        end
+        check(code === 4'd15, $sformatf("code %0d after constant low swing, expected 15", code));
+
+        // Held value inside the window: the code stays
+        stimulus.sat_first = '0;
+        stimulus.sat_second = 16'h8000;
+        stimulus.late_tick = -1;
+        stimulus.early_sync_tick = -1;
+        run_frame(stimulus, "inside the window");
+
+        // Saturation that appears only near the end of the settle phase is still strobed
+        stimulus.sat_first = 16'h0100;
+        stimulus.sat_second = 16'h0100;
+        stimulus.late_tick = 125 * (code + 1) + 99;
+        run_frame(stimulus, "late saturation");
+        check(code === 4'd14, $sformatf("code %0d after late saturation, expected 14", code));
+
+        stimulus.late_tick = 125 * (code + 1) + 100;
+        run_frame(stimulus, "saturation too late for the synchroniser");
+        check(code === 4'd14, $sformatf("code %0d after a missed late saturation, expected 14", code));
+
+        // frame_sync during integration and on the last tick of the second look is ignored
+        stimulus.sat_first = '0;
+        stimulus.sat_second = 16'h0001;
+        stimulus.late_tick = -1;
+        stimulus.early_sync_tick = 500;
+        run_frame(stimulus, "frame_sync during integration");
+        stimulus.early_sync_tick = 125 * (code + 1) + 141;
+        run_frame(stimulus, "frame_sync at the end of the second look");
+        check_quiet(40, "after an early frame_sync");
+
+        // A frame_sync held high starts one frame only
+        frame_sync = 1'b1;
+        repeat (3000) next_tick();
+        frame_sync = 1'b0;
+        check_quiet(20, "after a long frame_sync");
+
+        // Reset in the middle of a frame clears the controls at once
+        stimulus.sat_first = 16'hffff;
+        stimulus.sat_second = 16'hffff;
+        stimulus.early_sync_tick = -1;
+        run_frame(stimulus, "before reset");
+        frame_sync = 1'b1;
+        next_tick();
+        frame_sync = 1'b0;
+        repeat (100) next_tick();
+        check(rst_pd_b === 1'b1, "no frame running before the mid-frame reset");
+        #(TICK_NS / 4) rst_n = 1'b0;
+        #1;
+        check({rst_pd_b, rst_hold, sample, ref_sel} === 4'b0000 && code === 4'd7,
+              "mid-frame reset did not clear the controls and code");
+        repeat (5) next_tick();
+        rst_n = 1'b1;
+        check_quiet(20, "after the mid-frame reset");
+
+        if (failed != 0)
+            $fatal(1, "alr_ctrl testbench failed");
+        $finish;
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule
