@@ -85,290 +85,17 @@ save v(xchannel.xhold_reset.ond) v(xchannel.xhold_reset.select) v(xchannel.xhold
 save v(xchannel.xhold_reset.top)
 tran 100n $&stop_time 0 5u
 
-* sample switch, against the lower of pd and hold
-let lower = (v(pd) + v(xchannel.hold))/2 - abs(v(pd) - v(xchannel.hold))/2
-let vgs = v(xchannel.xcore.xswitch.gate) - lower
-let vgs_max_v = vecmax(vgs)
-echo "vgs_max_v = $&vgs_max_v"
-let vgs_reset = v(xchannel.xhold_reset.gate) - v(xchannel.hold)
-let vgs_hold_reset_max_v = vecmax(vgs_reset)
-echo "vgs_hold_reset_max_v = $&vgs_hold_reset_max_v"
 let pd_min_v = vecmin(v(pd))
 echo "pd_min_v = $&pd_min_v"
 
-* worst voltage across any terminal pair of every device
-* thick oxide: input, precharge, pulldown, release, select, top
-let stress_sample_on_b_n = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(sample)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_on_b_n = (stress_sample_on_b_n + pair)/2 + abs(stress_sample_on_b_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_on_b_n = (stress_sample_on_b_n + pair)/2 + abs(stress_sample_on_b_n - pair)/2
-let pair = vecmax(abs(v(sample) - v(vss)))
-let stress_sample_on_b_n = (stress_sample_on_b_n + pair)/2 + abs(stress_sample_on_b_n - pair)/2
-let pair = vecmax(abs(v(sample) - v(vss)))
-let stress_sample_on_b_n = (stress_sample_on_b_n + pair)/2 + abs(stress_sample_on_b_n - pair)/2
-echo "stress_sample_on_b_n = $&stress_sample_on_b_n"
-let stress_sample_on_b_p = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(sample)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vdd)))
-let stress_sample_on_b_p = (stress_sample_on_b_p + pair)/2 + abs(stress_sample_on_b_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vdd)))
-let stress_sample_on_b_p = (stress_sample_on_b_p + pair)/2 + abs(stress_sample_on_b_p - pair)/2
-let pair = vecmax(abs(v(sample) - v(vdd)))
-let stress_sample_on_b_p = (stress_sample_on_b_p + pair)/2 + abs(stress_sample_on_b_p - pair)/2
-let pair = vecmax(abs(v(sample) - v(vdd)))
-let stress_sample_on_b_p = (stress_sample_on_b_p + pair)/2 + abs(stress_sample_on_b_p - pair)/2
-echo "stress_sample_on_b_p = $&stress_sample_on_b_p"
-let stress_sample_on_d_n = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(xchannel.xcore.xswitch.onb)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(vss)))
-let stress_sample_on_d_n = (stress_sample_on_d_n + pair)/2 + abs(stress_sample_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(vss)))
-let stress_sample_on_d_n = (stress_sample_on_d_n + pair)/2 + abs(stress_sample_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_on_d_n = (stress_sample_on_d_n + pair)/2 + abs(stress_sample_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_on_d_n = (stress_sample_on_d_n + pair)/2 + abs(stress_sample_on_d_n - pair)/2
-echo "stress_sample_on_d_n = $&stress_sample_on_d_n"
-let stress_sample_on_d_p = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(xchannel.xcore.xswitch.onb)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(vdd)))
-let stress_sample_on_d_p = (stress_sample_on_d_p + pair)/2 + abs(stress_sample_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(vdd)))
-let stress_sample_on_d_p = (stress_sample_on_d_p + pair)/2 + abs(stress_sample_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vdd)))
-let stress_sample_on_d_p = (stress_sample_on_d_p + pair)/2 + abs(stress_sample_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vdd)))
-let stress_sample_on_d_p = (stress_sample_on_d_p + pair)/2 + abs(stress_sample_on_d_p - pair)/2
-echo "stress_sample_on_d_p = $&stress_sample_on_d_p"
-let stress_sample_switch = vecmax(abs(v(xchannel.hold) - v(xchannel.xcore.xswitch.gate)))
-let pair = vecmax(abs(v(xchannel.hold) - v(pd)))
-let stress_sample_switch = (stress_sample_switch + pair)/2 + abs(stress_sample_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.hold) - v(vss)))
-let stress_sample_switch = (stress_sample_switch + pair)/2 + abs(stress_sample_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(pd)))
-let stress_sample_switch = (stress_sample_switch + pair)/2 + abs(stress_sample_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(vss)))
-let stress_sample_switch = (stress_sample_switch + pair)/2 + abs(stress_sample_switch - pair)/2
-let pair = vecmax(abs(v(pd) - v(vss)))
-let stress_sample_switch = (stress_sample_switch + pair)/2 + abs(stress_sample_switch - pair)/2
-echo "stress_sample_switch = $&stress_sample_switch"
-let stress_sample_input = vecmax(abs(v(pd) - v(xchannel.xcore.xswitch.gate)))
-let pair = vecmax(abs(v(pd) - v(xchannel.xcore.xswitch.bottom)))
-let stress_sample_input = (stress_sample_input + pair)/2 + abs(stress_sample_input - pair)/2
-let pair = vecmax(abs(v(pd) - v(vss)))
-let stress_sample_input = (stress_sample_input + pair)/2 + abs(stress_sample_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.bottom)))
-let stress_sample_input = (stress_sample_input + pair)/2 + abs(stress_sample_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(vss)))
-let stress_sample_input = (stress_sample_input + pair)/2 + abs(stress_sample_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.bottom) - v(vss)))
-let stress_sample_input = (stress_sample_input + pair)/2 + abs(stress_sample_input - pair)/2
-echo "stress_sample_input = $&stress_sample_input"
-let stress_sample_bottom = vecmax(abs(v(xchannel.xcore.xswitch.bottom) - v(xchannel.xcore.xswitch.onb)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.bottom) - v(vss)))
-let stress_sample_bottom = (stress_sample_bottom + pair)/2 + abs(stress_sample_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.bottom) - v(vss)))
-let stress_sample_bottom = (stress_sample_bottom + pair)/2 + abs(stress_sample_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_bottom = (stress_sample_bottom + pair)/2 + abs(stress_sample_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_bottom = (stress_sample_bottom + pair)/2 + abs(stress_sample_bottom - pair)/2
-echo "stress_sample_bottom = $&stress_sample_bottom"
-let stress_sample_precharge = vecmax(abs(v(xchannel.xcore.xswitch.top) - v(xchannel.xcore.xswitch.gate)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.top) - v(vdd)))
-let stress_sample_precharge = (stress_sample_precharge + pair)/2 + abs(stress_sample_precharge - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(vdd)))
-let stress_sample_precharge = (stress_sample_precharge + pair)/2 + abs(stress_sample_precharge - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_precharge = (stress_sample_precharge + pair)/2 + abs(stress_sample_precharge - pair)/2
-let pair = vecmax(abs(v(vdd) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_precharge = (stress_sample_precharge + pair)/2 + abs(stress_sample_precharge - pair)/2
-echo "stress_sample_precharge = $&stress_sample_precharge"
-let stress_sample_top = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.select)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_top = (stress_sample_top + pair)/2 + abs(stress_sample_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_top = (stress_sample_top + pair)/2 + abs(stress_sample_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_top = (stress_sample_top + pair)/2 + abs(stress_sample_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_top = (stress_sample_top + pair)/2 + abs(stress_sample_top - pair)/2
-echo "stress_sample_top = $&stress_sample_top"
-let stress_sample_release = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.gate)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_release = (stress_sample_release + pair)/2 + abs(stress_sample_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_release = (stress_sample_release + pair)/2 + abs(stress_sample_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_release = (stress_sample_release + pair)/2 + abs(stress_sample_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.top)))
-let stress_sample_release = (stress_sample_release + pair)/2 + abs(stress_sample_release - pair)/2
-echo "stress_sample_release = $&stress_sample_release"
-let stress_sample_select = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.ond)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(xchannel.xcore.xswitch.select_mid)))
-let stress_sample_select = (stress_sample_select + pair)/2 + abs(stress_sample_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select) - v(vss)))
-let stress_sample_select = (stress_sample_select + pair)/2 + abs(stress_sample_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(xchannel.xcore.xswitch.select_mid)))
-let stress_sample_select = (stress_sample_select + pair)/2 + abs(stress_sample_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.ond) - v(vss)))
-let stress_sample_select = (stress_sample_select + pair)/2 + abs(stress_sample_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select_mid) - v(vss)))
-let stress_sample_select = (stress_sample_select + pair)/2 + abs(stress_sample_select - pair)/2
-echo "stress_sample_select = $&stress_sample_select"
-let stress_sample_select_on = vecmax(abs(v(xchannel.xcore.xswitch.select_mid) - v(sample)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select_mid) - v(vss)))
-let stress_sample_select_on = (stress_sample_select_on + pair)/2 + abs(stress_sample_select_on - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.select_mid) - v(vss)))
-let stress_sample_select_on = (stress_sample_select_on + pair)/2 + abs(stress_sample_select_on - pair)/2
-let pair = vecmax(abs(v(sample) - v(vss)))
-let stress_sample_select_on = (stress_sample_select_on + pair)/2 + abs(stress_sample_select_on - pair)/2
-let pair = vecmax(abs(v(sample) - v(vss)))
-let stress_sample_select_on = (stress_sample_select_on + pair)/2 + abs(stress_sample_select_on - pair)/2
-echo "stress_sample_select_on = $&stress_sample_select_on"
-let stress_sample_pulldown = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(xchannel.xcore.xswitch.onb)))
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(vss)))
-let stress_sample_pulldown = (stress_sample_pulldown + pair)/2 + abs(stress_sample_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.gate) - v(vss)))
-let stress_sample_pulldown = (stress_sample_pulldown + pair)/2 + abs(stress_sample_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_pulldown = (stress_sample_pulldown + pair)/2 + abs(stress_sample_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xcore.xswitch.onb) - v(vss)))
-let stress_sample_pulldown = (stress_sample_pulldown + pair)/2 + abs(stress_sample_pulldown - pair)/2
-echo "stress_sample_pulldown = $&stress_sample_pulldown"
-let stress_hold_reset_on_b_n = vecmax(abs(v(xchannel.xhold_reset.onb) - v(rst_hold)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_on_b_n = (stress_hold_reset_on_b_n + pair)/2 + abs(stress_hold_reset_on_b_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_on_b_n = (stress_hold_reset_on_b_n + pair)/2 + abs(stress_hold_reset_on_b_n - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vss)))
-let stress_hold_reset_on_b_n = (stress_hold_reset_on_b_n + pair)/2 + abs(stress_hold_reset_on_b_n - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vss)))
-let stress_hold_reset_on_b_n = (stress_hold_reset_on_b_n + pair)/2 + abs(stress_hold_reset_on_b_n - pair)/2
-echo "stress_hold_reset_on_b_n = $&stress_hold_reset_on_b_n"
-let stress_hold_reset_on_b_p = vecmax(abs(v(xchannel.xhold_reset.onb) - v(rst_hold)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vdd)))
-let stress_hold_reset_on_b_p = (stress_hold_reset_on_b_p + pair)/2 + abs(stress_hold_reset_on_b_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vdd)))
-let stress_hold_reset_on_b_p = (stress_hold_reset_on_b_p + pair)/2 + abs(stress_hold_reset_on_b_p - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vdd)))
-let stress_hold_reset_on_b_p = (stress_hold_reset_on_b_p + pair)/2 + abs(stress_hold_reset_on_b_p - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vdd)))
-let stress_hold_reset_on_b_p = (stress_hold_reset_on_b_p + pair)/2 + abs(stress_hold_reset_on_b_p - pair)/2
-echo "stress_hold_reset_on_b_p = $&stress_hold_reset_on_b_p"
-let stress_hold_reset_on_d_n = vecmax(abs(v(xchannel.xhold_reset.ond) - v(xchannel.xhold_reset.onb)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(vss)))
-let stress_hold_reset_on_d_n = (stress_hold_reset_on_d_n + pair)/2 + abs(stress_hold_reset_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(vss)))
-let stress_hold_reset_on_d_n = (stress_hold_reset_on_d_n + pair)/2 + abs(stress_hold_reset_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_on_d_n = (stress_hold_reset_on_d_n + pair)/2 + abs(stress_hold_reset_on_d_n - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_on_d_n = (stress_hold_reset_on_d_n + pair)/2 + abs(stress_hold_reset_on_d_n - pair)/2
-echo "stress_hold_reset_on_d_n = $&stress_hold_reset_on_d_n"
-let stress_hold_reset_on_d_p = vecmax(abs(v(xchannel.xhold_reset.ond) - v(xchannel.xhold_reset.onb)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(vdd)))
-let stress_hold_reset_on_d_p = (stress_hold_reset_on_d_p + pair)/2 + abs(stress_hold_reset_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(vdd)))
-let stress_hold_reset_on_d_p = (stress_hold_reset_on_d_p + pair)/2 + abs(stress_hold_reset_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vdd)))
-let stress_hold_reset_on_d_p = (stress_hold_reset_on_d_p + pair)/2 + abs(stress_hold_reset_on_d_p - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vdd)))
-let stress_hold_reset_on_d_p = (stress_hold_reset_on_d_p + pair)/2 + abs(stress_hold_reset_on_d_p - pair)/2
-echo "stress_hold_reset_on_d_p = $&stress_hold_reset_on_d_p"
-let stress_hold_reset_switch = vecmax(abs(v(vdd) - v(xchannel.xhold_reset.gate)))
-let pair = vecmax(abs(v(vdd) - v(xchannel.hold)))
-let stress_hold_reset_switch = (stress_hold_reset_switch + pair)/2 + abs(stress_hold_reset_switch - pair)/2
-let pair = vecmax(abs(v(vdd) - v(vss)))
-let stress_hold_reset_switch = (stress_hold_reset_switch + pair)/2 + abs(stress_hold_reset_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.hold)))
-let stress_hold_reset_switch = (stress_hold_reset_switch + pair)/2 + abs(stress_hold_reset_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(vss)))
-let stress_hold_reset_switch = (stress_hold_reset_switch + pair)/2 + abs(stress_hold_reset_switch - pair)/2
-let pair = vecmax(abs(v(xchannel.hold) - v(vss)))
-let stress_hold_reset_switch = (stress_hold_reset_switch + pair)/2 + abs(stress_hold_reset_switch - pair)/2
-echo "stress_hold_reset_switch = $&stress_hold_reset_switch"
-let stress_hold_reset_input = vecmax(abs(v(xchannel.hold) - v(xchannel.xhold_reset.gate)))
-let pair = vecmax(abs(v(xchannel.hold) - v(xchannel.xhold_reset.bottom)))
-let stress_hold_reset_input = (stress_hold_reset_input + pair)/2 + abs(stress_hold_reset_input - pair)/2
-let pair = vecmax(abs(v(xchannel.hold) - v(vss)))
-let stress_hold_reset_input = (stress_hold_reset_input + pair)/2 + abs(stress_hold_reset_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.bottom)))
-let stress_hold_reset_input = (stress_hold_reset_input + pair)/2 + abs(stress_hold_reset_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(vss)))
-let stress_hold_reset_input = (stress_hold_reset_input + pair)/2 + abs(stress_hold_reset_input - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.bottom) - v(vss)))
-let stress_hold_reset_input = (stress_hold_reset_input + pair)/2 + abs(stress_hold_reset_input - pair)/2
-echo "stress_hold_reset_input = $&stress_hold_reset_input"
-let stress_hold_reset_bottom = vecmax(abs(v(xchannel.xhold_reset.bottom) - v(xchannel.xhold_reset.onb)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.bottom) - v(vss)))
-let stress_hold_reset_bottom = (stress_hold_reset_bottom + pair)/2 + abs(stress_hold_reset_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.bottom) - v(vss)))
-let stress_hold_reset_bottom = (stress_hold_reset_bottom + pair)/2 + abs(stress_hold_reset_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_bottom = (stress_hold_reset_bottom + pair)/2 + abs(stress_hold_reset_bottom - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_bottom = (stress_hold_reset_bottom + pair)/2 + abs(stress_hold_reset_bottom - pair)/2
-echo "stress_hold_reset_bottom = $&stress_hold_reset_bottom"
-let stress_hold_reset_precharge = vecmax(abs(v(xchannel.xhold_reset.top) - v(xchannel.xhold_reset.gate)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.top) - v(vdd)))
-let stress_hold_reset_precharge = (stress_hold_reset_precharge + pair)/2 + abs(stress_hold_reset_precharge - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(vdd)))
-let stress_hold_reset_precharge = (stress_hold_reset_precharge + pair)/2 + abs(stress_hold_reset_precharge - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_precharge = (stress_hold_reset_precharge + pair)/2 + abs(stress_hold_reset_precharge - pair)/2
-let pair = vecmax(abs(v(vdd) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_precharge = (stress_hold_reset_precharge + pair)/2 + abs(stress_hold_reset_precharge - pair)/2
-echo "stress_hold_reset_precharge = $&stress_hold_reset_precharge"
-let stress_hold_reset_top = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.select)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_top = (stress_hold_reset_top + pair)/2 + abs(stress_hold_reset_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_top = (stress_hold_reset_top + pair)/2 + abs(stress_hold_reset_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_top = (stress_hold_reset_top + pair)/2 + abs(stress_hold_reset_top - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_top = (stress_hold_reset_top + pair)/2 + abs(stress_hold_reset_top - pair)/2
-echo "stress_hold_reset_top = $&stress_hold_reset_top"
-let stress_hold_reset_release = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.gate)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_release = (stress_hold_reset_release + pair)/2 + abs(stress_hold_reset_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_release = (stress_hold_reset_release + pair)/2 + abs(stress_hold_reset_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_release = (stress_hold_reset_release + pair)/2 + abs(stress_hold_reset_release - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.top)))
-let stress_hold_reset_release = (stress_hold_reset_release + pair)/2 + abs(stress_hold_reset_release - pair)/2
-echo "stress_hold_reset_release = $&stress_hold_reset_release"
-let stress_hold_reset_select = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.ond)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(xchannel.xhold_reset.select_mid)))
-let stress_hold_reset_select = (stress_hold_reset_select + pair)/2 + abs(stress_hold_reset_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select) - v(vss)))
-let stress_hold_reset_select = (stress_hold_reset_select + pair)/2 + abs(stress_hold_reset_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(xchannel.xhold_reset.select_mid)))
-let stress_hold_reset_select = (stress_hold_reset_select + pair)/2 + abs(stress_hold_reset_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.ond) - v(vss)))
-let stress_hold_reset_select = (stress_hold_reset_select + pair)/2 + abs(stress_hold_reset_select - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select_mid) - v(vss)))
-let stress_hold_reset_select = (stress_hold_reset_select + pair)/2 + abs(stress_hold_reset_select - pair)/2
-echo "stress_hold_reset_select = $&stress_hold_reset_select"
-let stress_hold_reset_select_on = vecmax(abs(v(xchannel.xhold_reset.select_mid) - v(rst_hold)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.select_mid) - v(vss)))
-let stress_hold_reset_select_on = (stress_hold_reset_select_on + pair)/2 + abs(stress_hold_reset_select_on - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.select_mid) - v(vss)))
-let stress_hold_reset_select_on = (stress_hold_reset_select_on + pair)/2 + abs(stress_hold_reset_select_on - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vss)))
-let stress_hold_reset_select_on = (stress_hold_reset_select_on + pair)/2 + abs(stress_hold_reset_select_on - pair)/2
-let pair = vecmax(abs(v(rst_hold) - v(vss)))
-let stress_hold_reset_select_on = (stress_hold_reset_select_on + pair)/2 + abs(stress_hold_reset_select_on - pair)/2
-echo "stress_hold_reset_select_on = $&stress_hold_reset_select_on"
-let stress_hold_reset_pulldown = vecmax(abs(v(xchannel.xhold_reset.gate) - v(xchannel.xhold_reset.onb)))
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(vss)))
-let stress_hold_reset_pulldown = (stress_hold_reset_pulldown + pair)/2 + abs(stress_hold_reset_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.gate) - v(vss)))
-let stress_hold_reset_pulldown = (stress_hold_reset_pulldown + pair)/2 + abs(stress_hold_reset_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_pulldown = (stress_hold_reset_pulldown + pair)/2 + abs(stress_hold_reset_pulldown - pair)/2
-let pair = vecmax(abs(v(xchannel.xhold_reset.onb) - v(vss)))
-let stress_hold_reset_pulldown = (stress_hold_reset_pulldown + pair)/2 + abs(stress_hold_reset_pulldown - pair)/2
-echo "stress_hold_reset_pulldown = $&stress_hold_reset_pulldown"
+* waveforms for the gate-source voltage and the terminal stress of every device
+set wr_singlescale
+set wr_vecnames
+wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(xchannel.hold)
++ v(xchannel.xcore.xswitch.bottom) v(xchannel.xcore.xswitch.gate) v(xchannel.xcore.xswitch.onb)
++ v(xchannel.xcore.xswitch.ond) v(xchannel.xcore.xswitch.select) v(xchannel.xcore.xswitch.select_mid)
++ v(xchannel.xcore.xswitch.top) v(xchannel.xhold_reset.bottom) v(xchannel.xhold_reset.gate)
++ v(xchannel.xhold_reset.onb) v(xchannel.xhold_reset.ond) v(xchannel.xhold_reset.select)
++ v(xchannel.xhold_reset.select_mid) v(xchannel.xhold_reset.top)
 .endc
 .end

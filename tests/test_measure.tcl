@@ -25,12 +25,12 @@ proc fails {script} {
 }
 
 # Run a post script on a case folder; returns a dict of the figures it printed
-proc post {script folder {vdd 1.8}} {
+proc post {script folder {vdd 1.8} args} {
     global root cases
     set saved [array get ::env]
     set ::env(SIGNOFF_DIR) [file join $cases $folder]
     set ::env(SIGNOFF_VDD) $vdd
-    set status [catch {exec tclsh [file join $root benches $script] 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches $script] {*}$args 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
     if {$status} {
@@ -151,6 +151,22 @@ check post_offset_no_vdd [fails {post offset.tcl offset_positive garbage}]
 set figures [post system.tcl system_window]
 check post_system_position [near [dict get $figures window_position] 0.5 1e-6] $figures
 check post_system_brightest [near [dict get $figures brightest_v] 0.98 1e-6] $figures
+
+set figures [post system.tcl system_two 1.8 system.txt system_dim.txt]
+check post_system_two_bright [near [dict get $figures window_position] 0.5 1e-6] $figures
+check post_system_two_dim [near [dict get $figures window_position_dim] 1.25 1e-6] $figures
+check post_system_two_brightest [near [dict get $figures brightest_v_dim] 1.49 1e-6] $figures
+check post_system_bad_name [fails {post system.tcl system_two 1.8 other.txt}]
+check post_system_missing [fails {post system.tcl system_window 1.8 system.txt system_dim.txt}]
+
+set figures [post switch_vgs.tcl switch_vgs_known]
+check post_switch_vgs [near [dict get $figures vgs_max_v] 2.4 1e-9] $figures
+check post_switch_vgs_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
+check post_switch_stress [near [dict get $figures stress_sample_switch_v] 2.4 1e-9] $figures
+check post_switch_thin [near [dict get $figures stress_thin_max_v] 2.4 1e-9] $figures
+check post_switch_thick [near [dict get $figures stress_thick_max_v] 3.4 1e-9] $figures
+check post_switch_headroom [near [dict get $figures thin_headroom_v] -0.6 1e-9] $figures
+check post_switch_missing [fails {post switch_vgs.tcl droop_both}]
 
 set figures [post bias_startup.tcl startup_known]
 check post_startup_fast [near [dict get $figures start_us] 20.0 1e-6] $figures

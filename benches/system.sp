@@ -1,0 +1,79 @@
+* Whole circuit from reset in bright light, then dimmed so that the code must step up again
+.include spice/channel.spice
+.include spice/array.spice
+.include benches/fixture.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* Thresholds
+* vref is the held level of a photodiode at 0.35 V, and vref_half sits a held swing of 0.48 V
+* below the supply. Both reach the array through a source resistance.
+vref_source vref_source 0 {0.8*0.35 + 0.2*vdd}
+vref_half_source vref_half_source 0 {vdd - 0.48}
+rref vref_source vref 10k
+rref_half vref_half_source vref_half 10k
+
+* Light on the brightest photodiode, in nA
+* At 6 nA the code walks from 8 down to 1 and holds it in frames 8 and 9. The light drops to
+* 1.5 nA while frame 9's photodiode reset is on (66.5 ms), so code 1 and code 2 swing too little
+* and the code must climb to 3, where it holds in frame 12.
+vlight light 0 pwl(0 6 66.5m 6 66.51m 1.5)
+xscene pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 light vss scene
+
+xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
++ rst_pd_b rst_hold sample ref_sel vref vref_half vdd vss array
+xloads out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ vdd vss stimulators
+
+* Controller
+xlink sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
++ rst_pd_b rst_hold sample ref_sel code0 code1 code2 code3 vdd vss alr_link
+* Icarus runs only after ngspice accepts a step, so a control edge always lands in the past. The
+* output delay of 9 us with a step limit of 9 us places every edge exactly 9 us after its clock
+* edge and never makes ngspice take an accepted step back, which Icarus cannot follow.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/alr_bench.vvp"]
++ delay=9u queue_size=4096
+
+.control
+save vref vref_half code3 code2 code1 code0
++ xarray.xchannel0.hold xarray.xchannel1.hold xarray.xchannel2.hold xarray.xchannel3.hold
++ xarray.xchannel4.hold xarray.xchannel5.hold xarray.xchannel6.hold xarray.xchannel7.hold
++ xarray.xchannel8.hold xarray.xchannel9.hold xarray.xchannel10.hold xarray.xchannel11.hold
++ xarray.xchannel12.hold xarray.xchannel13.hold xarray.xchannel14.hold xarray.xchannel15.hold
+tran 9u 82.3m 0 9u
+set run_plot = $curplot
+
+* Held values in bright light (frame 9 at code 1) and after the climb (frame 12)
+let vheld = vector(16)
+let vheld_dim = vector(16)
+foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bright_$channel find v(xarray.xchannel$channel.hold) at=67.5m
+  meas tran dim_$channel find v(xarray.xchannel$channel.hold) at=82.3m
+  let vheld[$channel] = bright_$channel
+  let vheld_dim[$channel] = dim_$channel
+end
+meas tran vref_level find v(vref) at=82.3m
+meas tran vref_half_level find v(vref_half) at=82.3m
+meas tran code_bright find v(code3)*8+v(code2)*4+v(code1)*2+v(code0)+1 at=67.5m
+meas tran code_dim find v(code3)*8+v(code2)*4+v(code1)*2+v(code0)+1 at=82.3m
+echo "code_bright = $&code_bright"
+echo "code_dim = $&code_dim"
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+rusage all
+
+setplot new
+let vheld = {$run_plot}.vheld
+let vheld_dim = {$run_plot}.vheld_dim
+let vref = {$run_plot}.vref_level + 0 * vheld
+let vref_half = {$run_plot}.vref_half_level + 0 * vheld
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt vheld vref vref_half
+let vheld = vheld_dim
+wrdata system_dim.txt vheld vref vref_half
+.endc
+.end
