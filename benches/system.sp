@@ -50,8 +50,8 @@ set run_plot = $curplot
 let vheld = vector(16)
 let vheld_dim = vector(16)
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran bright_$channel find v(xarray.xchannel$channel.hold) at=67.5m
-  meas tran dim_$channel find v(xarray.xchannel$channel.hold) at=82.3m
+  meas tran bright_$channel find v(xarray.xchannel{$channel}.hold) at=67.5m
+  meas tran dim_$channel find v(xarray.xchannel{$channel}.hold) at=82.3m
   let vheld[$channel] = bright_$channel
   let vheld_dim[$channel] = dim_$channel
 end

@@ -51,7 +51,7 @@ set run_plot = $curplot
 * Held values at the end
 let vheld = vector(16)
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran held_$channel find v(xarray.xchannel$channel.hold) at=81m
+  meas tran held_$channel find v(xarray.xchannel{$channel}.hold) at=81m
   let vheld[$channel] = held_$channel
 end
 meas tran vref_level find v(vref) at=81m

@@ -1,0 +1,105 @@
+Design notes
+============
+
+Each entry is a failure met while building Grisel, with its cause and the fix. Entries marked
+*open* are not fixed yet and stand on the pending list where a row covers them.
+
+Bootstrapped switch
+-------------------
+
+Bottom plate kicked below ground at turn-off
+   In the first cut the top-plate switch (``xtop``) was as strong as the gate pull-down. At
+   turn-off the boost charge was dragged out through the bottom plate, which took ``bottom`` to
+   -0.54 V and put 2.5 V across the 1.8 V ``xbottom`` device. We made ``xtop`` weak and the
+   pull-down strong, so the gate falls first, ``xrelease`` opens ``xtop`` and the charge stays on
+   the top plate.
+
+Slow gate pull-down
+   Slowing the pull-down instead let ``xinput`` and ``xbottom`` conduct together for about
+   100 ns, which drew charge from pd and hold and made the linearity figure noisy at 0.2 mV. We
+   dropped it in favour of the fix above.
+
+Select stack order
+   With the thin device of the ``select`` stack gated by ``ond``, it saw 70 mV above the supply
+   on each edge. The stack now has the thick device on ``ond`` and the thin one on ``on``.
+
+Edge overshoot on 1.8 V devices (*open*)
+   The inverters inside the cell see short kicks on the control edges through the overlap
+   capacitance of the thick devices. The worst is ``xon_d_n`` at 1.88 V at tt and 2.02 V at
+   ff_hot. Slower inverters made it worse. The project row ``thin_device_stress`` holds every
+   1.8 V device to the supply and is pending.
+
+Drain-source voltage with a saturated photodiode (*open*)
+   When the photodiode is driven to -0.3 V, the main switch sits between pd and a hold node at
+   the supply, so its drain-source voltage reaches 2.09 V. The same holds for the photodiode
+   reset device. This falls under ``thin_device_stress`` as well.
+
+Gate above the substrate
+   The switch gate rises to about 3.6 V above the substrate while the switch is on. This is
+   expected in a bootstrapped switch, because the inverted channel holds the oxide to the
+   gate-source voltage. The stress figures of ``switch_vgs`` therefore leave the gate-bulk pair
+   out and count drain, gate, source and junction pairs.
+
+Hold leakage while the next photodiode saturates (*open*)
+   If the next integration drives pd to about 0 V, the sample switch sits at Vgs = 0 against the
+   hold node and leaks 8 to 17 pA at ff, 70 C, which is up to 0.1 V over a 20 ms frame. The
+   droop row (1 ms with pd held at the supply) does not see it. It will matter for the model row
+   in saturated frames. A longer switch (L = 0.3 um still gives about 4 kohm) is the likely fix.
+
+Droop figure and gmin
+   About 90% of the simulated droop comes from ngspice's default gmin of 1e-12 S across each
+   junction. With gmin at 1e-15 the droop at ff_hot falls from 2.98 mV to 0.28 mV. We keep the
+   default, so the figure overstates the droop.
+
+Comparator, reference buffer and bias
+-------------------------------------
+
+Folding sinks in moderate inversion
+   At the vbn current density an nfet_01v8 has gm/Id of 17 to 23, close to the weak-inversion
+   input pair, so a plain mirror sink has 1.4 times the pair's gm and breaks the offset split.
+   Each sink is now a 3/4 copy of the bias cell's degenerated device (twelve 4/4 units over four
+   res_high_po units), which tracks the reference and lands at 0.45 to 0.49 of the pair's gm.
+
+Native follower length
+   nfet_03v3_nvt is modelled only for L from 0.5 to 0.9 um, so the plan's follower of L = 1 um
+   does not simulate. The channel follower is W = 0.42 um, L = 0.9 um, and the replica in
+   ref_buffer repeats that device and its sink twice instead of drawing them twice as wide,
+   because a wider device falls in another model bin and shifted by 1.5 mV at ss.
+
+pfet_01v8 threshold
+   pfet_01v8 has a threshold near 1.05 V at L = 4 um, which leaves no headroom at 1.62 V. The
+   comparator's mirror loads and common-source stage are pfet_01v8_lvt.
+
+Model check at ss
+   A pfet_01v8 of W = 0.42 um, L = 20 um stops the simulation at ss with a fatal parameter check
+   (negative Pclm). The start-up pull-up uses W = 0.5 um.
+
+Reference level at ff_hot
+   The half-span threshold reaches the comparator at 1.146 V at ff_hot, above the planned common
+   mode of 1.0 V. The offset run at ff_hot with the input at 1.15 V gives the same sigma, so the
+   comparator is not changed.
+
+Slow DC sweeps
+   Under HSPICE compatibility every DC point of the comparator fell back to gmin stepping, at
+   about 35 s a sample. The offset deck sweeps in two passes, 0.5 mV steps over +-25 mV and then
+   10 uV steps over +-1 mV around the trip point, at about 3 s a sample.
+
+Controller link
+---------------
+
+Time reversal in d_cosim
+   Icarus advances only after ngspice accepts a step, so every control edge lands in the past.
+   With the default 1 ns output delay ngspice took accepted steps back, and Icarus stopped with a
+   time reversal error (93 times in the first 81 ms run). The d_cosim output delay is now 9 us
+   and the step limit 9 us, so every edge lands exactly 9 us after its clock edge. This costs a
+   floor of 111 timepoints per ms and takes 9 us off the comparator's settling before each
+   strobe.
+
+Clock source
+   A clock made of an event-domain inverter feeding itself fails the operating point ("Too many
+   iteration passes"). A ``d_osc`` with a constant control voltage works and puts its edges on
+   the 10 us grid, and no clock edge costs an analog timepoint.
+
+Icarus and ``$isunknown``
+   ``$isunknown`` on a concatenation inside a function gave a wrong result in Icarus 13. The
+   testbench uses ``(^{...}) !== 1'bx`` instead.
