@@ -1,7 +1,7 @@
 * Sample switch gate-source voltage and device stress of both bootstrapped switches
 .include spice/channel.spice
 
-.option reltol=1e-4
+.option reltol=1e-5
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

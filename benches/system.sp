@@ -57,10 +57,22 @@ foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 meas tran vref_level find v(vref) at=82.3m
 meas tran vref_half_level find v(vref_half) at=82.3m
-meas tran code_bright find v(code3)*8+v(code2)*4+v(code1)*2+v(code0)+1 at=67.5m
-meas tran code_dim find v(code3)*8+v(code2)*4+v(code1)*2+v(code0)+1 at=82.3m
+* The code register holds code - 1 on four logic lines; each bit is read at 0.9 V
+let code_bright = 1
+let code_dim = 1
+foreach bit 0 1 2 3
+  meas tran bright_bit$bit find v(code$bit) at=67.5m
+  meas tran dim_bit$bit find v(code$bit) at=82.3m
+  let code_bright = code_bright + (bright_bit$bit gt 0.9) * 2^$bit
+  let code_dim = code_dim + (dim_bit$bit gt 0.9) * 2^$bit
+end
 echo "code_bright = $&code_bright"
 echo "code_dim = $&code_dim"
+foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let held_now = vheld[$channel]
+  let held_dim_now = vheld_dim[$channel]
+  echo "held channel $channel = $&held_now V bright, $&held_dim_now V dim"
+end
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 rusage all

@@ -56,8 +56,17 @@ foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 meas tran vref_level find v(vref) at=81m
 meas tran vref_half_level find v(vref_half) at=81m
-meas tran final_code find v(code3)*8+v(code2)*4+v(code1)*2+v(code0)+1 at=81m
+* The code register holds code - 1 on four logic lines; each bit is read at 0.9 V
+let final_code = 1
+foreach bit 0 1 2 3
+  meas tran final_bit$bit find v(code$bit) at=81m
+  let final_code = final_code + (final_bit$bit gt 0.9) * 2^$bit
+end
 echo "final_code = $&final_code"
+foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let held_now = vheld[$channel]
+  echo "held channel $channel = $&held_now V"
+end
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 rusage all

@@ -58,7 +58,8 @@ row says so.
      - 1.8 V devices in the gate pull-down see 2.3 to 3.8 V from the boosted net every frame.
      - device overstress
      - Every device between the boosted net and a low node is a g5v0d10v5 thick-oxide device.
-     - ``switch_vgs`` prints the worst terminal voltage of every boot_switch device
+     - ``switch_vgs`` prints the worst terminal voltage of every boot_switch device; row
+       ``thin_device_stress`` (pending: edge kicks and drain-source voltage on 1.8 V devices)
    * - R7
      - The sample and the photodiode reset ended and started on the same edge, so the reset poured
        current into the closing switch and moved the held value by 0.3 to 4 mV.
@@ -84,8 +85,10 @@ row says so.
        comparator stuck at "saturated" would walk the same way and pass, so no slow or fast corner
        shows an upward step or a working low-swing decision.
      - hides a fault
-     - See the note below this table.
-     - See the note below this table.
+     - After holding code 1 in bright light (6 nA), the bench dims the brightest photodiode to
+       1.5 nA, so that code 1 and code 2 swing too little and the code must climb to 3 and hold
+       there. The project's own row places the dim frame's brightest held value inside the window.
+     - ``system`` at every corner: rows ``system`` and ``system_recovery``
    * - R11
      - The start-up figure is measured against the current's own final value, so a constant-gm cell
        that stays in its zero-current state passes. The fast 10 us ramp can also kick the loop on
