@@ -25,6 +25,8 @@ test: deps all
 # Whole circuit at the typical corner, with the code trajectory and held values
 main: deps all
 	signoff sim $(CONFIG) system_tt --corner tt
+	@grep -h -E "^(alr frame|final_code|held channel|Accepted timepoints|Total analysis time)" \
+	    build/signoff/grisel.sim.system_tt/spec/system_tt/tt/run.log
 
 signoff: deps all
 	signoff run $(CONFIG)

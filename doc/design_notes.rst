@@ -103,3 +103,23 @@ Clock source
 Icarus and ``$isunknown``
    ``$isunknown`` on a concatenation inside a function gave a wrong result in Icarus 13. The
    testbench uses ``(^{...}) !== 1'bx`` instead.
+
+Benches
+-------
+
+Solver ringing on the sample line
+   At ``reltol=1e-4`` the solver could ring on the sample line through a whole sample, which
+   moved that frame's held value by up to 0.5 mV and made the linearity figure depend on the
+   level order. The linearity deck runs at ``reltol=1e-5``, where the held values agree within a
+   few uV with tighter settings, and ``switch_vgs`` uses the same setting.
+
+Code read-back in the whole-circuit decks
+   ngspice's ``meas ... find`` takes one vector, not an expression, so reading the code as
+   ``v(code3)*8 + ...`` stopped both whole-circuit decks with "no such vector" after the full
+   transient. Each bit is now measured on its own and the code is added up with ``let``.
+
+Repeated boot_switch definition
+   The netlist of leaf cells that the sign-off tool gathers for each bench holds boot_switch
+   twice, once as a listed cell and once as the cell that sample_core uses, so ngspice warns that
+   boot_switch is redefined and ignores the second copy. Both copies come from
+   spice/boot_switch.spice, so the warning is harmless.
