@@ -54,6 +54,9 @@ foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran dim_$channel find v(xarray.xchannel{$channel}.hold) at=82.3m
   let vheld[$channel] = bright_$channel
   let vheld_dim[$channel] = dim_$channel
+  let held_now = bright_$channel
+  let held_dim_now = dim_$channel
+  echo "held channel $channel = $&held_now V bright, $&held_dim_now V dim"
 end
 meas tran vref_level find v(vref) at=82.3m
 meas tran vref_half_level find v(vref_half) at=82.3m
@@ -68,11 +71,6 @@ foreach bit 0 1 2 3
 end
 echo "code_bright = $&code_bright"
 echo "code_dim = $&code_dim"
-foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let held_now = vheld[$channel]
-  let held_dim_now = vheld_dim[$channel]
-  echo "held channel $channel = $&held_now V bright, $&held_dim_now V dim"
-end
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 rusage all

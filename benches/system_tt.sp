@@ -53,6 +53,8 @@ let vheld = vector(16)
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran held_$channel find v(xarray.xchannel{$channel}.hold) at=81m
   let vheld[$channel] = held_$channel
+  let held_now = held_$channel
+  echo "held channel $channel = $&held_now V"
 end
 meas tran vref_level find v(vref) at=81m
 meas tran vref_half_level find v(vref_half) at=81m
@@ -63,10 +65,6 @@ foreach bit 0 1 2 3
   let final_code = final_code + (final_bit$bit gt 0.9) * 2^$bit
 end
 echo "final_code = $&final_code"
-foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let held_now = vheld[$channel]
-  echo "held channel $channel = $&held_now V"
-end
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 rusage all

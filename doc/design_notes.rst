@@ -114,9 +114,8 @@ Solver ringing on the sample line
    few uV with tighter settings, and ``switch_vgs`` uses the same setting.
 
 Code read-back in the whole-circuit decks
-   ngspice's ``meas ... find`` takes one vector, not an expression, so reading the code as
-   ``v(code3)*8 + ...`` stopped both whole-circuit decks with "no such vector" after the full
-   transient. Each bit is now measured on its own and the code is added up with ``let``.
+   ngspice 45 took ``meas ... find v(code3)*8+v(code2)*4+...`` as the name of one vector and
+   stopped both whole-circuit decks with "no such vector" after the full transient. Each bit is now measured on its own and the code is added up with ``let``.
 
 Repeated boot_switch definition
    The netlist of leaf cells that the sign-off tool gathers for each bench holds boot_switch
