@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim clean
+.PHONY: all deps test main signoff sim crossings clean
 
 all: $(COSIM)
 
@@ -34,6 +34,12 @@ signoff: deps all
 # One bench at one corner: make sim BENCH=linearity CORNER=ss_cold
 sim: deps all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# Each block's shortest bench at the crossing corners, recorded in doc/crossings.rst (not in CI)
+crossings: deps all
+	tclsh scripts/crossings.tcl config
+	-signoff run build/crossings/crossings.toml
+	tclsh scripts/crossings.tcl record
 
 clean:
 	rm -rf build spec

@@ -23,16 +23,22 @@ Select stack order
    With the thin device of the ``select`` stack gated by ``ond``, it saw 70 mV above the supply
    on each edge. The stack now has the thick device on ``ond`` and the thin one on ``on``.
 
-Edge overshoot on 1.8 V devices (*open*)
-   The inverters inside the cell see short kicks on the control edges through the overlap
-   capacitance of the thick devices. The worst is ``xon_d_n`` at 1.88 V at tt and 2.02 V at
-   ff_hot. Slower inverters made it worse. The project row ``thin_device_stress`` holds every
-   1.8 V device to the supply and is pending.
+Edge overshoot on 1.8 V devices
+   The inverters inside the cell saw short kicks past the rails on the control edges, through
+   the overlap capacitance of the thick devices they drive. The worst was ``xon_d_n`` at 1.88 V
+   at tt and 2.06 V at ff_hot, and ``xbottom`` and ``xselect_on`` went 10 to 40 mV past the
+   supply as well. Slower inverters made it worse. Every device of the cell is now a
+   g5v0d10v5, so the kicks stay far inside the rating, and ``thin_device_stress`` has no 1.8 V
+   device left to hold.
 
-Drain-source voltage with a saturated photodiode (*open*)
+Drain-source voltage with a saturated photodiode
    When the photodiode is driven to -0.3 V, the main switch sits between pd and a hold node at
-   the supply, so its drain-source voltage reaches 2.09 V. The same holds for the photodiode
-   reset device. This falls under ``thin_device_stress`` as well.
+   the supply, so its drain-source voltage reached 2.23 V at ff_hot. The photodiode reset
+   device saw the same. A clamp on pd was the other choice, but a clamp on a fixed gate bias
+   moves with the threshold by about 0.18 V over the corners and would leak about 120 pA into
+   pd at ff_hot. Both the main switch (W = 1 um, L = 0.5 um) and the reset device are now
+   thick-oxide devices. The switch's channel charge stays near 1 fC, and ``signoff sim`` of
+   linearity on the schematic gave 0.004, 0.003 and 0.033 mV at tt, ss_cold and ff_hot.
 
 Gate above the substrate
    The switch gate rises to about 3.6 V above the substrate while the switch is on. This is
