@@ -1,4 +1,4 @@
-* Droop of the held value over 1 ms near both ends of the held span
+* Droop of the held value over 1 ms near both ends of the held span, and while the next photodiode saturates
 .include spice/channel.spice
 .include benches/fixture.spice
 
@@ -13,31 +13,51 @@ xbias vbn vbp vcn vcp vdd vss bias_gen
 * frame plan
 * Each frame integrates, resets the hold for two ticks, idles for one, samples for one, idles for
 * one and resets the photodiode for 108. The first frame samples the photodiode at 0.35 V and the
-* second at 1.55 V, and the hold node floats through each long photodiode reset.
+* second at 1.55 V, and the hold node floats through each long photodiode reset. The third frame
+* integrates at 6 nA with no hold reset and no sample, so pd saturates below ground while the
+* hold keeps the second frame's value.
 .param tick=10u
 .param edge=2n
 .param lead=100u
 .param integration=2.2m
 .param frame={integration + 110*tick}
 .param cpd=8p
-.param cpd_total={cpd + 32f}
+.param cpd_total={cpd + 0.1p + 32f}
+.param current_saturated=6n
 .param step_time={lead + frame - 2*tick}
+.param third={lead + 2*frame}
+.param stop_time={third + cpd_total*vdd/current_saturated + 1.8m}
 .csparam tick={tick}
 .csparam lead={lead}
 .csparam integration={integration}
 .csparam frame={frame}
+.csparam third={third}
+.csparam stop_time={stop_time}
 
 * photodiode
-* The current steps inside the photodiode reset that ends the first frame.
+* The current steps inside the photodiode reset that ends each of the first two frames.
 .param current_bottom={cpd_total*(vdd - 0.35)/integration}
 .param current_top={cpd_total*(vdd - 1.55)/integration}
-ipd pd vss pwl(0 {current_bottom} {step_time} {current_bottom} {step_time + 1u} {current_top})
-cpd pd vss {cpd}
+ipd pd vss pwl(0 {current_bottom} {step_time} {current_bottom} {step_time + 1u} {current_top}
++ {step_time + frame} {current_top} {step_time + frame + 1u} {current_saturated})
+xphotodiode pd vss photodiode
 
 * controls through standard-cell buffers
-vrst_pd_b rst_pd_b_drive 0 pulse(0 {vdd} {lead} {edge} {edge} {integration + 2*tick} {frame})
-vrst_hold rst_hold_drive 0 pulse(0 {vdd} {lead + integration - 3*tick} {edge} {edge} {2*tick} {frame})
-vsample sample_drive 0 pulse(0 {vdd} {lead + integration} {edge} {edge} {tick} {frame})
+vrst_pd_b rst_pd_b_drive 0 pwl(0 0 {lead} 0 {lead + edge} {vdd}
++ {lead + integration + 2*tick} {vdd} {lead + integration + 2*tick + edge} 0
++ {lead + frame} 0 {lead + frame + edge} {vdd}
++ {lead + frame + integration + 2*tick} {vdd} {lead + frame + integration + 2*tick + edge} 0
++ {third} 0 {third + edge} {vdd})
+vrst_hold rst_hold_drive 0 pwl(0 0
++ {lead + integration - 3*tick} 0 {lead + integration - 3*tick + edge} {vdd}
++ {lead + integration - tick} {vdd} {lead + integration - tick + edge} 0
++ {lead + frame + integration - 3*tick} 0 {lead + frame + integration - 3*tick + edge} {vdd}
++ {lead + frame + integration - tick} {vdd} {lead + frame + integration - tick + edge} 0)
+vsample sample_drive 0 pwl(0 0
++ {lead + integration} 0 {lead + integration + edge} {vdd}
++ {lead + integration + tick} {vdd} {lead + integration + tick + edge} 0
++ {lead + frame + integration} 0 {lead + frame + integration + edge} {vdd}
++ {lead + frame + integration + tick} {vdd} {lead + frame + integration + tick + edge} 0)
 xbuffer_rst_pd_b rst_pd_b_drive vss vss vdd vdd rst_pd_b sky130_fd_sc_hd__buf_2
 xbuffer_rst_hold rst_hold_drive vss vss vdd vdd rst_hold sky130_fd_sc_hd__buf_2
 xbuffer_sample sample_drive vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
@@ -53,8 +73,7 @@ xload out vdd vss stimulator
 xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(xchannel.hold)
-let stop_time = lead + 2*frame
+save v(xchannel.hold) v(pd)
 tran 100n $&stop_time 0 5u
 
 * held value from the start of the photodiode reset, 10 us after the sample opens, to 1 ms later
@@ -69,12 +88,25 @@ foreach k 0 1
   let vend[$k] = vend_$k
 end
 
-* a plot of its own, so the two values are not written against the time scale
+* held value over 1 ms from 0.5 ms after pd falls through ground in the third frame
+meas tran pd_zero when v(pd)=0 fall=1 from=$&third
+let begin = pd_zero + 0.5m
+let finish = begin + 1m
+meas tran vstart_saturated find v(xchannel.hold) at=$&begin
+meas tran vend_saturated find v(xchannel.hold) at=$&finish
+meas tran pd_lowest min v(pd) from=$&begin to=$&finish
+
+* plots of their own, so the values are not written against the time scale
+set wr_singlescale
+set wr_vecnames
 setplot new
 let vstart = tran1.vstart
 let vend = tran1.vend
-set wr_singlescale
-set wr_vecnames
 wrdata droop.txt vstart vend
+setplot new
+let vstart = tran1.vstart_saturated
+let vend = tran1.vend_saturated
+let pd_lowest = tran1.pd_lowest
+wrdata droop_saturated.txt vstart vend pd_lowest
 .endc
 .end

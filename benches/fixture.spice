@@ -124,3 +124,11 @@ cpd14 pd14 vss 8p
 gpd15 pd15 vss light vss 0.8n
 cpd15 pd15 vss 8p
 .ends
+
+* Photodiode with a junction
+* A 10 um square n+ junction beside the 8 pF, so that light past saturation takes pd a few hundred
+* mV below ground as in a real photodiode. It adds about 0.1 pF near 1 V of reverse bias.
+.subckt photodiode pd vss
+cpd pd vss 8p
+xjunction vss pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+.ends

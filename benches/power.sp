@@ -1,6 +1,7 @@
-* Channel power: the array through one 21.41 ms frame at code 16, light on one channel
+* Channel power: the array through one 21.41 ms frame at code 16, every hold starting in the held span
 .include spice/channel.spice
 .include spice/array.spice
+.include benches/fixture.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -11,40 +12,27 @@ vref_half_source vref_half_source 0 {vdd - 0.48}
 rref vref_source vref 10k
 rref_half vref_half_source vref_half 10k
 
-* Photodiodes
-* Channel 0 swings about 1 V in 20 ms, and the others sit at the 0.1 nA floor.
-ipd0 pd0 vss 0.4n
-cpd0 pd0 vss 8p
-ipd1 pd1 vss 0.1n
-cpd1 pd1 vss 8p
-ipd2 pd2 vss 0.1n
-cpd2 pd2 vss 8p
-ipd3 pd3 vss 0.1n
-cpd3 pd3 vss 8p
-ipd4 pd4 vss 0.1n
-cpd4 pd4 vss 8p
-ipd5 pd5 vss 0.1n
-cpd5 pd5 vss 8p
-ipd6 pd6 vss 0.1n
-cpd6 pd6 vss 8p
-ipd7 pd7 vss 0.1n
-cpd7 pd7 vss 8p
-ipd8 pd8 vss 0.1n
-cpd8 pd8 vss 8p
-ipd9 pd9 vss 0.1n
-cpd9 pd9 vss 8p
-ipd10 pd10 vss 0.1n
-cpd10 pd10 vss 8p
-ipd11 pd11 vss 0.1n
-cpd11 pd11 vss 8p
-ipd12 pd12 vss 0.1n
-cpd12 pd12 vss 8p
-ipd13 pd13 vss 0.1n
-cpd13 pd13 vss 8p
-ipd14 pd14 vss 0.1n
-cpd14 pd14 vss 8p
-ipd15 pd15 vss 0.1n
-cpd15 pd15 vss 8p
+* Frame plan
+* A first frame of 100 ticks samples every channel, so the measured frame at code 16 starts with
+* its holds in the held span instead of near ground. The first frame's pd reset lets go at 0.1 ms
+* (tick 0), the hold is reset at ticks 97 and 98, sampled at tick 100, and the pd reset comes back
+* at tick 102. The measured frame starts at 1.3 ms with N = 2000 ticks of 10 us. The hold is
+* reset at ticks N-3 and N-2, sampled at tick N, the pd reset comes back at N+2 and the second
+* look runs from N+101 to N+141, where the frame ends 21.41 ms after its start.
+.param tick=10u edge=2n
+.param first=0.1m first_ticks=100
+.param start=1.3m ticks=2000
+.param cpd_total={8p + 32f}
+.csparam start={start}
+.csparam finish={start + (ticks + 141)*tick}
+
+* Scene
+* The light takes the brightest channel to 0.35 V at the end of each integration and the dimmest
+* to 0.22 V below the supply. It steps inside the first frame's pd reset.
+.param light_first={cpd_total*(vdd - 0.35)/(first_ticks*tick)/1n}
+.param light_frame={cpd_total*(vdd - 0.35)/(ticks*tick)/1n}
+vlight light 0 pwl(0 {light_first} {start - 10*tick} {light_first} {start - 10*tick + 1u} {light_frame})
+xscene pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 light vss scene
 
 xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
@@ -52,38 +40,8 @@ xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + rst_pd_b rst_hold sample ref_sel vref vref_half vdd vss array
 
 * Stimulator inputs
-xstimulator0 vdd out0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator0 out0 vss 0.15p
-xstimulator1 vdd out1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator1 out1 vss 0.15p
-xstimulator2 vdd out2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator2 out2 vss 0.15p
-xstimulator3 vdd out3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator3 out3 vss 0.15p
-xstimulator4 vdd out4 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator4 out4 vss 0.15p
-xstimulator5 vdd out5 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator5 out5 vss 0.15p
-xstimulator6 vdd out6 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator6 out6 vss 0.15p
-xstimulator7 vdd out7 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator7 out7 vss 0.15p
-xstimulator8 vdd out8 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator8 out8 vss 0.15p
-xstimulator9 vdd out9 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator9 out9 vss 0.15p
-xstimulator10 vdd out10 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator10 out10 vss 0.15p
-xstimulator11 vdd out11 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator11 out11 vss 0.15p
-xstimulator12 vdd out12 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator12 out12 vss 0.15p
-xstimulator13 vdd out13 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator13 out13 vss 0.15p
-xstimulator14 vdd out14 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator14 out14 vss 0.15p
-xstimulator15 vdd out15 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cstimulator15 out15 vss 0.15p
+xload out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd vss
++ stimulators
 
 * Comparator receivers
 xreceive0 sat0 vss vss vdd vdd sat_cell0 sky130_fd_sc_hd__buf_1
@@ -103,16 +61,20 @@ xreceive13 sat13 vss vss vdd vdd sat_cell13 sky130_fd_sc_hd__buf_1
 xreceive14 sat14 vss vss vdd vdd sat_cell14 sky130_fd_sc_hd__buf_1
 xreceive15 sat15 vss vss vdd vdd sat_cell15 sky130_fd_sc_hd__buf_1
 
-* Frame at code 16
-* The photodiode reset lets go at 1 ms (tick 0 of the frame, N = 2000 ticks of 10 us). The hold
-* is reset at ticks N-3 and N-2, sampled at tick N, the photodiode reset comes back at N+2 and
-* the second look runs from N+101 to N+141, where the frame ends at 21.41 ms after its start.
-.param tick=10u start=1m ticks=2000 edge=2n
-vrst_pd_b rst_pd_b_in 0 pwl(0 0 {start} 0 {start+edge} {vdd}
+* Controls
+vrst_pd_b rst_pd_b_in 0 pwl(0 0 {first} 0 {first+edge} {vdd}
++ {first+(first_ticks+2)*tick} {vdd} {first+(first_ticks+2)*tick+edge} 0
++ {start} 0 {start+edge} {vdd}
 + {start+(ticks+2)*tick} {vdd} {start+(ticks+2)*tick+edge} 0)
-vrst_hold rst_hold_in 0 pwl(0 0 {start+(ticks-3)*tick} 0 {start+(ticks-3)*tick+edge} {vdd}
+vrst_hold rst_hold_in 0 pwl(0 0
++ {first+(first_ticks-3)*tick} 0 {first+(first_ticks-3)*tick+edge} {vdd}
++ {first+(first_ticks-1)*tick} {vdd} {first+(first_ticks-1)*tick+edge} 0
++ {start+(ticks-3)*tick} 0 {start+(ticks-3)*tick+edge} {vdd}
 + {start+(ticks-1)*tick} {vdd} {start+(ticks-1)*tick+edge} 0)
-vsample sample_in 0 pwl(0 0 {start+ticks*tick} 0 {start+ticks*tick+edge} {vdd}
+vsample sample_in 0 pwl(0 0
++ {first+first_ticks*tick} 0 {first+first_ticks*tick+edge} {vdd}
++ {first+(first_ticks+1)*tick} {vdd} {first+(first_ticks+1)*tick+edge} 0
++ {start+ticks*tick} 0 {start+ticks*tick+edge} {vdd}
 + {start+(ticks+1)*tick} {vdd} {start+(ticks+1)*tick+edge} 0)
 vref_sel ref_sel_in 0 pwl(0 0 {start+(ticks+101)*tick} 0 {start+(ticks+101)*tick+edge} {vdd}
 + {start+(ticks+141)*tick} {vdd} {start+(ticks+141)*tick+edge} 0)
@@ -122,14 +84,38 @@ xdrive_sample sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xdrive_ref_sel ref_sel_in vss vss vdd vdd ref_sel sky130_fd_sc_hd__buf_2
 
 .control
-save i(vsupply) vdd pd0 xarray.xchannel0.hold
-tran 10u 22.5m 0 50u
-meas tran supply_current avg i(vsupply) from=1m to=22.41m
-meas tran supply_voltage avg v(vdd) from=1m to=22.41m
+* channel 0 sinks, the follower's and the comparator's four, which carry all its supply current
+save i(vsupply) vdd
+save @m.xarray.xchannel0.xfollower.xsink.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
+save xarray.xchannel0.hold xarray.xchannel6.hold xarray.xchannel13.hold
+let stop_time = finish + 1m
+tran 10u $&stop_time 0 50u
+
+meas tran supply_current avg i(vsupply) from=$&start to=$&finish
+meas tran supply_voltage avg v(vdd) from=$&start to=$&finish
 let array_uw = -1e6 * supply_voltage * supply_current
 let channel_uw = array_uw / 16
 echo "array_uw = $&array_uw"
 echo "channel_uw = $&channel_uw"
+
+meas tran follower_current avg @m.xarray.xchannel0.xfollower.xsink.msky130_fd_pr__nfet_01v8[id] from=$&start to=$&finish
+let comparator_sinks = @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr__nfet_01v8[id]
++ + @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
++ + @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
++ + @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
+meas tran comparator_current avg comparator_sinks from=$&start to=$&finish
+let follower_ua = 1e6 * follower_current
+let comparator_ua = 1e6 * comparator_current
+echo "follower_ua = $&follower_ua"
+echo "comparator_ua = $&comparator_ua"
+
+* held values of the brightest and the dimmest channel as the measured frame starts
+meas tran hold_bright_v find v(xarray.xchannel6.hold) at=$&start
+meas tran hold_dim_v find v(xarray.xchannel13.hold) at=$&start
 rusage all
 .endc
 .end

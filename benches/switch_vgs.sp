@@ -1,5 +1,4 @@
 * Sample switch gate-source voltage and device stress of both bootstrapped switches
-.include spice/channel.spice
 
 .option reltol=1e-5
 
@@ -69,7 +68,23 @@ xbuffer_sample sample_drive vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 vthreshold threshold vss 0.25
 rthreshold threshold vcmp 10k
 
-xchannel pd out sat rst_pd_b rst_hold sample vcmp vbn vbp vcn vcp vdd vss channel
+* channel blocks at the top level
+* The channel's own netlist is not included, so that signoff finds the sample core written here
+* and renames its probes once the core is drawn.
+xpd_reset pd rst_pd_b vdd pd_reset
+xcore pd hold sample vdd vss sample_core
+xhold_reset hold vdd rst_hold vdd vss boot_switch
+xfollower hold out vbn vdd vss sf_buffer
+xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+
+* estimated wiring of the channel, none on hold, which stays inside the drawn core
+cwire_pd pd vss 20f
+cwire_out out vss 40f
+cwire_vcmp vcmp vss 20f
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_vcn vcn vss 20f
+cwire_vcp vcp vss 20f
 
 * stimulator input and the standard-cell input on sat
 xstimulator vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -77,12 +92,12 @@ cstimulator out vss 0.15p
 xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(xchannel.hold) v(xchannel.xcore.xswitch.bottom)
-save v(xchannel.xcore.xswitch.gate) v(xchannel.xcore.xswitch.onb) v(xchannel.xcore.xswitch.ond)
-save v(xchannel.xcore.xswitch.select) v(xchannel.xcore.xswitch.select_mid) v(xchannel.xcore.xswitch.top)
-save v(xchannel.xhold_reset.bottom) v(xchannel.xhold_reset.gate) v(xchannel.xhold_reset.onb)
-save v(xchannel.xhold_reset.ond) v(xchannel.xhold_reset.select) v(xchannel.xhold_reset.select_mid)
-save v(xchannel.xhold_reset.top)
+save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xcore.xswitch.bottom)
+save v(xcore.xswitch.gate) v(xcore.xswitch.onb) v(xcore.xswitch.ond)
+save v(xcore.xswitch.select) v(xcore.xswitch.select_mid) v(xcore.xswitch.top)
+save v(xhold_reset.bottom) v(xhold_reset.gate) v(xhold_reset.onb)
+save v(xhold_reset.ond) v(xhold_reset.select) v(xhold_reset.select_mid)
+save v(xhold_reset.top)
 tran 100n $&stop_time 0 5u
 
 let pd_min_v = vecmin(v(pd))
@@ -91,11 +106,11 @@ echo "pd_min_v = $&pd_min_v"
 * waveforms for the gate-source voltage and the terminal stress of every device
 set wr_singlescale
 set wr_vecnames
-wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(xchannel.hold)
-+ v(xchannel.xcore.xswitch.bottom) v(xchannel.xcore.xswitch.gate) v(xchannel.xcore.xswitch.onb)
-+ v(xchannel.xcore.xswitch.ond) v(xchannel.xcore.xswitch.select) v(xchannel.xcore.xswitch.select_mid)
-+ v(xchannel.xcore.xswitch.top) v(xchannel.xhold_reset.bottom) v(xchannel.xhold_reset.gate)
-+ v(xchannel.xhold_reset.onb) v(xchannel.xhold_reset.ond) v(xchannel.xhold_reset.select)
-+ v(xchannel.xhold_reset.select_mid) v(xchannel.xhold_reset.top)
+wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold)
++ v(xcore.xswitch.bottom) v(xcore.xswitch.gate) v(xcore.xswitch.onb)
++ v(xcore.xswitch.ond) v(xcore.xswitch.select) v(xcore.xswitch.select_mid)
++ v(xcore.xswitch.top) v(xhold_reset.bottom) v(xhold_reset.gate)
++ v(xhold_reset.onb) v(xhold_reset.ond) v(xhold_reset.select)
++ v(xhold_reset.select_mid) v(xhold_reset.top)
 .endc
 .end

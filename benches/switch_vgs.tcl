@@ -4,26 +4,20 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set waves [measure::table [file join [measure::run_dir] switch_vgs.txt]]
 lassign [measure::mos_devices [file join [file dirname [info script]] .. spice boot_switch.spice] boot_switch] ports devices
 
-measure::report vgs_max_v [measure::switch_vgs [measure::column $waves v(xchannel.xcore.xswitch.gate)] \
-    [measure::column $waves v(pd)] [measure::column $waves v(xchannel.hold)]]
-measure::report vgs_hold_reset_max_v [measure::switch_vgs [measure::column $waves v(xchannel.xhold_reset.gate)] \
-    [measure::column $waves v(xchannel.hold)] [measure::column $waves v(vdd)]]
+measure::report vgs_max_v [measure::switch_vgs [measure::probe $waves xcore.xswitch.gate] \
+    [measure::probe $waves pd] [measure::probe $waves hold]]
+measure::report vgs_hold_reset_max_v [measure::switch_vgs [measure::probe $waves xhold_reset.gate] \
+    [measure::probe $waves hold] [measure::probe $waves vdd]]
 
 # Both instances, connected as in the channel (ports: in out on vdd vss)
 set worst [dict create thin 0.0 thick 0.0]
 foreach {label prefix connections} {
-    sample      xchannel.xcore.xswitch  {pd xchannel.hold sample vdd vss}
-    hold_reset  xchannel.xhold_reset    {xchannel.hold vdd rst_hold vdd vss}
+    sample      xcore.xswitch  {pd hold sample vdd vss}
+    hold_reset  xhold_reset    {hold vdd rst_hold vdd vss}
 } {
-    foreach device $devices {
-        lassign $device name drain gate source bulk model
-        set terminals {}
-        foreach node [list $drain $gate $source $bulk] {
-            lappend terminals [measure::node_wave $waves $prefix $ports $connections $node]
-        }
-        set stress [measure::terminal_stress {*}$terminals]
+    foreach entry [measure::device_stress $waves $prefix $ports $connections $devices] {
+        lassign $entry name kind stress
         measure::report stress_${label}_[string range $name 1 end]_v $stress
-        set kind [expr {[string match *g5v0d10v5* $model] ? "thick" : "thin"}]
         if {$stress > [dict get $worst $kind]} {
             dict set worst $kind $stress
         }

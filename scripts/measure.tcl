@@ -235,6 +235,22 @@ proc measure::mos_devices {path subckt} {
     return [list $ports $devices]
 }
 
+# Waveform of a net under its schematic name, v(xcore.xswitch.gate), or under the name it takes
+# once the cell is extracted flat below the instance written in the deck, v(xcore.xswitch_gate)
+proc measure::probe {columns net} {
+    set names [list v($net)]
+    set parts [split $net .]
+    if {[llength $parts] > 2} {
+        lappend names v([lindex $parts 0].[join [lrange $parts 1 end] _])
+    }
+    foreach name $names {
+        if {[dict exists $columns $name]} {
+            return [dict get $columns $name]
+        }
+    }
+    error "no column [join $names " or "] (have: [dict keys $columns])"
+}
+
 # Waveform of a node inside an instance: ports map to outer nets, other nodes take the prefix
 proc measure::node_wave {columns prefix ports connections node} {
     set index [lsearch -exact $ports $node]
@@ -246,7 +262,23 @@ proc measure::node_wave {columns prefix ports connections node} {
     if {$net eq "0"} {
         return [lrepeat [llength [lindex [dict values $columns] 0]] 0.0]
     }
-    return [column $columns v($net)]
+    return [probe $columns $net]
+}
+
+# Worst terminal voltage of each MOS of one instance: a list of {name kind stress}, where kind is
+# thick for a g5v0d10v5 device and thin otherwise
+proc measure::device_stress {columns prefix ports connections devices} {
+    set result {}
+    foreach device $devices {
+        lassign $device name drain gate source bulk model
+        set terminals {}
+        foreach node [list $drain $gate $source $bulk] {
+            lappend terminals [node_wave $columns $prefix $ports $connections $node]
+        }
+        set kind [expr {[string match *g5v0d10v5* $model] ? "thick" : "thin"}]
+        lappend result [list $name $kind [terminal_stress {*}$terminals]]
+    }
+    return $result
 }
 
 # Worst voltage over time across the channel and junction terminal pairs of one MOS

@@ -115,6 +115,23 @@ check node_wave_port [expr {$source eq {0.2 0.3 0.4}}] $source
 check node_wave_inner [expr {$gate eq {0.0 3.6 0.0}}] $gate
 check node_wave_ground [expr {$bulk eq {0.0 0.0 0.0}}] $bulk
 check node_wave_unknown [fails {measure::node_wave $waves y $ports $connections gate}]
+
+# probes under the schematic's dotted name and the extracted cell's flattened one
+set probes [dict create v(a) {1 2} v(xcore.xswitch_gate) {3 4} v(xcore.xswitch.top) {5 6} v(xcore.xswitch_top) {7 8}]
+check probe_top_level [expr {[measure::probe $probes a] eq {1 2}}]
+check probe_flattened [expr {[measure::probe $probes xcore.xswitch.gate] eq {3 4}}]
+check probe_dotted_first [expr {[measure::probe $probes xcore.xswitch.top] eq {5 6}}]
+check probe_neither [fails {measure::probe $probes xcore.xswitch.bottom}]
+check probe_no_flattening_at_top [fails {measure::probe [dict create v(xcore_gate) {1}] xcore.gate}]
+set flat [measure::node_wave [dict create v(b) {1} v(x.y_mid) {2}] x.y $ports $connections mid]
+check node_wave_flattened [expr {$flat eq {2}}] $flat
+
+# stress of each device, thin and thick told apart by model
+set stresses [measure::device_stress $waves x $ports $connections $devices]
+check device_stress_thin [expr {[lindex $stresses 0 0] eq "xlow" && [lindex $stresses 0 1] eq "thin"}] $stresses
+check device_stress_thick [expr {[lindex $stresses 1 0] eq "xhigh" && [lindex $stresses 1 1] eq "thick"}] $stresses
+check device_stress_low [near [lindex $stresses 0 2] 1.8 1e-12] $stresses
+check device_stress_high [near [lindex $stresses 1 2] 3.3 1e-12] $stresses
 check stress_gate_source [near [measure::terminal_stress $drain $gate $source $bulk] 3.3 1e-12]
 check stress_reversed [near [measure::terminal_stress $source $gate $drain $bulk] 3.3 1e-12]
 check stress_drain_bulk [near [measure::terminal_stress {2.5 0} {1 1} {1 1} {0 0}] 2.5 1e-12]
@@ -141,6 +158,14 @@ check post_linearity_missing [fails {post linearity.tcl droop_both}]
 
 set figures [post droop.tcl droop_both]
 check post_droop [near [dict get $figures droop_mv] 12.0 1e-4] $figures
+check post_droop_saturated [near [dict get $figures droop_saturated_mv] 15.0 1e-4] $figures
+check post_droop_pd_saturated [near [dict get $figures pd_saturated_v] -0.25 1e-9] $figures
+set figures [post droop.tcl droop_rising]
+check post_droop_second [near [dict get $figures droop_mv] 2.0 1e-4] $figures
+check post_droop_saturated_rising [near [dict get $figures droop_saturated_mv] 30.0 1e-4] $figures
+check post_droop_pd_saturated_second [near [dict get $figures pd_saturated_v] -0.31 1e-9] $figures
+check post_droop_no_pd_column [fails {post droop.tcl droop_unsaturated}]
+check post_droop_no_saturated_file [fails {post droop.tcl droop_only}]
 
 set figures [post offset.tcl offset_positive]
 check post_offset_positive [near [dict get $figures offset_mv] 3.0 1e-4] $figures
@@ -163,9 +188,15 @@ set figures [post switch_vgs.tcl switch_vgs_known]
 check post_switch_vgs [near [dict get $figures vgs_max_v] 2.4 1e-9] $figures
 check post_switch_vgs_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
 check post_switch_stress [near [dict get $figures stress_sample_switch_v] 2.4 1e-9] $figures
-check post_switch_thin [near [dict get $figures stress_thin_max_v] 2.4 1e-9] $figures
+check post_switch_thin [near [dict get $figures stress_thin_max_v] 0.0 1e-9] $figures
 check post_switch_thick [near [dict get $figures stress_thick_max_v] 3.4 1e-9] $figures
-check post_switch_headroom [near [dict get $figures thin_headroom_v] -0.6 1e-9] $figures
+check post_switch_headroom [near [dict get $figures thin_headroom_v] 1.8 1e-9] $figures
+set figures [post switch_vgs.tcl switch_vgs_flat]
+check post_switch_flat_vgs [near [dict get $figures vgs_max_v] 2.2 1e-9] $figures
+check post_switch_flat_stress [near [dict get $figures stress_sample_switch_v] 2.2 1e-9] $figures
+check post_switch_flat_thick [near [dict get $figures stress_thick_max_v] 3.2 1e-9] $figures
+check post_switch_flat_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
+check post_switch_neither [fails {post switch_vgs.tcl switch_vgs_neither}]
 check post_switch_missing [fails {post switch_vgs.tcl droop_both}]
 
 set figures [post bias_startup.tcl startup_known]
