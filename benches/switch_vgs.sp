@@ -94,10 +94,10 @@ xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 .control
 save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xcore.xswitch.bottom)
 save v(xcore.xswitch.gate) v(xcore.xswitch.onb) v(xcore.xswitch.ond)
-save v(xcore.xswitch.select) v(xcore.xswitch.select_mid) v(xcore.xswitch.top)
+save v(xcore.xswitch.select) v(xcore.xswitch.select_mid) v(xcore.xswitch.top) v(xcore.xswitch.middle)
 save v(xhold_reset.bottom) v(xhold_reset.gate) v(xhold_reset.onb)
 save v(xhold_reset.ond) v(xhold_reset.select) v(xhold_reset.select_mid)
-save v(xhold_reset.top)
+save v(xhold_reset.top) v(xhold_reset.middle)
 tran 100n $&stop_time 0 5u
 
 let pd_min_v = vecmin(v(pd))
@@ -109,8 +109,8 @@ set wr_vecnames
 wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold)
 + v(xcore.xswitch.bottom) v(xcore.xswitch.gate) v(xcore.xswitch.onb)
 + v(xcore.xswitch.ond) v(xcore.xswitch.select) v(xcore.xswitch.select_mid)
-+ v(xcore.xswitch.top) v(xhold_reset.bottom) v(xhold_reset.gate)
++ v(xcore.xswitch.top) v(xcore.xswitch.middle) v(xhold_reset.bottom) v(xhold_reset.gate)
 + v(xhold_reset.onb) v(xhold_reset.ond) v(xhold_reset.select)
-+ v(xhold_reset.select_mid) v(xhold_reset.top)
++ v(xhold_reset.select_mid) v(xhold_reset.top) v(xhold_reset.middle)
 .endc
 .end

@@ -46,11 +46,15 @@ Gate above the substrate
    gate-source voltage. The stress figures of ``switch_vgs`` therefore leave the gate-bulk pair
    out and count drain, gate, source and junction pairs.
 
-Hold leakage while the next photodiode saturates (*open*)
-   If the next integration drives pd to about 0 V, the sample switch sits at Vgs = 0 against the
-   hold node and leaks 8 to 17 pA at ff, 70 C, which is up to 0.1 V over a 20 ms frame. The
-   droop row (1 ms with pd held at the supply) does not see it. It will matter for the model row
-   in saturated frames. A longer switch (L = 0.3 um still gives about 4 kohm) is the likely fix.
+Hold leakage while the next photodiode saturates
+   A saturated photodiode settles about 0.22 V below ground on its own junction. With the gate of
+   the sample switch at vss, the thick switch then sits at Vgs = +0.22 V against pd and drained
+   the hold by 0.37 to 1.23 V in 1 ms at 70 C (``droop_saturated_mv`` of ``droop``). A longer
+   switch only buys a factor of a few. Holding the middle of a split switch at vss made even the
+   normal droop 76 mV, because the thick device leaks about 150 pA at Vgs = 0 at ff, 70 C. The
+   switch is now two halves in series whose middle ``xguard`` pulls to the supply while the cell
+   is off, so the half on the hold side sits below Vgs = -0.6 V. The saturated case now droops
+   2.1 to 2.8 mV in 1 ms and the linearity figure stays below 0.09 mV.
 
 Droop figure and gmin
    About 90% of the simulated droop comes from ngspice's default gmin of 1e-12 S across each

@@ -13,10 +13,14 @@ xon_b_p onb on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.
 xon_d_n ond onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon_d_p ond onb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switch
-* Narrow, so its channel charge stays near 1 fC. Its gate rises to about 3.6 V above the
-* substrate, but only while the channel is inverted, so the oxide sees the gate-source voltage.
-xswitch out gate in vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch, split
+* Two halves in series. While the cell is off, xguard holds their middle at the supply, so the
+* half on out sits at Vgs below -0.6 V even when a saturated photodiode pulls in below ground,
+* and out does not leak into in. xguard follows ond, so it lets go before the switch closes and
+* takes hold only after the gate pull-down has started.
+xswitch_in middle gate in vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch_out out gate middle vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xguard middle ond vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bottom plate
 * xinput sits at Vgs = 0 against in whenever the cell is off, so it is long
