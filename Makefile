@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim clean
+.PHONY: all deps test main signoff sim layout layout-png clean
 
 all: $(COSIM)
 
@@ -30,6 +30,17 @@ main: deps all
 
 signoff: deps all
 	signoff run $(CONFIG)
+
+# Sample core layout from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sample_core.tcl </dev/null
+	@test -s build/layout/sample_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/sample_core.gds doc/sample_core_layout.png
 
 # One bench at one corner: make sim BENCH=linearity CORNER=ss_cold
 sim: deps all

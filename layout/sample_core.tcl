@@ -1,0 +1,264 @@
+# Sample core layout from the kit's device generators, coordinates in um
+
+units microns
+snap internal
+cellname create sample_core
+load sample_core
+
+set devices [dict create]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Kit device with its origin at (x, y). gencell puts the lower left corner of the device's
+# fixed box at the cursor box, so place it at 0, 0 first and move it by the difference.
+proc place {name device x y args} {
+    global devices
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] fx fy
+    select cell $name
+    lassign [box values] bx by
+    move to [expr {$bx + $x + $fx}]um [expr {$by + $y + $fy}]um
+    select clear
+    dict set devices $name [dict create x $x y $y {*}$args kind [string range $device 0 3]]
+}
+
+proc device {name key} {
+    global devices
+    return [dict get $devices $name $key]
+}
+
+# Terminal lanes in m1, 0.3 um wide. L and R are the diffusion strips, G the gate pad.
+proc terminal_x {name side} {
+    set offset [expr {[device $name l] / 2.0 + 0.35}]
+    switch $side {
+        L {return [expr {[device $name x] - $offset}]}
+        R {return [expr {[device $name x] + $offset}]}
+        G {return [device $name x]}
+    }
+}
+
+proc terminal_y {name side toward} {
+    set y [device $name y]
+    if {$side ne "G"} {
+        return $y
+    }
+    set reach [expr {[device $name w] / 2.0 + ([device $name kind] eq "nfet" ? 0.2 : 0.25)}]
+    return [expr {$toward > $y ? $y + $reach : $y - $reach}]
+}
+
+# Centre of the guard ring's li on the side facing y
+proc guard_y {name toward} {
+    set y [device $name y]
+    set reach [expr {[device $name w] / 2.0 + ([device $name kind] eq "nfet" ? 0.965 : 1.01)}]
+    return [expr {$toward > $y ? $y + $reach : $y - $reach}]
+}
+
+proc lane {x y1 y2} {
+    rect metal1 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+}
+
+proc contact {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc mcon {x y} {contact mcon $x $y 0.17}
+proc via1 {x y} {contact via1 $x $y 0.3}
+proc via2 {x y} {contact metal2 $x $y 0.5; contact metal3 $x $y 0.5; contact via2 $x $y 0.4}
+proc via3 {x y} {contact metal3 $x $y 0.5; contact metal4 $x $y 0.5; contact via3 $x $y 0.4}
+
+# One net on an m2 track at height y: a lane from each terminal (NAME.SIDE) and a via on the track
+proc track {y terminals {more {}}} {
+    set xs $more
+    foreach terminal $terminals {
+        lassign [split $terminal .] name side
+        set x [terminal_x $name $side]
+        set start [terminal_y $name $side $y]
+        set end [expr {$y > $start ? $y + 0.25 : $y - 0.25}]
+        lane $x $start $end
+        via1 $x $y
+        lappend xs $x
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+}
+
+# Tie a guard ring to the lane that crosses it
+proc tie {name side toward} {
+    mcon [terminal_x $name $side] [guard_y $name $toward]
+}
+
+# Substrate tap ring, li on the tap with m1 only where a lane lands
+proc tap_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
+        rect mvpsubdiff $a $b $c $d
+        rect locali [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
+        rect mvpsubdiffcont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
+    }
+}
+
+proc pin {name layer x y} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+}
+
+
+# NMOS row
+place xon_b_n nfet_g5v0d10v5 0 0 w 0.42 l 0.5 nf 1
+place xon_d_n nfet_g5v0d10v5 3.4 0 w 1 l 0.5 nf 1
+place xselect_on nfet_g5v0d10v5 6.8 0 w 1 l 0.5 nf 1
+place xselect nfet_g5v0d10v5 10.2 0 w 1 l 0.5 nf 1
+place xpulldown nfet_g5v0d10v5 13.6 0 w 1 l 0.5 nf 1
+place xbottom nfet_g5v0d10v5 17.0 0 w 1 l 0.5 nf 1
+place xinput nfet_g5v0d10v5 21.7 0 w 0.42 l 3 nf 1
+place xswitch nfet_g5v0d10v5 26.4 0 w 1 l 0.5 nf 1
+
+# PMOS row, bulk on vdd
+place xon_b_p pfet_g5v0d10v5 1.7 6.5 w 0.84 l 0.5 nf 1
+place xon_d_p pfet_g5v0d10v5 4.7 6.5 w 2 l 0.5 nf 1
+
+# PMOS row, bulk on top
+place xrelease pfet_g5v0d10v5 12.0 6.5 w 0.42 l 0.5 nf 1
+place xtop pfet_g5v0d10v5 15.0 6.5 w 0.42 l 1 nf 1
+place xprecharge pfet_g5v0d10v5 18.4 6.5 w 0.42 l 0.5 nf 1
+
+# one n-well for each bulk net, 4 um apart
+rect nwell 0.16 4.015 6.24 8.985
+rect nwell 10.46 4.805 19.94 8.195
+
+# boost array, 3 by 3, bottom plates joined in m3
+foreach row {0 1 2} {
+    foreach column {0 1 2} {
+        place xboost_[expr {3 * $row + $column + 1}] cap_mim_m3_1 [expr {15.0 + 5.8 * $column}] [expr {14.5 + 5.0 * $row}] w 3.4 l 3.4
+    }
+}
+place xgate_cap cap_mim_m3_1 8.0 14.5 w 3.4 l 3.4
+
+# hold array, 2 by 2, bottom plates joined in m3
+foreach row {0 1} {
+    foreach column {0 1} {
+        place xhold_[expr {2 * $row + $column + 1}] cap_mim_m3_1 [expr {40.2 + 18.2 * $column}] [expr {4.5 + 17.6 * $row}] w 15.8 l 15.8
+    }
+}
+
+
+# substrate ring around the transistors
+tap_ring -2.6 -3.6 29.0 11.6
+
+# middle tracks
+# gate and top stay above the NMOS row, pd and hold below it, so the gate's 3.5 V swing
+# does not reach the held value through the wiring.
+track 2.3 {xon_b_n.R xon_d_n.G xpulldown.G xbottom.G xon_b_p.R xon_d_p.G}
+track 3.0 {xon_b_n.G xselect_on.G xon_b_p.G}
+track 3.0 {xselect.R xrelease.R xtop.G}
+track 3.0 {xbottom.R xinput.L} {20.3}
+track 3.7 {xon_d_n.R xselect.G xon_d_p.R}
+track 3.7 {xpulldown.R xinput.G xswitch.G xrelease.G xtop.R xprecharge.G}
+track 4.4 {xselect_on.R xselect.L}
+
+# north tracks, PMOS bulk ties where the lanes cross the guard rings
+track 9.6 {xon_b_p.L xon_d_p.L xprecharge.L}
+track 10.3 {xrelease.L xtop.L xprecharge.R} {14.25}
+foreach name {xon_b_p xon_d_p xrelease xtop} {
+    tie $name L 10
+}
+tie xprecharge R 10
+
+# south tracks
+track -2.3 {xinput.R xswitch.L}
+track -2.3 {xswitch.R} {29.85}
+
+# NMOS sources to the ring
+foreach name {xon_b_n xon_d_n xselect_on xpulldown xbottom} {
+    set x [terminal_x $name L]
+    lane $x 0 -3.5
+    tie $name L -10
+    mcon $x -3.35
+}
+
+
+# boost top plates: a tab from each unit to the bars between rows
+rect metal4 11.4 16.74 28.2 17.26
+rect metal4 11.4 21.74 28.2 22.26
+rect metal4 11.4 16.74 11.9 22.26
+foreach column {0 1 2} {
+    set x [expr {15.0 + 5.8 * $column - 0.73}]
+    rect metal4 [expr {$x - 0.5}] 15.9 [expr {$x + 0.5}] 17.0
+    rect metal4 [expr {$x - 0.5}] 17.0 [expr {$x + 0.5}] 18.1
+    rect metal4 [expr {$x - 0.5}] 22.0 [expr {$x + 0.5}] 23.1
+}
+rect metal3 12.37 12.6 29.23 26.4
+
+# top: from the first boost unit down to its track
+# Every m3 island that is not a bottom plate keeps 1.34 um from the MIM layer (capm.11).
+rect metal4 14.0 10.9 14.5 13.1
+via3 14.25 11.15
+rect metal3 14.0 10.05 14.5 11.4
+via2 14.25 10.3
+
+# bottom: boost plates down to the xbottom / xinput track
+rect metal3 20.05 2.8 20.55 12.7
+via2 20.3 3.0
+
+# gate: gate unit down to its track
+rect metal4 8.2 10.9 8.7 13.1
+via3 8.45 11.15
+rect metal3 8.2 10.9 12.55 11.4
+rect metal3 12.05 3.7 12.55 11.4
+via2 12.3 3.7
+
+# gate unit bottom plate to the ring
+rect metal3 5.4 11.1 6.4 12.7
+mcon 5.65 11.35
+mcon 6.15 11.35
+via1 5.65 11.35
+rect metal1 5.4 11.1 6.4 11.6
+rect metal2 5.4 11.1 6.4 11.6
+via2 6.15 11.35
+
+# hold top plates: a tab from each unit to the bar between rows
+rect metal4 29.6 13.0 58.7 13.6
+rect metal4 37.97 12.1 40.97 13.1
+rect metal4 56.17 12.1 59.17 13.1
+rect metal4 37.97 13.5 40.97 14.5
+rect metal4 56.17 13.5 59.17 14.5
+rect metal3 31.37 -3.6 67.23 30.2
+
+# hold: bar down to the xswitch track
+rect metal4 29.6 -2.55 30.1 13.6
+via3 29.85 -2.3
+via2 29.85 -2.3
+
+# ring to the hold bottom plates
+rect metal3 27.5 -3.6 31.7 -3.1
+mcon 27.75 -3.35
+mcon 28.25 -3.35
+via1 27.75 -3.35
+rect metal1 27.5 -3.6 28.5 -3.1
+rect metal2 27.5 -3.6 28.5 -3.1
+via2 28.25 -3.35
+
+
+# ports and probed nets
+pin pd metal2 24.7 -2.3
+pin hold metal4 29.85 5.0
+pin sample metal2 3.4 3.0
+pin vdd metal2 8.0 9.6
+pin vss metal3 29.5 -3.35
+pin xswitch_gate metal2 20.0 3.7
+pin xswitch_top metal2 16.0 10.3
+pin xswitch_bottom metal2 18.5 3.0
+pin xswitch_onb metal2 8.0 2.3
+pin xswitch_ond metal2 7.0 3.7
+pin xswitch_select metal2 13.5 3.0
+pin xswitch_select_mid metal2 8.5 4.4
+
+
+select top cell
+file mkdir build/layout
+gds write build/layout/sample_core.gds
+quit -noprompt
