@@ -4,16 +4,17 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim crossings clean
+.PHONY: all deps test main signoff sim layout layout-png crossings clean
 
-all: $(COSIM)
+all: $(COSIM) layout
 
 # Debian packages that the scripts call; ngspice, Icarus and signoff come with the machine
 deps:
 	@command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
-	@for tool in ngspice $(IVERILOG) signoff; do \
+	@for tool in ngspice $(IVERILOG) magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 
 $(COSIM): rtl/alr_ctrl.sv benches/cosim/alr_bench.sv | deps
 	@mkdir -p $(dir $@)
@@ -30,6 +31,17 @@ main: deps all
 
 signoff: deps all
 	signoff run $(CONFIG)
+
+# Sample core layout from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: | deps
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sample_core.tcl </dev/null
+	@test -s build/layout/sample_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/sample_core.gds doc/sample_core_layout.png
 
 # One bench at one corner: make sim BENCH=linearity CORNER=ss_cold
 sim: deps all
