@@ -115,7 +115,8 @@ place xselect nfet_g5v0d10v5 10.2 0 w 1 l 0.5 nf 1
 place xpulldown nfet_g5v0d10v5 13.6 0 w 1 l 0.5 nf 1
 place xbottom nfet_g5v0d10v5 17.0 0 w 1 l 0.5 nf 1
 place xinput nfet_g5v0d10v5 21.7 0 w 0.42 l 3 nf 1
-place xswitch nfet_g5v0d10v5 26.4 0 w 1 l 0.5 nf 1
+place xswitch_in nfet_g5v0d10v5 26.4 0 w 1 l 0.5 nf 1
+place xswitch_out nfet_g5v0d10v5 29.8 0 w 1 l 0.5 nf 1
 
 # PMOS row, bulk on vdd
 place xon_b_p pfet_g5v0d10v5 1.7 6.5 w 0.84 l 0.5 nf 1
@@ -126,9 +127,13 @@ place xrelease pfet_g5v0d10v5 12.0 6.5 w 0.42 l 0.5 nf 1
 place xtop pfet_g5v0d10v5 15.0 6.5 w 0.42 l 1 nf 1
 place xprecharge pfet_g5v0d10v5 18.4 6.5 w 0.42 l 0.5 nf 1
 
+# PMOS guard of the switch middle, bulk on vdd
+place xguard pfet_g5v0d10v5 28.1 6.5 w 0.42 l 0.5 nf 1
+
 # one n-well for each bulk net, 4 um apart
 rect nwell 0.16 4.015 6.24 8.985
 rect nwell 10.46 4.805 19.94 8.195
+rect nwell 26.16 4.805 30.04 8.195
 
 # boost array, 3 by 3, bottom plates joined in m3
 foreach row {0 1 2} {
@@ -141,13 +146,13 @@ place xgate_cap cap_mim_m3_1 8.0 14.5 w 3.4 l 3.4
 # hold array, 2 by 2, bottom plates joined in m3
 foreach row {0 1} {
     foreach column {0 1} {
-        place xhold_[expr {2 * $row + $column + 1}] cap_mim_m3_1 [expr {40.2 + 18.2 * $column}] [expr {4.5 + 17.6 * $row}] w 15.8 l 15.8
+        place xhold_[expr {2 * $row + $column + 1}] cap_mim_m3_1 [expr {43.6 + 18.2 * $column}] [expr {4.5 + 17.6 * $row}] w 15.8 l 15.8
     }
 }
 
 
 # substrate ring around the transistors
-tap_ring -2.6 -3.6 29.0 11.6
+tap_ring -2.6 -3.6 32.4 11.6
 
 # middle tracks
 # gate and top stay above the NMOS row, pd and hold below it, so the gate's 3.5 V swing
@@ -157,20 +162,23 @@ track 3.0 {xon_b_n.G xselect_on.G xon_b_p.G}
 track 3.0 {xselect.R xrelease.R xtop.G}
 track 3.0 {xbottom.R xinput.L} {20.3}
 track 3.7 {xon_d_n.R xselect.G xon_d_p.R}
-track 3.7 {xpulldown.R xinput.G xswitch.G xrelease.G xtop.R xprecharge.G}
+track 3.7 {xpulldown.R xinput.G xswitch_in.G xswitch_out.G xrelease.G xtop.R xprecharge.G}
 track 4.4 {xselect_on.R xselect.L}
+track 4.4 {xswitch_in.R xswitch_out.L xguard.L}
+track 5.1 {xon_d_p.R xguard.G}
 
 # north tracks, PMOS bulk ties where the lanes cross the guard rings
-track 9.6 {xon_b_p.L xon_d_p.L xprecharge.L}
+track 9.6 {xon_b_p.L xon_d_p.L xprecharge.L xguard.R}
 track 10.3 {xrelease.L xtop.L xprecharge.R} {14.25}
 foreach name {xon_b_p xon_d_p xrelease xtop} {
     tie $name L 10
 }
 tie xprecharge R 10
+tie xguard R 10
 
 # south tracks
-track -2.3 {xinput.R xswitch.L}
-track -2.3 {xswitch.R} {29.85}
+track -2.3 {xinput.R xswitch_in.L}
+track -2.3 {xswitch_out.R} {33.25}
 
 # NMOS sources to the ring
 foreach name {xon_b_n xon_d_n xselect_on xpulldown xbottom} {
@@ -221,34 +229,34 @@ rect metal2 5.4 11.1 6.4 11.6
 via2 6.15 11.35
 
 # hold top plates: a tab from each unit to the bar between rows
-rect metal4 29.6 13.0 58.7 13.6
-rect metal4 37.97 12.1 40.97 13.1
-rect metal4 56.17 12.1 59.17 13.1
-rect metal4 37.97 13.5 40.97 14.5
-rect metal4 56.17 13.5 59.17 14.5
-rect metal3 31.37 -3.6 67.23 30.2
+rect metal4 33.0 13.0 62.1 13.6
+rect metal4 41.37 12.1 44.37 13.1
+rect metal4 59.57 12.1 62.57 13.1
+rect metal4 41.37 13.5 44.37 14.5
+rect metal4 59.57 13.5 62.57 14.5
+rect metal3 34.77 -3.6 70.63 30.2
 
 # hold: bar down to the xswitch track
-rect metal4 29.6 -2.55 30.1 13.6
-via3 29.85 -2.3
-via2 29.85 -2.3
+rect metal4 33.0 -2.55 33.5 13.6
+via3 33.25 -2.3
+via2 33.25 -2.3
 
 # ring to the hold bottom plates
-rect metal3 27.5 -3.6 31.7 -3.1
-mcon 27.75 -3.35
-mcon 28.25 -3.35
-via1 27.75 -3.35
-rect metal1 27.5 -3.6 28.5 -3.1
-rect metal2 27.5 -3.6 28.5 -3.1
-via2 28.25 -3.35
+rect metal3 30.9 -3.6 35.1 -3.1
+mcon 31.15 -3.35
+mcon 31.65 -3.35
+via1 31.15 -3.35
+rect metal1 30.9 -3.6 31.9 -3.1
+rect metal2 30.9 -3.6 31.9 -3.1
+via2 31.65 -3.35
 
 
 # ports and probed nets
 pin pd metal2 24.7 -2.3
-pin hold metal4 29.85 5.0
+pin hold metal4 33.25 5.0
 pin sample metal2 3.4 3.0
 pin vdd metal2 8.0 9.6
-pin vss metal3 29.5 -3.35
+pin vss metal3 32.9 -3.35
 pin xswitch_gate metal2 20.0 3.7
 pin xswitch_top metal2 16.0 10.3
 pin xswitch_bottom metal2 18.5 3.0
@@ -256,6 +264,7 @@ pin xswitch_onb metal2 8.0 2.3
 pin xswitch_ond metal2 7.0 3.7
 pin xswitch_select metal2 13.5 3.0
 pin xswitch_select_mid metal2 8.5 4.4
+pin xswitch_middle metal2 28.3 4.4
 
 
 select top cell

@@ -9,10 +9,9 @@ xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
 
 * estimated wiring
 * pd runs about 100 um from the photodiode pad, out about 200 um to the stimulator input, and
-* vcmp and the bias lines about 100 um across the cell, all near 0.2 fF/um. hold stays inside the
-* drawn core and reaches the follower over a short hop.
+* vcmp and the bias lines about 100 um across the cell, all near 0.2 fF/um. hold is drawn in the
+* core and extracted with it.
 cwire_pd pd vss 20f
-cwire_hold hold vss 5f
 cwire_out out vss 40f
 cwire_vcmp vcmp vss 20f
 cwire_vbn vbn vss 20f
