@@ -187,13 +187,15 @@ check post_system_missing [fails {post system.tcl system_window 1.8 system.txt s
 set figures [post switch_vgs.tcl switch_vgs_known]
 check post_switch_vgs [near [dict get $figures vgs_max_v] 2.4 1e-9] $figures
 check post_switch_vgs_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
-check post_switch_stress [near [dict get $figures stress_sample_switch_v] 2.4 1e-9] $figures
+check post_switch_stress_in [near [dict get $figures stress_sample_switch_in_v] 2.4 1e-9] $figures
+check post_switch_stress_out [near [dict get $figures stress_sample_switch_out_v] 2.4 1e-9] $figures
+check post_switch_guard [near [dict get $figures stress_sample_guard_v] 1.8 1e-9] $figures
 check post_switch_thin [near [dict get $figures stress_thin_max_v] 0.0 1e-9] $figures
 check post_switch_thick [near [dict get $figures stress_thick_max_v] 3.4 1e-9] $figures
 check post_switch_headroom [near [dict get $figures thin_headroom_v] 1.8 1e-9] $figures
 set figures [post switch_vgs.tcl switch_vgs_flat]
 check post_switch_flat_vgs [near [dict get $figures vgs_max_v] 2.2 1e-9] $figures
-check post_switch_flat_stress [near [dict get $figures stress_sample_switch_v] 2.2 1e-9] $figures
+check post_switch_flat_stress [near [dict get $figures stress_sample_switch_in_v] 2.2 1e-9] $figures
 check post_switch_flat_thick [near [dict get $figures stress_thick_max_v] 3.2 1e-9] $figures
 check post_switch_flat_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
 check post_switch_neither [fails {post switch_vgs.tcl switch_vgs_neither}]
