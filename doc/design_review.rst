@@ -97,3 +97,86 @@ row says so.
      - The bench also ramps the supply over 10 ms, and the project's own rows hold the final current
        near its design value after both ramps and the slow start-up time to 100 us.
      - ``bias_startup``: rows ``bias_startup_slow`` and ``bias_current``
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+The first cut was read and run again on a clean clone, its blocks' shortest benches at the crossing
+corners among them, and the plan for the drawn core and the model was read against the sign-off
+tool's manual. R12 to R21 are the faults shown there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Each decision carries the mismatch of the channel follower and the replica follower, native
+       devices of 0.42 by 0.9 um, 23 mV of sigma at the comparator input. A channel 56 mV low at
+       ss_cold brings the window ratio under 2 and the R1 limit cycle back.
+     - breaks function on some dies
+     - See the decision-path change below (R22 on).
+     - rows ``decision_sigma_saturation`` and ``decision_sigma_half``
+   * - R13
+     - The power bench measured its only frame from the operating point, with the hold nodes near
+       0.04 V and the followers drawing 0.34 uA of their 2 uA, and printed 4.34 uW a channel.
+     - wrong figure on a locked row
+     - A short first frame samples every channel inside the held span and the measured frame starts
+       from those values. The bench prints the follower and comparator currents beside the power.
+     - ``channel_power``
+   * - R14
+     - A saturated photodiode falls below ground, which put 2.23 V across the 1.8 V main switch, and
+       control edges kicked the cell's inverters to 2.0 to 2.06 V at ff_hot.
+     - device overstress
+     - Every device of ``boot_switch`` and the photodiode reset is a g5v0d10v5. A clamp on pd was
+       not used (R21). The saturated photodiode then made the thick switch leak the hold away, which
+       the split switch with its guarded middle node fixes.
+     - rows ``thin_device_stress``, ``thick_device_stress`` and ``hold_leakage_saturated``
+   * - R15
+     - The comparator offset was run only at the saturation threshold's common mode.
+     - unverified function
+     - Offset at the half-span common mode as a row of its own.
+     - row ``comparator_offset_half``
+   * - R16
+     - The kit's MIM generator draws at most 30 by 30 um, so a 31.6 um hold capacitor can't be drawn.
+     - blocks the layout
+     - Four 15.8 um hold units, nine 3.4 um boost units and one 3.4 um gate unit, as repeated
+       instances.
+     - core.toml LVS
+   * - R17
+     - Once the core is extracted flat, the probes inside the switch change name, so switch_vgs would
+       lose its gate and stress columns.
+     - breaks a locked row
+     - switch_vgs instantiates sample_core at its top level with the channel's other blocks beside
+       it. The inner nets are labelled in the layout, and the measurement reads the dotted or the
+       flattened name, with tests on both headers.
+     - ``switch_vgs`` on the extracted core; tests of ``measure::probe``
+   * - R18
+     - A configuration listing sample_core alone can't find boot_switch, and listing boot_switch
+       too fails the row, because its bench holds a listed cell with no layout.
+     - blocks the work
+     - spice/sample_core.spice includes boot_switch.spice, and core.toml lists sample_core alone.
+     - core.toml
+   * - R19
+     - A planted fault in boot_switch.spice reaches only the hold-reset instance once the sample
+       switch is extracted, and one in sample_core.spice reaches nothing simulated.
+     - fault not caught
+     - The circuit fault is aimed at the source follower, which stays schematic.
+     - ``[[fault]]`` entries of grisel.toml
+   * - R20
+     - The model takes its parameters again from the faulted circuit, so a slip that moves only a
+       parameter leaves the model's error where it was.
+     - fault not caught
+     - The model bench prints its parameters and project rows bound them (planned with the model).
+     - pending with the model
+   * - R21
+     - A photodiode clamp on a fixed gate bias moves by about 0.18 V over the corners, so it either
+       leaks far above the 10 pA budget at ff_hot or lets pd below ground at ss_cold.
+     - breaks a budget
+     - No clamp. The main switch and the photodiode reset are thick-oxide devices instead, and the
+       switch's guarded middle node keeps the hold from leaking into a saturated photodiode.
+     - ``thick_device_stress`` and ``hold_leakage_saturated``
