@@ -1,5 +1,9 @@
 * Held value against photodiode voltage at 13 levels in one transient
-.include spice/channel.spice
+.include spice/pd_reset.spice
+.include spice/sample_core.spice
+.include spice/sf_buffer.spice
+.include spice/comparator.spice
+.include spice/bias_gen.spice
 .include benches/fixture.spice
 
 * At reltol=1e-4 the solver can ring on the sample line through a whole sample, which moves that
@@ -47,7 +51,22 @@ xbuffer_sample sample_drive vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 vthreshold threshold vss 0.25
 rthreshold threshold vcmp 10k
 
-xchannel pd out sat rst_pd_b rst_hold sample vcmp vbn vbp vcn vcp vdd vss channel
+* channel
+* The core sits at the top level, so this deck also serves the drawn core's own sign-off. hold
+* carries the core's extracted wiring, and pd and out keep the estimates of their runs to the
+* photodiode pad and the stimulator.
+xpd_reset pd rst_pd_b vdd pd_reset
+xcore pd hold sample vdd vss sample_core
+xhold_reset hold vdd rst_hold vdd vss boot_switch
+xfollower hold out vbn vdd vss sf_buffer
+xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+cwire_pd pd vss 20f
+cwire_out out vss 40f
+cwire_vcmp vcmp vss 20f
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_vcn vcn vss 20f
+cwire_vcp vcp vss 20f
 
 * loads
 xload out vdd vss stimulator
@@ -74,7 +93,7 @@ while k < count
 end
 alter @ipd[pwl] = steps
 
-save v(pd) v(xchannel.hold)
+save v(pd) v(hold)
 let stop_time = lead + count*frame
 tran 100n $&stop_time 0 5u
 
@@ -86,7 +105,7 @@ while k < count
   let closing = lead + k*frame + integration
   let settled = closing + 2*tick
   meas tran vpd_$&k find v(pd) at=$&closing
-  meas tran vhold_$&k find v(xchannel.hold) at=$&settled
+  meas tran vhold_$&k find v(hold) at=$&settled
   let vpd[k] = vpd_$&k
   let vhold[k] = vhold_$&k
   let k = k + 1
