@@ -94,6 +94,29 @@ Slow DC sweeps
    about 35 s a sample. The offset deck sweeps in two passes, 0.5 mV steps over +-25 mV and then
    10 uV steps over +-1 mV around the trip point, at about 3 s a sample.
 
+Sample core layout
+------------------
+
+Devices off their places
+   The first build of ``layout/sample_core.tcl`` had 70 Magic DRC errors, because the devices
+   landed away from where the script put them. The fixed box that ``cellname list property``
+   returns is already in microns, and the script had scaled it as internal units. It now uses
+   the value as it comes.
+
+MIM spacing of via islands (capm.11)
+   The m3 islands that carry gate, top and hold up to their plates sat within 1.34 um of a MIM
+   top plate. The gate and top islands moved below the arrays and the hold array moved right.
+
+Via enclosure and ring contacts
+   via2 and via3 lacked enclosure on their upper metal (met3.4, met4.3), and the tap ring's li was
+   too narrow over its corner contacts (li.5). The via procedures now paint pads on both metals,
+   and the ring's li is wider.
+
+Extra capacitance under the MIM plates
+   Magic extracts about 100 fF from hold to vss and 20 fF across the boost array on top of the
+   MIM devices themselves, which lowers the held gain from 0.80 to 0.79 at tt. We keep Magic's
+   extraction as the sign-off netlist.
+
 Controller link
 ---------------
 
