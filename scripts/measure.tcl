@@ -310,3 +310,31 @@ proc measure::switch_vgs {gate side_a side_b} {
     }
     return $worst
 }
+
+# y at x, interpolated linearly between the two samples around it; xs must run one way
+proc measure::value_at {xs ys x} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "value_at: needs matching x and y with at least 2 points"
+    }
+    set direction 0
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] {
+        set step [expr {$x1 > $x0 ? 1 : ($x1 < $x0 ? -1 : 0)}]
+        if {$step == 0 || ($direction != 0 && $step != $direction)} {
+            error "value_at: x does not run one way"
+        }
+        set direction $step
+    }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {($x0 - $x) * ($x1 - $x) <= 0} {
+            return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+        }
+    }
+    error "value_at: $x lies outside the samples"
+}
+
+# Trip of a decision on a swept input: the input where the decision crosses level, and the
+# compared node (the comparator input) at that input. Returns {input compared}
+proc measure::trip {inputs decisions compared level} {
+    set input [crossing $inputs $decisions $level]
+    return [list $input [value_at $inputs $compared $input]]
+}

@@ -15,12 +15,19 @@ xlow_p vref ref_sel selected vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xhalf_n vref_half ref_sel selected vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhalf_p vref_half sel_b selected vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica follower, 4 uA
-* Two copies of the channel's follower and two of its sink, so the shift matches the channels.
+* replica follower, 5.2 uA
+* Two copies of the channel's follower, string and sink, so the shift matches the channels.
 * We repeat the devices rather than draw them twice as wide because the native model changes bin
 * at 0.7 um and the sink's threshold depends on width, either of which leaves a shift error.
-xfollower_1 vdd selected vcmp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfollower_2 vdd selected vcmp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_1 vcmp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink_2 vcmp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_1 vdd selected source_1 vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xshift_1_1 source_1 shift_1_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
+xshift_1_2 shift_1_1 shift_1_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
+xshift_1_3 shift_1_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
+xsink_1 vcmp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xfollower_2 vdd selected source_2 vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xshift_2_1 source_2 shift_2_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
+xshift_2_2 shift_2_1 shift_2_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
+xshift_2_3 shift_2_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
+xsink_2 vcmp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

@@ -72,6 +72,20 @@ check crossing_falling [near [measure::crossing {0 1 2} {1.8 1.2 0} 0.9] 1.25 1e
 check crossing_first [near [measure::crossing {0 1 2 3} {0 1 0 1} 0.5] 0.5 1e-12]
 check crossing_none [fails {measure::crossing {0 1 2} {0 0.1 0.2} 0.9}]
 
+# value at a point, and the trip of a swept decision
+check value_at_rising [near [measure::value_at {0 1 2} {0.5 0.7 1.3} 1.5] 1.0 1e-12]
+check value_at_falling [near [measure::value_at {2 1 0} {1.3 0.7 0.5} 1.5] 1.0 1e-12]
+check value_at_sample [near [measure::value_at {0 1 2} {0.5 0.7 1.3} 1.0] 0.7 1e-12]
+check value_at_outside [fails {measure::value_at {0 1 2} {0.5 0.7 1.3} 2.5}]
+check value_at_turning [fails {measure::value_at {0 2 1} {0.5 0.7 1.3} 1.5}]
+check value_at_mismatched [fails {measure::value_at {0 1 2} {0.5 0.7} 1.5}]
+lassign [measure::trip {0.63 0.64 0.65} {1.8 1.8 0.0} {0.334 0.342 0.35} 0.9] input compared
+check trip_input [near $input 0.645 1e-12] $input
+check trip_compared [near $compared 0.346 1e-12] $compared
+lassign [measure::trip {0.65 0.64 0.63} {0.0 1.8 1.8} {0.35 0.342 0.334} 0.9] input compared
+check trip_reversed [expr {[near $input 0.645 1e-12] && [near $compared 0.346 1e-12]}] "$input $compared"
+check trip_never [fails {measure::trip {0.63 0.64 0.65} {1.8 1.8 1.8} {0.334 0.342 0.35} 0.9}]
+
 # settle time against a known exponential: within 5% after ln(20) time constants
 set times {}
 set values {}
@@ -172,6 +186,16 @@ check post_offset_positive [near [dict get $figures offset_mv] 3.0 1e-4] $figure
 set figures [post offset.tcl offset_negative]
 check post_offset_negative [near [dict get $figures offset_mv] -1.0 1e-4] $figures
 check post_offset_no_vdd [fails {post offset.tcl offset_positive garbage}]
+
+set figures [post decision.tcl decision_known]
+check post_decision_sat [near [dict get $figures decision_sat_mv] 2.0 1e-6] $figures
+check post_decision_half [near [dict get $figures decision_half_mv] -2.4 1e-6] $figures
+check post_decision_held_sat [near [dict get $figures held_sat_mv] 2.5 1e-6] $figures
+check post_decision_held_half [near [dict get $figures held_half_mv] -3.0 1e-6] $figures
+check post_decision_cm_sat [near [dict get $figures cm_sat_v] 0.35 1e-9] $figures
+check post_decision_cm_half [near [dict get $figures cm_half_v] 0.92 1e-9] $figures
+check post_decision_missing [fails {post decision.tcl decision_missing}]
+check post_decision_garbled [fails {post decision.tcl decision_garbled}]
 
 set figures [post system.tcl system_window]
 check post_system_position [near [dict get $figures window_position] 0.5 1e-6] $figures
