@@ -66,9 +66,9 @@ foreach name sat half
     let output = v(out)
     wrdata decision_{$name}_ref.txt threshold common output
 
-    let start = v(held) - 150m
-    let stop = v(held) + 150m
-    dc vheld $&start $&stop 2m
+    let start = v(held) - 300m
+    let stop = v(held) + 300m
+    dc vheld $&start $&stop 4m
     meas dc held_centre find v(held) when v(sat)=$level
     let low = held_centre - 3m
     let high = held_centre + 3m
