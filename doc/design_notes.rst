@@ -72,9 +72,36 @@ Folding sinks in moderate inversion
 
 Native follower length
    nfet_03v3_nvt is modelled only for L from 0.5 to 0.9 um, so the plan's follower of L = 1 um
-   does not simulate. The channel follower is W = 0.42 um, L = 0.9 um, and the replica in
-   ref_buffer repeats that device and its sink twice instead of drawing them twice as wide,
-   because a wider device falls in another model bin and shifted by 1.5 mV at ss.
+   does not simulate. Every follower has L = 0.9 um, and the replica in ref_buffer repeats the
+   channel's follower, string and sink twice instead of drawing them twice as wide, because a
+   wider device falls in another model bin and shifted by 1.5 mV at ss.
+
+Follower mismatch in the decision path
+   With followers of 0.42 by 0.9 um, a 30-sample run of the channel follower against the replica
+   gave 22 to 23 mV of sigma at the comparator input, against 1.8 mV for the comparator alone.
+   A channel 56 mV low at ss_cold takes the window ratio under 2 and the code cycles between 1
+   and 2. The followers are now 16 um wide, which brings the decision path (rows
+   ``decision_sigma_saturation`` and ``decision_sigma_half``) to 4.0 to 4.2 mV with the seeds
+   that CI uses. A second draw of 30 at tt gave 3.5 mV.
+
+Wide followers out of the comparator's range
+   A 16 um native at 2 uA runs near its threshold and shifts by only 0.03 to 0.15 V. At sf,
+   1.62 V, 0 C that put the half-span threshold at 1.06 V on the comparator, whose tail current
+   starts to fall at 0.95 V there. More follower current does little (twice the current adds
+   about 25 mV). Three res_high_po units of about 33 kohm each now sit between the follower
+   source and its output, and the sink current follows the bias reference, which scales as 1/R,
+   so the shift is 0.21 to 0.47 V at both thresholds over the corners and crossings.
+
+Level shift multiplies the sink's mismatch
+   With the old 8/4 sink and narrow resistors the decision sigma rose from 3.5 to 5.2 mV, because
+   a sink current error appears across the string. The sink is now 16/8 and the resistors
+   1.41 um wide. The larger sink draws 2.6 uA instead of 2.0 uA at tt, so the channel power rose
+   from 7.6 to 8.5 uW.
+
+Slower bias start-up
+   The wider sinks add about 1700 um2 of gate to vbn. At ss_cold the reference current now
+   settles 26 us after a 10 us supply ramp ends (36.2 us from the start), against 20 us before.
+   The row's limit is 100 us, so the bias generator is not changed.
 
 pfet_01v8 threshold
    pfet_01v8 has a threshold near 1.05 V at L = 4 um, which leaves no headroom at 1.62 V. The
@@ -85,9 +112,10 @@ Model check at ss
    (negative Pclm). The start-up pull-up uses W = 0.5 um.
 
 Reference level at ff_hot
-   The half-span threshold reaches the comparator at 1.146 V at ff_hot, above the planned common
-   mode of 1.0 V. The offset run at ff_hot with the input at 1.15 V gives the same sigma, so the
-   comparator is not changed.
+   With the first followers the half-span threshold reached the comparator at 1.146 V at ff_hot,
+   above the planned common mode of 1.0 V. With the level shift it sits at 0.72, 0.92 and
+   1.13 V at ss_cold, tt and ff_hot (``cm_half_v`` of the ``decision`` bench), and the row
+   ``comparator_offset_half`` runs the offset there.
 
 Slow DC sweeps
    Under HSPICE compatibility every DC point of the comparator fell back to gmin stepping, at
@@ -145,6 +173,11 @@ Solver ringing on the sample line
    moved that frame's held value by up to 0.5 mV and made the linearity figure depend on the
    level order. The linearity deck runs at ``reltol=1e-5``, where the held values agree within a
    few uV with tighter settings, and ``switch_vgs`` uses the same setting.
+
+Decision search window
+   Under the planted narrow-follower fault the trip sat up to 151 mV from the threshold, beyond
+   the decision bench's coarse sweep of 150 mV either side, and one sample gave no figure. The
+   coarse sweep now covers 300 mV either side in the same number of steps.
 
 Code read-back in the whole-circuit decks
    ngspice 45 took ``meas ... find v(code3)*8+v(code2)*4+...`` as the name of one vector and

@@ -77,9 +77,11 @@ row says so.
      - The comparator common mode at the half-span threshold at ss_cold came to 0.97 V against a
        range of 1.0 V.
      - breaks margin
-     - The follower runs at 0.1 to 0.2 V of overdrive, which brings the half-span threshold to 0.70
-       to 0.85 V at the comparator.
-     - ``system`` at ss_cold, which uses both thresholds
+     - The follower's shift keeps the comparator inputs low. With today's level-shifted followers
+       (R22) the ``decision`` bench puts the half-span threshold at 0.72, 0.92 and 1.13 V on the
+       comparator at ss_cold, tt and ff_hot, inside its input range, which ends near 1.05 V at
+       ss_cold and above 1.7 V at ff_hot.
+     - ``system`` at ss_cold, which uses both thresholds; ``comparator_offset_half``
    * - R10
      - The all-corner ``system`` run only walks down to code 1, the counter's lower stop. A
        comparator stuck at "saturated" would walk the same way and pass, so no slow or fast corner
@@ -180,3 +182,45 @@ tool's manual. R12 to R21 are the faults shown there.
      - No clamp. The main switch and the photodiode reset are thick-oxide devices instead, and the
        switch's guarded middle node keeps the hold from leaking into a saturated photodiode.
      - ``thick_device_stress`` and ``hold_leakage_saturated``
+
+Review of the decision-path change
+----------------------------------
+
+The fix of R12 changed the architecture, so the changed plan went to one reviewer who had no part
+in it and got only the requirements and the plan. The plan made the channel and replica followers
+16 um wide and restored their shift with a string of three res_high_po units above a 16/8 sink.
+The reviewer ran the follower pairs and the comparator at the three corners and four crossings and
+found no fault that breaks a limit or a function. Three cases break margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The plan gave the follower at least 0.29 V across drain and source at the top of the span.
+       At sf, 1.62 V, 70 C it is 0.156 V, and 0.110 V with the hold at the supply, about 0.08 V
+       over saturation.
+     - breaks margin
+     - Figure corrected. The follower stays in saturation at every corner and crossing, so the
+       design is not changed.
+     - operating points of the built cells at the corners and crossings; ``decision`` at every
+       corner
+   * - R23
+     - The plan gave the level shift as 0.25 to 0.42 V. It is 0.21 V at vref at sf, 1.62 V, 70 C
+       and up to 0.47 V at vref_half at ss, 1.98 V, 0 C.
+     - breaks margin
+     - Range corrected to 0.21 to 0.47 V. Both ends keep the comparator inside its input range
+       and the sink at least 0.15 V over saturation at 1.62 V.
+     - ``decision`` (``cm_sat_v``, ``cm_half_v``) and ``comparator_offset_half``
+   * - R24
+     - The wider sinks add about 1700 um2 of gate to vbn, so the bias start-up after a 10 us ramp at
+       ss_cold grows from 19.5 to 26.2 us after the ramp, past the 20 us budget.
+     - breaks margin on a budget
+     - The limit is 100 us and the row holds at every corner and crossing, so the budget is
+       restated at 30 us and the bias generator is not changed.
+     - ``bias_startup`` at every corner; crossings
