@@ -2,22 +2,26 @@
 
 Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY130 (sky130A). Each
 channel resets its photodiode to the supply, lets it integrate, and shares its charge with a 2 pF
-MIM hold capacitor through a bootstrapped NMOS switch, so the held value is a linear share of the
-photodiode voltage with a gain near 0.8 over the 0.35 to 1.55 V span. A native source follower
-drives the held value to the stimulator, and a comparator on every channel tells a small
-SystemVerilog controller when the brightest photodiode has left its linear span. The controller
-steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there.
+MIM hold capacitor through a bootstrapped switch, so the held value is a linear share of the
+photodiode voltage with a gain near 0.8 over the 0.35 to 1.55 V span. The switch is built of
+thick-oxide devices and split in two, with its middle held at the supply while it is off, so a
+saturated photodiode below ground can neither overstress it nor drain the hold. The sample core
+(the switch with its boost and hold capacitors) is drawn in Magic and signed off from its extracted
+layout. A 16 um native source follower with a resistor level shift drives the held value to the
+stimulator, and a comparator on every channel tells a small SystemVerilog controller when the
+brightest photodiode has left its linear span. The controller steps the integration time by
+1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there.
 
 ```
       vdd                          vdd              vref    vref_half
        |                            |                  \     /
   [pd_reset] <- rst_pd_b    [boot_switch] <- rst_hold  [ref_buffer] <- ref_sel
-       |                            |                      |
-       pd ---[sample_core: boot_switch + 2 pF MIM]--- hold  |  vcmp (shared)
-       |            ^ sample                          |    |
-  photodiode                                   [sf_buffer] |
-  0.1-6 nA, 8 pF                                      |    |
-                                                     out --+--> stimulator input
+       |                            |                      |  (two replica followers)
+       pd ---[sample_core: boot_switch + 4 x 0.5 pF MIM]--- hold
+       |            ^ sample         (drawn, extracted)     |    |
+  photodiode                                   [sf_buffer] |  vcmp (shared)
+  0.1-6 nA, 8 pF                  native 16/0.9 + 100 kohm |    |
+                                                     out --+----+--> stimulator input
                                                       |    |
                                                    [comparator] --> sat[i]
 
@@ -28,51 +32,72 @@ steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/grisel.toml` on commit 7cc7f43 (2026-12-22),
-from the files `build/signoff/grisel/spec/values.csv` and `table.md` that it writes. All are from
-the schematic. The core is not drawn yet, so the linearity and droop rows, which the specification
-judges on the extracted layout, have no extracted figure. No figure comes from the model yet.
+Every figure below comes from one run of `.ci/run` on commit a6c92ab (2026-12-22), which ran
+`signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are read from the files
+`build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv` that it writes.
+
+A bench that holds the sample core simulates it from its extracted layout, with the other blocks
+from their schematics. The netlist column says which. signoff's own table for grisel.toml words
+every met row "met on the schematic", although its run notes list sample_core as extracted in those
+benches, and the core's own run labels its figure "layout". No figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0069 | 0.0042 | 0.0078 | schematic | met on the schematic, extracted core pending |
-| Droop over 1 ms at 70 C (mV) | at most 20 | 2.54 | 2.20 | 2.99 | schematic | met on the schematic, extracted core pending |
-| Sample switch gate-source voltage (V) | at most 1.98 | 1.669 | 1.489 | 1.829 | schematic | met |
+| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0145 | 0.0194 | 0.0969 | extracted core | met |
+| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0139 | 0.0209 | 0.0952 | extracted core | met |
+| Droop over 1 ms at 70 C (mV) | at most 20 | 2.28 | 1.97 | 2.68 | extracted core | met |
+| Sample switch gate-source voltage (V) | at most 1.98 | 1.635 | 1.469 | 1.777 | extracted core | met |
 | Comparator offset sigma, 30 samples (mV) | at most 5 | 1.79 | 1.81 | 1.77 | schematic | met |
-| Channel power (uW) | at most 15 | 4.34 | | | schematic | met |
+| Channel power (uW) | at most 15 | 8.45 | | | extracted core | met |
 | Model against transistors (mV) | at most 1 | | | | | pending, no model yet |
-| Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.771 | | | schematic | met |
-| Whole circuit from reset, window position (`system`) | 0 to 1 | 0.587 | 0.510 | 0.634 | schematic | met |
-| Bias start-up, 10 us supply ramp (us) | at most 100 | 19.9 | 29.9 | 18.2 | schematic | met |
+| Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.776 | | | extracted core | met |
+| Whole circuit from reset, window position (`system`) | 0 to 1 | 0.597 | 0.523 | 0.642 | extracted core | met |
+| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.1 | 36.2 | 20.2 | schematic | met |
 | Logic bench, reset test and routed slack | | | | | | pending |
+
+The core's own configuration, signoff/core.toml, passes KLayout's and Magic's DRC with no error,
+matches LVS (29 devices and 5 ports), and extracts 177 fF of wiring on 2495 um2. Its planted fault
+(a hold unit left off the top-plate strap) is caught by LVS. signoff/core.toml ends SIGNOFF PASS.
 
 The project adds rows of its own in signoff/grisel.toml. They all come from the same run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.864 | 0.856 | 0.871 | met |
-| Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | met |
-| Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | met |
-| Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | met |
-| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | -0.285 | -0.297 | -0.245 | missed, pending |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 4.06 | 4.14 | 3.98 | schematic | met |
+| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 4.09 | 4.18 | 4.01 | schematic | met |
+| Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.79 | 1.81 | 1.78 | schematic | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated (mV) | at most 20 | 2.27 | 1.96 | 2.67 | extracted core | met |
+| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.80 | 1.62 | 1.98 | extracted core | met, no 1.8 V device left |
+| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.60 | 3.27 | 3.88 | extracted core | met |
+| Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.870 | 0.863 | 0.873 | extracted core | met |
+| Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic | met |
+| Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
+| Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
+
+The planted circuit fault of grisel.toml (the channel follower typed 1.6 um wide instead of 16 um)
+is caught by the decision-path row, at 7.6 to 7.8 mV of sigma.
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). In `system_tt` the light steps from 5 nA
-to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.164 V. In `system` the
+to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.168 V. In `system` the
 code walks from 8 down to 1 in bright light (6 nA), then climbs back to 3 when the light drops to
 1.5 nA.
+
+Each block's shortest bench was also run at the corners that the specification's ranges allow
+beyond these three (`make crossings`, recorded in doc/crossings.rst). Every row held there.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6, make, the sky130A kit
-under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool, and only a
-run whose last line reads SIGNOFF PASS is signed off. Today its last line reads SIGNOFF OPEN,
-because the rows listed in signoff/pending are still open.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6, make, Magic, the sky130A
+kit under `$PDK_ROOT` and the `signoff` command, which also runs KLayout and netgen. `signoff` is
+the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
+Today signoff/grisel.toml ends SIGNOFF OPEN, because the rows listed in signoff/pending are still
+open, and signoff/core.toml ends SIGNOFF PASS.
 
 Run the whole circuit at the typical corner. It prints the code of every frame and the sixteen held
-values, in about four minutes:
+values, in about five minutes:
 
     make main
 
@@ -80,19 +105,24 @@ Run the tests of the project's own measurements and the controller testbench:
 
     make test
 
-One bench at one corner, and the full sign-off:
+One bench at one corner, the full sign-off, the core's layout (GDS under build/layout/) with its
+picture in doc/, and the crossing corners:
 
     make sim BENCH=linearity CORNER=ss_cold
     make signoff
+    make layout
+    make layout-png
+    make crossings
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, then channel.spice and array.spice |
+| layout/ | sample_core.tcl, the Magic script that draws the sample core |
 | rtl/ | the controller, alr_ctrl.sv |
 | benches/ | ngspice decks, their Tcl post-processing, the shared fixture and the d_cosim wrapper |
-| scripts/ | measure.tcl (fits and extractions used by the benches) and the test runner |
-| tests/ | tests of measure.tcl with their inputs in tests/cases/, and the controller testbench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| scripts/ | measure.tcl (fits and extractions used by the benches), the test runner, the crossing-corner run and the layout picture |
+| tests/ | tests of measure.tcl with their inputs in tests/cases/, the controller testbench, and the planted faults in tests/faults/ |
+| signoff/ | grisel.toml (every row, on the leaf cells) and core.toml (the drawn core), the locked limits and the pending list |
+| doc/ | the design review table, the design notes, the crossing-corner record and the layout picture |
