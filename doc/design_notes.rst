@@ -174,6 +174,12 @@ Solver ringing on the sample line
    level order. The linearity deck runs at ``reltol=1e-5``, where the held values agree within a
    few uV with tighter settings, and ``switch_vgs`` uses the same setting.
 
+Starved followers in the power bench
+   The power bench measured its only frame from the operating point, where every hold node sat
+   near 0.04 V and each follower drew 0.34 uA of its 2 uA, so it printed 4.34 uW a channel. A
+   short first frame now samples every channel inside the held span before the measured frame,
+   and the bench prints the follower and comparator currents beside the power.
+
 Decision search window
    Under the planted narrow-follower fault the trip sat up to 151 mV from the threshold, beyond
    the decision bench's coarse sweep of 150 mV either side, and one sample gave no figure. The
