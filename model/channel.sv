@@ -10,9 +10,11 @@ module channel #(
 
     // photodiode
     parameter real C_PD = 8.05e-12,
+    parameter real C_PD_SLOPE = 0.0,
     parameter real PD_RESET_V = 1.8,
     parameter real PD_LEAK_A = 0.0,
-    parameter real CLAMP_IS_A = 1.0e-15,
+    parameter real PD_LEAK_SLOPE = 0.0,
+    parameter real CLAMP_GROUND_A = 1.0e-11,
     parameter real CLAMP_N = 1.0,
 
     // sample and hold
@@ -20,7 +22,9 @@ module channel #(
     parameter real HOLD_RESET_V = 1.8,
     parameter real PEDESTAL_V = 0.0,
     parameter real PEDESTAL_SLOPE = 0.0,
+    parameter real PEDESTAL_CURVE = 0.0,
     parameter real HOLD_LEAK_A = 0.0,
+    parameter real HOLD_LEAK_SLOPE = 0.0,
 
     // follower, about its value at 1 V
     parameter real FOLLOWER_AT_1V = 0.7,
@@ -48,7 +52,7 @@ module channel #(
 );
 
     localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
-    localparam real PEDESTAL_AT_V = 1.0;
+    localparam real CENTER_V = 1.0;
 
     real thermal_v;
     real pd_level;
@@ -73,41 +77,99 @@ module channel #(
         return $realtime * 1.0e-9;
     endfunction
 
-    // Junction clamp: the forward current that carries the whole photocurrent
+    // Junction clamp: the level at which the junction's forward current carries the photocurrent,
+    // written about the current at which it reaches ground. It stays at ground or below.
     function automatic real clamp_level(input real current);
-        if (current <= 0.0)
-            return -1.0e9;
-        return -CLAMP_N * thermal_v * $ln(1.0 + current / CLAMP_IS_A);
+        if (current <= CLAMP_GROUND_A)
+            return 0.0;
+        return -CLAMP_N * thermal_v * $ln(current / CLAMP_GROUND_A);
+    endfunction
+
+    function automatic real leakage(input real level);
+        return PD_LEAK_A + PD_LEAK_SLOPE * (level - CENTER_V);
+    endfunction
+
+    function automatic real pedestal(input real level);
+        real x;
+        x = level - CENTER_V;
+        return PEDESTAL_V + PEDESTAL_SLOPE * x + PEDESTAL_CURVE * x * x;
     endfunction
 
     function automatic real follower(input real level);
         real x;
-        x = level - PEDESTAL_AT_V;
+        x = level - CENTER_V;
         return FOLLOWER_AT_1V + FOLLOWER_GAIN * x + FOLLOWER_CURVE * x * x;
     endfunction
 
-    // Photodiode ramp since its last restart, on the capacitance that it sees
-    function automatic real ramp(input real capacitance);
+    // Photodiode level that holds a charge, taken from the level at 1 V, on its junction's
+    // capacitance C_PD + C_PD_SLOPE (v - 1 V)
+    function automatic real level_of_charge(input real charge);
+        return CENTER_V + 2.0 * charge / (C_PD + $sqrt(C_PD * C_PD + 2.0 * C_PD_SLOPE * charge));
+    endfunction
+
+    function automatic real charge_of_level(input real level);
+        real x;
+        x = level - CENTER_V;
+        return C_PD * x + C_PD_SLOPE * x * x / 2.0;
+    endfunction
+
+    // Photodiode ramp since its last restart. The leakage is PD_LEAK_A + PD_LEAK_SLOPE (v - 1 V),
+    // so on a fixed capacitance C the ramp relaxes towards the level where it cancels the
+    // photocurrent: C dv/dt = -(i_pd + PD_LEAK_A + PD_LEAK_SLOPE (v - 1 V)). The charge that this
+    // takes off is then applied to the photodiode's own charge law. While the sample is closed the
+    // hold capacitor joins, and its linear capacitance dominates.
+    function automatic real ramp(input logic shared);
+        real capacitance;
+        real elapsed;
+        real rate;
+        real decay;
+        real charge;
         real level;
-        level = pd_level - (pd_current + PD_LEAK_A) * (seconds() - pd_time) / capacitance;
+        capacitance = C_PD + C_PD_SLOPE * (pd_level - CENTER_V);
+        if (shared)
+            capacitance = capacitance + C_HOLD;
+        elapsed = seconds() - pd_time;
+        rate = PD_LEAK_SLOPE * elapsed / capacitance;
+
+        decay = relaxation(rate);
+        charge = (pd_current + leakage(pd_level)) * elapsed * decay;
+        if (shared)
+            level = pd_level - charge / capacitance;
+        else
+            level = level_of_charge(charge_of_level(pd_level) - charge);
         if (level < clamp_level(pd_current))
             level = clamp_level(pd_current);
         return level;
     endfunction
 
+    // Hold droop on its leakage HOLD_LEAK_A + HOLD_LEAK_SLOPE (v - 1 V), the same relaxation as
+    // the photodiode's ramp
     function automatic real droop();
-        return hold_level - HOLD_LEAK_A * (seconds() - hold_time) / C_HOLD;
+        real elapsed;
+        real rate;
+        real decay;
+        elapsed = seconds() - hold_time;
+        rate = HOLD_LEAK_SLOPE * elapsed / C_HOLD;
+        decay = relaxation(rate);
+        return hold_level - (HOLD_LEAK_A + HOLD_LEAK_SLOPE * (hold_level - CENTER_V)) * elapsed / C_HOLD * decay;
+    endfunction
+
+    // (1 - exp(-rate)) / rate, which tends to 1 as the rate vanishes
+    function automatic real relaxation(input real rate);
+        if (rate * rate < 1.0e-12)
+            return 1.0 - rate / 2.0;
+        return (1.0 - $exp(-rate)) / rate;
     endfunction
 
     // While the sample is closed the photodiode and the hold form one node
     function automatic real photodiode_now();
         if (!rst_pd_b)
             return PD_RESET_V;
-        return sample ? ramp(C_PD + C_HOLD) : ramp(C_PD);
+        return ramp(sample);
     endfunction
 
     function automatic real hold_now();
-        return sample ? ramp(C_PD + C_HOLD) : droop();
+        return sample ? ramp(1'b1) : droop();
     endfunction
 
     task automatic update();
@@ -142,17 +204,17 @@ module channel #(
 
     // Charge sharing as the sample closes
     always @(posedge sample) begin
-        pd_at_close = ramp(C_PD);
+        pd_at_close = ramp(1'b0);
         pd_level = (C_PD * pd_at_close + C_HOLD * droop()) / (C_PD + C_HOLD);
         pd_time = seconds();
         update();
     end
 
-    // The pedestal is left as the sample opens. It is linear in the photodiode level at the close.
+    // The pedestal is left as the sample opens
     always @(negedge sample) begin
-        pd_level = ramp(C_PD + C_HOLD);
+        pd_level = ramp(1'b1);
         pd_time = seconds();
-        hold_level = pd_level - (PEDESTAL_V + PEDESTAL_SLOPE * (pd_at_close - PEDESTAL_AT_V));
+        hold_level = pd_level - pedestal(pd_at_close);
         hold_time = seconds();
         update();
     end

@@ -37,7 +37,7 @@ proc measure::table {path} {
         }
         set seen {}
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$path line $row: '$value' is not a number"
             }
             if {$name in $seen} {

@@ -158,6 +158,7 @@ check vgs_unequal [fails {measure::switch_vgs {1 2} {1} {1 2}}]
 # tables that must fail
 check table_missing [fails {measure::table [file join $cases nothing_here.txt]}]
 check table_empty [fails {measure::table [file join $cases empty.txt]}]
+check table_nan [fails {measure::table [file join $cases table_nan.txt]}]
 check table_no_header [fails {measure::table [file join $cases no_header.txt]}]
 check table_short_row [fails {measure::table [file join $cases short_row.txt]}]
 check table_garbled [fails {measure::table [file join $cases linearity_garbled linearity.txt]}]

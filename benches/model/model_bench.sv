@@ -1,0 +1,85 @@
+`timescale 1ns / 1ps
+
+// One channel model driven by the model bench's event list, printing the held value at each
+// measure event
+module model_bench;
+
+    `include "model_params.svh"
+
+    real  i_pd = 0.0;
+    logic rst_pd_b = 1'b0;
+    logic rst_hold = 1'b0;
+    logic sample = 1'b0;
+    logic ref_sel = 1'b0;
+    real  vref = 0.0;
+    real  vref_half = 0.0;
+    real  v_pd;
+    real  v_hold;
+    real  v_out;
+    real  v_cmp;
+    logic sat;
+
+    channel #(
+        .TEMP_C(TEMP_C), .C_PD(C_PD), .C_PD_SLOPE(C_PD_SLOPE), .PD_RESET_V(PD_RESET_V), .PD_LEAK_A(PD_LEAK_A),
+        .PD_LEAK_SLOPE(PD_LEAK_SLOPE),
+        .CLAMP_GROUND_A(CLAMP_GROUND_A), .CLAMP_N(CLAMP_N), .C_HOLD(C_HOLD), .HOLD_RESET_V(HOLD_RESET_V),
+        .PEDESTAL_V(PEDESTAL_V), .PEDESTAL_SLOPE(PEDESTAL_SLOPE),
+        .PEDESTAL_CURVE(PEDESTAL_CURVE), .HOLD_LEAK_A(HOLD_LEAK_A),
+        .HOLD_LEAK_SLOPE(HOLD_LEAK_SLOPE),
+        .FOLLOWER_AT_1V(FOLLOWER_AT_1V), .FOLLOWER_GAIN(FOLLOWER_GAIN),
+        .FOLLOWER_CURVE(FOLLOWER_CURVE), .REPLICA_SHIFT_V(REPLICA_SHIFT_V)
+    ) dut (.*);
+
+    string path;
+    string name;
+    integer handle;
+    integer fields;
+    real time_ns;
+    real value;
+
+    initial begin
+        if (!$value$plusargs("events=%s", path)) begin
+            $display("error: no +events file given");
+            $finish_and_return(1);
+        end
+        handle = $fopen(path, "r");
+        if (handle == 0) begin
+            $display("error: cannot open %s", path);
+            $finish_and_return(1);
+        end
+
+        while (!$feof(handle)) begin
+            fields = $fscanf(handle, "%f %s %f\n", time_ns, name, value);
+            if (fields != 3) begin
+                if (!$feof(handle)) begin
+                    $display("error: unreadable line in %s", path);
+                    $finish_and_return(1);
+                end
+                break;
+            end
+            if (time_ns > $realtime)
+                #(time_ns - $realtime);
+            if (name == "i_pd")
+                i_pd = value;
+            else if (name == "rst_pd_b")
+                rst_pd_b = (value != 0.0);
+            else if (name == "rst_hold")
+                rst_hold = (value != 0.0);
+            else if (name == "sample")
+                sample = (value != 0.0);
+            else if (name == "measure") begin
+                dut.update();
+                $display("held_%0d = %.9f", $rtoi(value), v_hold);
+            end else if (name == "probe_pd") begin
+                dut.update();
+                $display("pd_%0d = %.9f", $rtoi(value), v_pd);
+            end else if (name != "end") begin
+                $display("error: unknown event %s", name);
+                $finish_and_return(1);
+            end
+        end
+        $fclose(handle);
+        $finish;
+    end
+
+endmodule
