@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim layout layout-png crossings clean
+.PHONY: all deps test main signoff sim layout layout-png crossings flow clean
 
 all: $(COSIM) layout
 
@@ -52,6 +52,10 @@ crossings: deps all
 	tclsh scripts/crossings.tcl config
 	-signoff run build/crossings/crossings.toml
 	tclsh scripts/crossings.tcl record
+
+# Controller through the stock OpenROAD flow, output under build/flow
+flow: | deps
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build spec
