@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim layout layout-png crossings clean
+.PHONY: all deps test main signoff sim layout layout-png crossings datasheet clean
 
 all: $(COSIM) layout
 
@@ -52,6 +52,14 @@ crossings: deps all
 	tclsh scripts/crossings.tcl config
 	-signoff run build/crossings/crossings.toml
 	tclsh scripts/crossings.tcl record
+
+# Datasheet plots in doc/ from a finished run: make datasheet RUN=build/signoff/grisel
+RUN ?= build/signoff/grisel
+
+datasheet:
+	@command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
+	@command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh scripts/datasheet_plots.tcl $(RUN)
 
 clean:
 	rm -rf build spec

@@ -108,5 +108,29 @@ let vstart = tran1.vstart_saturated
 let vend = tran1.vend_saturated
 let pd_lowest = tran1.pd_lowest
 wrdata droop_saturated.txt vstart vend pd_lowest
+
+* held value over each measured millisecond, from the sample at or before its start
+setplot tran1
+foreach k 0 1
+  let begin = lead + $k*frame + integration + 2*tick
+  let first = 0
+  while time[first + 1] le begin
+    let first = first + 1
+  end
+  let last = first
+  while time[last] lt begin + 1m
+    let last = last + 1
+  end
+  let elapsed_$k = time[first,last] - begin
+  let vhold_$k = v(xchannel.hold)[first,last]
+end
+setplot new
+let elapsed = tran1.elapsed_0
+let vhold = tran1.vhold_0
+wrdata droop_low.txt elapsed vhold
+setplot new
+let elapsed = tran1.elapsed_1
+let vhold = tran1.vhold_1
+wrdata droop_high.txt elapsed vhold
 .endc
 .end

@@ -4,8 +4,9 @@ cd $root
 file mkdir build/tests
 
 set suites [list \
-    measure [list tclsh tests/test_measure.tcl] \
-    logic   [list sh -c "iverilog -g2012 -o build/tests/alr_ctrl_tb.vvp rtl/alr_ctrl.sv tests/logic/alr_ctrl_tb.sv && vvp -n build/tests/alr_ctrl_tb.vvp"]]
+    measure   [list tclsh tests/test_measure.tcl] \
+    datasheet [list tclsh tests/test_datasheet.tcl] \
+    logic     [list sh -c "iverilog -g2012 -o build/tests/alr_ctrl_tb.vvp rtl/alr_ctrl.sv tests/logic/alr_ctrl_tb.sv && vvp -n build/tests/alr_ctrl_tb.vvp"]]
 
 set passed 0
 set failed 0

@@ -1,0 +1,438 @@
+Grisel datasheet
+================
+
+Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY130 (sky130A).
+Each channel resets its photodiode to the supply, lets it integrate, and shares its charge with a
+2 pF MIM hold capacitor through a bootstrapped switch. The held value is a linear share of the
+photodiode voltage, with a gain near 0.8 over the 0.35 to 1.55 V span, and it stays within 0.1 mV
+of a straight line at every corner. A native source follower with a resistor level shift drives
+each held value to one stimulator input. A comparator on every channel tells the controller when
+the brightest photodiode has left its linear span, and the controller steps the integration time
+by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to bring it back.
+
+Characteristics
+---------------
+
+Each figure below holds at the corner named in its column. The corners are tt (typical process,
+1.8 V, 27 C), ss_cold (slow process, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (fast
+process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
+process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
+
+The Netlist column says where each figure comes from. "Extracted core" means that the sample core
+(the bootstrapped switch with its boost and hold capacitors) is simulated from its extracted layout
+and every other block from its schematic. Note that signoff's values file labels these rows
+schematic, although its run notes list the sample core as extracted.
+
+The figures are those of the CI run on commit a6c92ab, except the gain, which comes from
+``signoff sim`` of the linearity bench. The Run column holds the placeholder **[run]** until the
+final CI run is named and its figures are filled in. Rows marked pending have no figure yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 16 13
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Run
+   * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
+     - at most 3
+     - 0.0145
+     - 0.0194
+     - 0.0969
+     - extracted core
+     - **[run]**
+   * - Gain of the held value against the photodiode voltage
+     -
+     - 0.7881
+     - 0.7682
+     - 0.8075
+     - extracted core
+     - **[run]**
+   * - Droop of the held value over 1 ms at 70 C (mV)
+     - at most 20
+     - 2.28
+     - 1.97
+     - 2.68
+     - extracted core
+     - **[run]**
+   * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
+     - at most 20
+     - 2.27
+     - 1.96
+     - 2.67
+     - extracted core
+     - **[run]**
+   * - Sample switch gate-source voltage (V)
+     - at most 1.98
+     - 1.635
+     - 1.469
+     - 1.777
+     - extracted core
+     - **[run]**
+   * - Worst voltage across a thick-oxide device of either bootstrapped switch (V)
+     - at most 5
+     - 3.60
+     - 3.27
+     - 3.88
+     - extracted core
+     - **[run]**
+   * - Comparator offset sigma at vref (mV)
+     - at most 5
+     - 1.79
+     - 1.81
+     - 1.77
+     - schematic
+     - **[run]**
+   * - Comparator offset sigma at the vref_half common mode (mV)
+     - at most 5
+     - 1.79
+     - 1.81
+     - 1.78
+     - schematic
+     - **[run]**
+   * - Decision-path sigma at vref, channel and replica followers with the comparator (mV)
+     - at most 5
+     - 4.06
+     - 4.14
+     - 3.98
+     - schematic
+     - **[run]**
+   * - Decision-path sigma at vref_half, channel and replica followers with the comparator (mV)
+     - at most 5
+     - 4.09
+     - 4.18
+     - 4.01
+     - schematic
+     - **[run]**
+   * - Channel power, with its share of the bias and reference (uW)
+     - at most 15
+     - 8.45
+     -
+     -
+     - extracted core
+     - **[run]**
+   * - Bias start-up after a 10 us supply ramp (us)
+     - at most 100
+     - 21.1
+     - 36.2
+     - 20.2
+     - schematic
+     - **[run]**
+   * - Bias reference current (uA)
+     - 0.5 to 1.5
+     - 0.999
+     - 0.847
+     - 1.250
+     - schematic
+     - **[run]**
+   * - Window position of the brightest channel, light step (``system_tt``)
+     - 0 to 1
+     - 0.776
+     -
+     -
+     - extracted core
+     - **[run]**
+   * - Window position of the brightest channel from reset (``system``)
+     - 0 to 1
+     - 0.597
+     - 0.523
+     - 0.642
+     - extracted core
+     - **[run]**
+   * - Window position after the light drops to 1.5 nA (``system_recovery``)
+     - 0 to 1
+     - 0.870
+     - 0.863
+     - 0.873
+     - extracted core
+     - **[run]**
+   * - Real-number model against the transistors, held value (mV)
+     - at most 1
+     - pending
+     - pending
+     - pending
+     - model
+     - **[run]**
+   * - Logic bench around the model, failed checks
+     - 0
+     - pending
+     -
+     -
+     - model
+     - **[run]**
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - pending
+     -
+     -
+     - RTL
+     - **[run]**
+   * - Routed controller, router and DRC violations
+     - 0
+     - pending
+     -
+     -
+     - routed layout
+     - **[run]**
+   * - Routed controller, worst setup slack with a 5% derate (ns)
+     - at least 0
+     - pending
+     -
+     -
+     - routed layout
+     - **[run]**
+   * - Routed controller, worst hold slack with a 5% derate (ns)
+     - at least 0
+     - pending
+     -
+     -
+     - routed layout
+     - **[run]**
+
+The window position places the brightest channel's held value between the saturation threshold
+(0 at vref) and the half-span threshold (1 at vref_half). A value inside 0 to 1 means that the
+controller has settled on a code that keeps the brightest photodiode in its linear span. Channel
+power and ``system_tt`` are judged at the typical corner only, and the three flow rows cover the
+flow's own slow and fast corners in one run.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - Supply vdd
+     - 1.62 V
+     - 1.98 V
+     -
+   * - Temperature
+     - 0 C
+     - 70 C
+     -
+   * - Photocurrent
+     - 0.1 nA
+     - 6 nA
+     - photodiode of 8 pF
+   * - Photodiode voltage at the sample (linear span)
+     - 0.35 V
+     - 1.55 V
+     - reset level is vdd
+   * - Clock clk
+     - 100 kHz
+     - 100 kHz
+     - one tick is 10 us
+
+The benches feed vref and vref_half through 10 kohm and load each output with one stimulator
+input (a pfet_01v8 gate of 40 by 1 um with 0.15 pF of wiring) and each comparator output with one
+standard-cell input. The four channel controls are driven through sky130_fd_sc_hd__buf_2 cells,
+and each of rst_pd_b, rst_hold and sample carries about 0.32 pF of wiring across the array.
+
+Pins
+----
+
+The analog array holds the sixteen channels with their shared bias generator and comparator
+reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Type
+     - Function
+   * - pd0 to pd15
+     - analog
+     - Photodiode cathode, anode at vss. Held at vdd while rst_pd_b is low.
+   * - out0 to out15
+     - analog out
+     - Held value through the native follower and its level shift, 0.21 to 0.47 V below the
+       held value, to one stimulator input.
+   * - sat0 to sat15
+     - digital out
+     - Comparator output, high while the channel's held value is below the selected threshold.
+   * - rst_pd_b
+     - digital in
+     - Photodiode reset, active low.
+   * - rst_hold
+     - digital in
+     - Hold capacitor reset to vdd, active high.
+   * - sample
+     - digital in
+     - Sample switch closed while high.
+   * - ref_sel
+     - digital in
+     - Comparator threshold, vref while low and vref_half while high.
+   * - vref
+     - analog in
+     - Saturation threshold, the held level of a photodiode at 0.35 V (0.8 x 0.35 V + 0.2 x vdd,
+       0.64 V at 1.8 V).
+   * - vref_half
+     - analog in
+     - Half-span threshold, a held swing of 0.48 V below the supply (vdd - 0.48 V).
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground.
+
+The controller, alr_ctrl, runs the frame and the integration-time search. Its four controls
+connect to the array pins of the same names, and sat[15:0] to the sixteen comparator outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Type
+     - Function
+   * - clk
+     - in
+     - 100 kHz clock, one tick is 10 us.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. The code returns to 8 (10 ms).
+   * - frame_sync
+     - in
+     - A rising edge starts a frame. An edge that arrives before the previous frame has ended is
+       ignored.
+   * - sat[15:0]
+     - in
+     - Comparator outputs of the array, combined in one OR and synchronised through two
+       flip-flops.
+   * - rst_pd_b, rst_hold, sample, ref_sel
+     - out
+     - Array controls, registered.
+   * - code[3:0]
+     - out
+     - Integration code less one, so the integration time is 1.25 ms x (code[3:0] + 1).
+   * - saturated
+     - out
+     - Decision of the last frame against vref.
+   * - low_swing
+     - out
+     - Decision of the last frame against vref_half.
+
+Frame timing
+------------
+
+A frame starts on the first clock edge that sees frame_sync high. With N = 125 x (code[3:0] + 1),
+the photodiode integrates for exactly N ticks from the rising edge of rst_pd_b to the start of the
+sample, which lasts one tick (10 us). The phases are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Phase
+     - Ticks
+     - rst_pd_b
+     - rst_hold
+     - sample
+     - ref_sel
+   * - Integration
+     - N - 3
+     - 1
+     - 0
+     - 0
+     - 0
+   * - Hold reset
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+   * - Gap
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - Sample
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - Gap
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - Photodiode reset, compared against vref
+     - 99
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Second look, compared against vref_half
+     - 40
+     - 0
+     - 0
+     - 0
+     - 1
+   * - Wait for frame_sync
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+
+A frame therefore lasts N + 141 ticks, from 2.66 ms at code 1 to 21.41 ms at code 16, and
+frame_sync must not come sooner. The held value is valid from the end of the sample until the
+hold reset of the next frame, and the stimulator reads it in that time.
+
+At the end of the photodiode reset the controller stores saturated, which is set when any channel
+holds less than vref. At the end of the second look it stores low_swing, which is set when no
+channel holds less than vref_half. The code then steps down by one after a saturated frame, or up
+by one after a low-swing frame, and stays within 1 to 16.
+
+Curves
+------
+
+The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
+``signoff run signoff/grisel.toml`` writes. The plots in this draft come from ``signoff sim`` runs
+of the linearity, droop, offset (30 samples) and ``system_tt`` benches at their corners, with the
+sample core extracted.
+
+.. figure:: datasheet_linearity.png
+
+   Held value against the photodiode voltage at the sample (linearity bench), and its deviation
+   from the same best-fit line that the linearity row uses. The largest deviation is 0.097 mV at
+   ff_hot.
+
+.. figure:: datasheet_droop.png
+
+   Change of the held value over the millisecond that the droop row measures, at 70 C. Solid lines
+   hold a photodiode sampled at 1.55 V, dashed lines one sampled at 0.35 V. About 90% of this
+   droop comes from ngspice's default gmin across the junctions (Design notes, "Droop figure and
+   gmin"), so the figures overstate it.
+
+.. figure:: datasheet_frames.png
+
+   Whole circuit at tt (``system_tt``). The light on the brightest channel is 5 nA, drops to 2.5 nA
+   during frame 8 and returns to 5 nA during frame 10. The code walks from 8 down to 1, steps up to
+   2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The right panel shows
+   the sixteen held values at the end of the run, with the brightest channel at 1.168 V.
+
+.. figure:: datasheet_offset.png
+
+   Comparator input offset of the 30 mismatch samples at each corner (offset bench at vref). Each
+   sample keeps its seed across the corners, so the three histograms nearly coincide.
+
+Layout
+------
+
+The sample core is drawn in Magic and signed off from its extracted layout. It covers 2495 um2,
+matches its schematic with 29 devices and 5 ports, and adds 177 fF of extracted wiring.
+
+.. figure:: sample_core_layout.png
+
+   The drawn sample core (``make layout-png``).
