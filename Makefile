@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim layout layout-png crossings flow datasheet clean
+.PHONY: all deps test main signoff sim layout layout-png crossings flow datasheet model-span clean
 
 all: $(COSIM) layout
 
@@ -52,6 +52,10 @@ crossings: deps all
 	tclsh scripts/crossings.tcl config
 	-signoff run build/crossings/crossings.toml
 	tclsh scripts/crossings.tcl record
+
+# Held value over the span in 1 mV steps on the model, recorded in doc/model_span.rst (not in CI)
+model-span: deps all
+	tclsh scripts/model_span.tcl
 
 # Controller through the stock OpenROAD flow, output under build/flow
 flow: | deps

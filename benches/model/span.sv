@@ -1,0 +1,60 @@
+`timescale 1ns / 1ps
+
+// Held value over the photodiode span in 1 mV steps, one frame a level at a fixed integration time
+module span;
+
+    `include "model_params.svh"
+
+    localparam real TICK_NS = 10_000.0;
+    localparam real INTEGRATION_NS = 2_500_000.0;
+    localparam real LOWEST_V = 0.35;
+    localparam real HIGHEST_V = 1.55;
+    localparam int  STEPS = 1200;
+
+    real  i_pd = 0.0;
+    logic rst_pd_b = 1'b0;
+    logic rst_hold = 1'b0;
+    logic sample = 1'b0;
+    logic ref_sel = 1'b0;
+    real  vref = 0.0;
+    real  vref_half = 0.0;
+    real  v_pd;
+    real  v_hold;
+    real  v_out;
+    real  v_cmp;
+    logic sat;
+
+    channel #(
+        .TEMP_C(TEMP_C), .C_PD(C_PD), .C_PD_SLOPE(C_PD_SLOPE), .PD_RESET_V(PD_RESET_V),
+        .PD_LEAK_A(PD_LEAK_A), .PD_LEAK_SLOPE(PD_LEAK_SLOPE),
+        .CLAMP_GROUND_A(CLAMP_GROUND_A), .CLAMP_N(CLAMP_N), .C_HOLD(C_HOLD),
+        .HOLD_RESET_V(HOLD_RESET_V), .PEDESTAL_V(PEDESTAL_V), .PEDESTAL_SLOPE(PEDESTAL_SLOPE),
+        .PEDESTAL_CURVE(PEDESTAL_CURVE), .HOLD_LEAK_A(HOLD_LEAK_A),
+        .HOLD_LEAK_SLOPE(HOLD_LEAK_SLOPE), .FOLLOWER_AT_1V(FOLLOWER_AT_1V),
+        .FOLLOWER_GAIN(FOLLOWER_GAIN), .FOLLOWER_CURVE(FOLLOWER_CURVE),
+        .REPLICA_SHIFT_V(REPLICA_SHIFT_V)
+    ) dut (.*);
+
+    real target;
+
+    initial begin
+        $display("vpd vhold");
+        #(10 * TICK_NS);
+        for (int step = 0; step <= STEPS; step++) begin
+            // the current that takes the nominal photodiode to this level
+            target = LOWEST_V + (HIGHEST_V - LOWEST_V) * step / STEPS;
+            i_pd = C_PD * (PD_RESET_V - target) / (INTEGRATION_NS * 1.0e-9);
+            #(2 * TICK_NS) rst_pd_b = 1'b1;
+            #(INTEGRATION_NS - 3 * TICK_NS) rst_hold = 1'b1;
+            #(2 * TICK_NS) rst_hold = 1'b0;
+            #(TICK_NS) sample = 1'b1;
+            #(TICK_NS) sample = 1'b0;
+            #(TICK_NS) rst_pd_b = 1'b0;
+            #(TICK_NS);
+            dut.update();
+            $display("%.9f %.9f", dut.pd_at_close, v_hold);
+        end
+        $finish;
+    end
+
+endmodule
