@@ -145,6 +145,40 @@ Extra capacitance under the MIM plates
    MIM devices themselves, which lowers the held gain from 0.80 to 0.79 at tt. We keep Magic's
    extraction as the sign-off netlist.
 
+Real-number model
+-----------------
+
+The model bench fits every parameter of model/channel.sv at each corner from block runs (DC sweeps
+of the followers and the photodiode clamp, and five 3 ms frames with charge steps on both nodes),
+then runs sixteen other frames on the transistors and on the model. Each row below is one attempt,
+with the largest held-value difference at tt, ss_cold and ff_hot.
+
+Constant leakage and a linear pedestal (0.63, 1.19 and 1.41 mV)
+   With one dark ramp for the photodiode leakage and the pedestal taken as linear through three
+   samples in the span, the saturated frame and the 6.25 ms frames missed. A saturated sample
+   was added to the parameter run, and the leakage became a line through dark ramps near the
+   supply and near 0.6 V (about 4 pA/V at tt, which a DC sweep of the photodiode node confirmed).
+
+Pedestal not linear below ground (1.26, 1.54 and 1.52 mV)
+   Through the saturated sample at -0.32 V the pedestal line tilted, and the ends of the span
+   moved by 1 mV in opposite directions. The pedestal fell 4.1 mV/V near the top of the span and
+   only 3.0 mV/V below 0.6 V, so it is now quadratic in the photodiode level.
+
+Photodiode junction capacitance (1.12, 1.08 and 1.43 mV)
+   The lowest levels still came out about 1 mV low. A ramp to 0.6 V saw 8.113 pF and a ramp to
+   1.3 V saw 8.106 pF at tt, because the junction's capacitance grows at low reverse bias. The
+   model now holds the photodiode's charge as a line in the level, fitted from three lit ramps.
+
+Clamp law (0.39, 0.23 and 1.45 mV)
+   At ff_hot the saturated frame's photodiode was 0.86 mV off. The fit had taken the clamp as
+   -n Vt ln(I / Is) while the model used ln(1 + I / Is), which differ where Is is near 0.1 nA at
+   70 C. Both are now written about the current at which the clamp reaches ground.
+
+Hold leakage depends on the level (0.37, 0.23 and 0.67 mV)
+   The hold droops 2.5 mV/ms at 1.78 V and hardly at all at 0.11 V (tt), so one leakage figure
+   was wrong at both ends. It is now a line through the droop of all five parameter frames, and
+   the largest difference is 0.15, 0.20 and 0.19 mV.
+
 Controller link
 ---------------
 

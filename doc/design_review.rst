@@ -173,8 +173,10 @@ tool's manual. R12 to R21 are the faults shown there.
      - The model takes its parameters again from the faulted circuit, so a slip that moves only a
        parameter leaves the model's error where it was.
      - fault not caught
-     - The model bench prints its parameters and project rows bound them (planned with the model).
-     - pending with the model
+     - The model bench prints its parameters, and project rows bound the charge-sharing gain, the
+       hold reset level and the replica shift from the design's equations.
+     - rows ``model_gain``, ``model_hold_reset`` and ``model_replica_shift``, and the planted
+       fault ``hold_reset_unboosted``, which the model's equations can't follow
    * - R21
      - A photodiode clamp on a fixed gate bias moves by about 0.18 V over the corners, so it either
        leaks far above the 10 pA budget at ff_hot or lets pd below ground at ss_cold.
