@@ -69,6 +69,12 @@ let timepoints = length(time)
 echo "timepoints = $&timepoints"
 rusage all
 
+* brightest channel (6) over the whole run, for the datasheet
+set wr_singlescale
+set wr_vecnames
+let brightest = v(xarray.xchannel6.hold)
+wrdata system_tt_hold.txt brightest
+
 setplot new
 let vheld = {$run_plot}.vheld
 let vref = {$run_plot}.vref_level + 0 * vheld

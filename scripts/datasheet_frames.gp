@@ -1,4 +1,4 @@
-# Generates doc/datasheet_frames.png: code over the frames of system_tt and the final held values
+# Generates doc/datasheet_frames.png: code and brightest held value over the frames of system_tt, and the final held values
 data = ARG1
 set terminal pngcairo size 640,400 font "sans,10" noenhanced
 set output ARG2
@@ -18,11 +18,19 @@ set ytics 1
 set key top right
 set boxwidth 0.7
 set style fill solid 0.35 noborder
+set y2label "brightest held value (V)"
+set y2range [0:1.8]
+set y2tics 0.3
+set ytics nomirror
 plot data."/frames.dat" using 1:3 with boxes lc rgb "#1f4e9c" title "code", \
+     "" using 1:6 axes x1y2 with linespoints pt 7 ps 0.7 lc rgb "#444444" title "brightest held", \
      "" using 1:($4 > 0 ? $3 : 1/0) with points pt 11 ps 1.2 lc rgb "#c0392b" title "saturated, steps down", \
      "" using 1:($5 > 0 ? $3 : 1/0) with points pt 9 ps 1.2 lc rgb "#2e8b57" title "low swing, steps up"
 
 # held values at the end of the run against the two thresholds
+unset y2label
+unset y2tics
+set ytics mirror
 stats data."/held.dat" using 2 nooutput
 brightest = STATS_min
 set title "held values at the end"

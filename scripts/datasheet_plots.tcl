@@ -56,15 +56,20 @@ if {[catch {
     # frames of system_tt and the values held at its end
     set folder [datasheet::bench_dir $run system_tt tt]
     set log [datasheet::input $folder run.log]
-    set columns {{} {} {} {} {}}
+    set waves [measure::table [datasheet::input $folder system_tt_hold.txt]]
+    set wave_time [measure::column $waves time]
+    set wave_held [measure::column $waves brightest]
+    set columns {{} {} {} {} {} {}}
     foreach frame [datasheet::frames $log] {
         set index 0
         foreach key {frame end_ms code saturated low_swing} {
             lset columns $index end+1 [dict get $frame $key]
             incr index
         }
+        # the brightest channel's held value as its frame ends
+        lset columns 5 end+1 [measure::value_at $wave_time $wave_held [expr {[dict get $frame end_ms] * 1e-3}]]
     }
-    datasheet::write_table [file join $data frames.dat] {frame end_ms code saturated low_swing} {*}$columns
+    datasheet::write_table [file join $data frames.dat] {frame end_ms code saturated low_swing brightest_v} {*}$columns
     set held [datasheet::held_values $log]
     datasheet::write_table [file join $data held.dat] {channel held_v} [dict keys $held] [dict values $held]
     set thresholds [measure::table [datasheet::input $folder system.txt]]
