@@ -4,7 +4,7 @@ CONFIG := signoff/grisel.toml
 IVERILOG ?= iverilog
 COSIM := build/cosim/alr_bench.vvp
 
-.PHONY: all deps test main signoff sim layout layout-png crossings clean
+.PHONY: all deps test main signoff sim layout layout-png crossings light-sweep scenes clean
 
 all: $(COSIM) layout
 
@@ -52,6 +52,22 @@ crossings: deps all
 	tclsh scripts/crossings.tcl config
 	-signoff run build/crossings/crossings.toml
 	tclsh scripts/crossings.tcl record
+
+# Code at rest against light at the three corners' thresholds, on the model (not in CI)
+LOGIC_MODEL := rtl/alr_ctrl.sv model/channel.sv benches/logic/logic_rig.sv
+
+light-sweep:
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/light_sweep.vvp $(LOGIC_MODEL) benches/logic/light_sweep.sv
+	vvp -n build/logic/light_sweep.vvp > build/logic/light_sweep.log
+	tclsh benches/logic/records.tcl sweep build/logic/light_sweep.log doc/light_sweep.rst doc/light_sweep.png
+
+# Twenty random scenes on mismatched dies at the three corners, on the model (not in CI)
+scenes:
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/scenes.vvp $(LOGIC_MODEL) benches/logic/scenes.sv
+	vvp -n build/logic/scenes.vvp > build/logic/scenes.log
+	tclsh benches/logic/records.tcl scenes build/logic/scenes.log doc/scenes.rst
 
 clean:
 	rm -rf build spec

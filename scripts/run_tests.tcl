@@ -5,6 +5,7 @@ file mkdir build/tests
 
 set suites [list \
     measure [list tclsh tests/test_measure.tcl] \
+    logic_records [list tclsh tests/test_logic.tcl] \
     logic   [list sh -c "iverilog -g2012 -o build/tests/alr_ctrl_tb.vvp rtl/alr_ctrl.sv tests/logic/alr_ctrl_tb.sv && vvp -n build/tests/alr_ctrl_tb.vvp"]]
 
 set passed 0
