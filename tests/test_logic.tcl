@@ -71,6 +71,24 @@ check scene_garbled [fails {logic::scene_rows [logic::read_log [file join $cases
 check scene_unfinished [fails {logic::read_log [file join $cases scenes_unfinished.log] "scenes finished"}]
 check scene_code_range [fails {logic::scene_rows {"scene 0 tt 4 5.7 -3.2 0.6 0 8 7 17 16 16"}}]
 
+# scene order, window and notes
+set ordered [logic::scene_order [lreverse $rows]]
+check scene_order [expr {[lmap row $ordered {dict get $row scene}] eq {0 1 2}}]
+set corners_mixed [list [dict replace $first corner ff_hot] [dict replace $first corner tt] \
+    [dict replace $first corner ss_cold]]
+check scene_corner_order [expr {[lmap row [logic::scene_order $corners_mixed] {dict get $row corner}] eq
+                                {tt ss_cold ff_hot}}]
+check scene_unknown_corner [fails {logic::scene_order [list [dict replace $first corner slow]]}]
+check window_tt [expr {abs([logic::window_volts tt] - 0.68) < 1e-12}]
+check window_ss [expr {abs([logic::window_volts ss_cold] - 0.536) < 1e-12}]
+check window_unknown [fails {logic::window_volts hot}]
+check note_below [string match "*5.6 mV below vref, inside the 8.1 mV*" [logic::scene_note [lindex $rows 1]]] \
+    [logic::scene_note [lindex $rows 1]]
+check note_above [string match "*6.8 mV above vref_half*" \
+    [logic::scene_note [dict replace $first position 1.01 offset 9.0]]]
+check note_wrong_sign [expr {[logic::scene_note [dict replace [lindex $rows 1] offset 8.1]] eq ""}]
+check note_too_far [expr {[logic::scene_note [dict replace [lindex $rows 1] position -0.05]] eq ""}]
+
 # table
 check table_known [expr {[logic::rst_table {A Bee} {{1 2} {333 4}}] eq "===  ===\nA    Bee\n===  ===\n1    2\n333  4\n===  ==="}]
 check table_short_row [fails {logic::rst_table {A B} {{1}}}]

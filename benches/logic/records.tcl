@@ -149,6 +149,46 @@ proc logic::scene_passes {row last_frame} {
                   $position >= 0.0 && $position <= 1.0 && [dict get $row failed] == 0}]
 }
 
+# Scenes in order of number, and the corners of each in the order tt, ss_cold, ff_hot
+proc logic::scene_order {rows} {
+    set keyed {}
+    foreach row $rows {
+        set corner [lsearch -exact $logic::corners [dict get $row corner]]
+        if {$corner < 0} {
+            error "unknown corner [dict get $row corner]"
+        }
+        lappend keyed [list [dict get $row scene] $corner $row]
+    }
+    return [lmap item [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {lindex $item 2}]
+}
+
+# Window between the thresholds in the hold domain, vref_half - vref, in volts
+proc logic::window_volts {corner} {
+    set supplies {tt 1.8 ss_cold 1.62 ff_hot 1.98}
+    if {![dict exists $supplies $corner]} {
+        error "unknown corner $corner"
+    }
+    set vdd [dict get $supplies $corner]
+    return [expr {($vdd - 0.48) - (0.8 * 0.35 + 0.2 * $vdd)}]
+}
+
+# Why a scene's brightest channel rests outside the window, where its offset explains it
+proc logic::scene_note {row} {
+    set position [dict get $row position]
+    set offset [dict get $row offset]
+    set distance [expr {1.0e3 * abs($position < 0.0 ? $position : $position - 1.0) *
+                        [logic::window_volts [dict get $row corner]]}]
+    if {$position < 0.0 && $offset < 0.0 && $distance <= -$offset} {
+        return [format "Its held value rests %.1f mV below vref, inside the %.1f mV by which its offset\
+            moves the saturation trip below vref." $distance [expr {-$offset}]]
+    }
+    if {$position > 1.0 && $offset > 0.0 && $distance <= $offset} {
+        return [format "Its held value rests %.1f mV above vref_half, inside the %.1f mV by which its\
+            offset moves the half-span trip above vref_half." $distance $offset]
+    }
+    return ""
+}
+
 # reStructuredText simple table
 proc logic::rst_table {header rows} {
     set widths {}
@@ -255,12 +295,12 @@ proc logic::sweep_record {log rst png} {
     append text "The table gives the range of current over which each code is the code at rest. Codes 1\n"
     append text "to 7 are reached by walking down from 8, so each rests at the longest integration that\n"
     append text "does not saturate. Codes 9 to 16 are reached by walking up, at the shortest integration\n"
-    append text "whose swing reaches half the span. Below the range of code 16 the swing stays under half\n"
-    append text "the span even at 20 ms, and the loop holds code 16.\n\n"
+    append text "whose swing reaches half the span. Code 16 also holds every current below its own\n"
+    append text "window, where the swing stays under half the span even at 20 ms.\n\n"
     append text [logic::rst_table {Code "Integration (ms)" "tt (nA)" "ss_cold (nA)" "ff_hot (nA)"} $rows]
     append text "\n\n"
-    append text "The run holds $count points. At $mismatches of them the controller's code at rest differs\n"
-    append text "from the one that the equations give. [logic::failure_text $lines]\n"
+    append text "The run holds $count points, and the controller's code at rest differs from the\n"
+    append text "equations' at $mismatches of them. [logic::failure_text $lines]\n"
     if {$png ne "" && [file exists $png]} {
         append text "\n.. image:: [file tail $png]\n"
     }
@@ -289,6 +329,7 @@ proc logic::sweep_plot {log data png} {
         "set output '$png'" \
         "set logscale x" \
         "set xrange \[0.1:6\]" \
+        "set xtics (0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5, 6)" \
         "set yrange \[0:17\]" \
         "set ytics 1,1,16" \
         "set grid" \
@@ -304,7 +345,7 @@ proc logic::scenes_record {log rst last_frame} {
     set rows {}
     set passed 0
     set failed_rows {}
-    foreach row [logic::scene_rows $lines] {
+    foreach row [logic::scene_order [logic::scene_rows $lines]] {
         set settled [logic::settled_frame [dict get $row codes]]
         set frames [expr {[llength [dict get $row codes]] - 1}]
         set passes [logic::scene_passes $row $last_frame]
@@ -338,7 +379,7 @@ proc logic::scenes_record {log rst last_frame} {
         foreach row $failed_rows {
             append text "- Scene [dict get $row scene] at [dict get $row corner]: codes\
                 [join [dict get $row codes] " "], window position [dict get $row position],\
-                brightest channel's offset [dict get $row offset] mV.\n"
+                brightest channel's offset [dict get $row offset] mV. [logic::scene_note $row]\n"
         }
     }
     logic::write_file $rst $text
