@@ -195,8 +195,8 @@ module channel #(
         update();
     end
 
-    // hold reset
-    always @(negedge rst_hold) begin
+    // hold reset, at the supply's reset level while rst_hold is high
+    always @(rst_hold) begin
         hold_level = HOLD_RESET_V;
         hold_time = seconds();
         update();
