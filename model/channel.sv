@@ -195,7 +195,7 @@ module channel #(
         update();
     end
 
-    // hold reset, at the supply's reset level while rst_hold is high
+    // hold reset, at its reset level from the rising edge on
     always @(rst_hold) begin
         hold_level = HOLD_RESET_V;
         hold_time = seconds();

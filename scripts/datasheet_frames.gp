@@ -6,7 +6,7 @@ vref = real(ARG3)
 vref_half = real(ARG4)
 
 set grid lc rgb "#dddddd"
-set multiplot layout 1,2 margins 0.09,0.97,0.13,0.9 spacing 0.1,0
+set multiplot layout 1,2 margins 0.08,0.97,0.3,0.9 spacing 0.2,0
 
 # code of each frame, with the decision taken at its end
 set title "code of each frame"
@@ -15,10 +15,10 @@ set ylabel "code (integration time / 1.25 ms)"
 set xrange [-0.7:*]
 set yrange [0:9]
 set ytics 1
-set key top right
+set key below maxrows 2 samplen 2
 set boxwidth 0.7
 set style fill solid 0.35 noborder
-set y2label "brightest held value (V)"
+set y2label "brightest held (V)" offset -1,0
 set y2range [0:1.8]
 set y2tics 0.3
 set ytics nomirror
@@ -33,14 +33,14 @@ unset y2tics
 set ytics mirror
 stats data."/held.dat" using 2 nooutput
 brightest = STATS_min
-set title "held values at the end"
+set title "held values at the end (V)"
 set xlabel "channel"
-set ylabel "held value (V)"
+unset ylabel
 set xrange [-1:16]
 set yrange [0.2:1.8]
 set xtics 0,3,15
 set ytics autofreq
-set key bottom right
+set key below maxrows 2 samplen 2
 plot data."/held.dat" using 1:2 with points pt 7 ps 0.9 lc rgb "#1f4e9c" title "channel", \
      "" using 1:($2 == brightest ? $2 : 1/0) with points pt 6 ps 2 lw 2 lc rgb "#1f4e9c" title "brightest", \
      vref with lines dt 2 lc rgb "#c0392b" title "vref", \
