@@ -356,7 +356,7 @@ foreach event [lsort -real -index 0 $measured] {
 close $handle
 
 set binary [file join $dir model_bench.vvp]
-exec iverilog -g2012 -I $dir -o $binary [file join $root model channel.sv] \
+exec iverilog -g2012 -I $dir -I [file join $root benches model] -o $binary [file join $root model channel.sv] \
     [file join $root benches model model_bench.sv] 2>@1
 set model_log [file join $dir model.log]
 exec vvp -n $binary +events=[file join $dir events.txt] >$model_log 2>@1

@@ -199,6 +199,40 @@ Icarus and ``$isunknown``
    ``$isunknown`` on a concatenation inside a function gave a wrong result in Icarus 13. The
    testbench uses ``(^{...}) !== 1'bx`` instead.
 
+Controller on the model
+-----------------------
+
+The logic bench runs alr_ctrl around sixteen channel models whose parameters come from the design
+equations, at each corner's thresholds, and checks every frame against a walk of the code that the
+bench computes from the same equations.
+
+Reset applied with no edge
+   The first reset test started rst_n at 0, so asserting it gave no falling edge and the
+   asynchronous reset never ran. rst_n now starts at 1 and falls.
+
+Model refresh
+   With the models refreshing their outputs every 50 us the first full bench took 5 min 53 s.
+   The bench's models have no leakage, so their outputs move only on control events, and a
+   refresh of 100 ms brings the bench to 23 s.
+
+Checks that let slips pass
+   Within 0.1 to 6 nA code 1 never saturates at any corner (at tt that needs 9.25 nA), so a
+   controller with no stop at code 1 passed. A glare case of 20 nA now covers it. A controller
+   that acts on the level of frame_sync instead of its edge also passed until a case held
+   frame_sync high past the end of a frame.
+
+Scene 12 at tt rests below vref
+   In the scenes record (20 scenes at each corner, offsets drawn at 15 mV sigma, three times the
+   project's row) the brightest channel of scene 12 has an offset of -20.2 mV. It rests 5.6 mV
+   below vref at tt, inside the amount by which its offset moves the saturation trip, so that
+   scene is a listed miss of doc/scenes.rst. At the decision path's own sigma of 4 mV such an
+   offset is a 5 sigma draw.
+
+Dim light below 0.26 nA
+   Below about 0.26 nA the swing stays under half the span even at 20 ms, so the loop rests at
+   code 16 with the brightest channel above vref_half. This is the limit of the specification's
+   longest integration, not a fault of the loop.
+
 Benches
 -------
 

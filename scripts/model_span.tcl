@@ -15,7 +15,7 @@ foreach corner $corners {
         error "the model bench left no parameters in $params"
     }
     set binary [file join $out span.vvp]
-    exec iverilog -g2012 -I $params -o $binary model/channel.sv benches/model/span.sv 2>@1
+    exec iverilog -g2012 -I $params -I benches/model -o $binary model/channel.sv benches/model/span.sv 2>@1
     set table [file join $out span.txt]
     exec vvp -n $binary > $table 2>@1
     set handle [open $table r]

@@ -4,22 +4,7 @@ source [file join $root scripts datasheet.tcl]
 set cases [file join $root tests cases]
 set run [file join $cases datasheet_run]
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join $root tests harness.tcl]
 
 proc near_all {values expected tolerance} {
     if {[llength $values] != [llength $expected]} {
@@ -31,10 +16,6 @@ proc near_all {values expected tolerance} {
         }
     }
     return 1
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] != 0}
 }
 
 # deviations from the best-fit line
@@ -137,5 +118,4 @@ set status [catch {exec tclsh [file join $root scripts datasheet_plots.tcl] [fil
 check driver_no_spec [expr {$status != 0 && [string match "*no signoff output*" $output]}] $output
 check driver_left_plots [expr {[stamps] eq $before}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,22 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow reports.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] != 0}
-}
+source [file join $root tests harness.tcl]
 
 proc case_text {name} {
     global cases
@@ -76,5 +61,4 @@ set figures [reports::figures [file join $cases flow_none] {slow fast}]
 check figures_none [expr {[lsearch -all -not -exact [lmap figure $figures {lindex $figure 1}] {}] eq {}}]
 check figures_reasons [expr {[llength [lsearch -all -exact [lmap figure $figures {lindex $figure 2}] {}]] == 0}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

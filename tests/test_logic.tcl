@@ -3,22 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches logic records.tcl]
 set cases [file join $root tests cases logic_records]
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] != 0}
-}
+source [file join $root tests harness.tcl]
 
 # logs
 check log_missing [fails {logic::read_log [file join $cases absent.log] "sweep finished"}]
@@ -93,5 +78,4 @@ check note_too_far [expr {[logic::scene_note [dict replace [lindex $rows 1] posi
 check table_known [expr {[logic::rst_table {A Bee} {{1 2} {333 4}}] eq "===  ===\nA    Bee\n===  ===\n1    2\n333  4\n===  ==="}]
 check table_short_row [fails {logic::rst_table {A B} {{1}}}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,26 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] != 0}
-}
+source [file join $root tests harness.tcl]
 
 # Run a post script on a case folder; returns a dict of the figures it printed
 proc post {script folder {vdd 1.8} args} {
@@ -234,5 +215,4 @@ set figures [post bias_startup.tcl startup_stuck]
 check post_startup_stuck_current [expr {[dict get $figures iref_slow_ua] < 1e-3}] $figures
 check post_startup_missing [fails {post bias_startup.tcl startup_missing}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,26 +4,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts model_fit.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] != 0}
-}
+source [file join $root tests harness.tcl]
 
 # photodiode ramp
 # 8 pF lit by 3 nA for 2 ms, with a dark discharge of 0.5 V/s at 1.8 V and 0.1 V/s at 0.6 V
@@ -106,5 +87,4 @@ check figures_garbled [fails {fit::read_figures [file join $cases model_figures_
 check figures_nan [fails {fit::read_figures [file join $cases model_figures_nan.txt] {held_0 held_1}}]
 check figures_no_file [fails {fit::read_figures [file join $cases no_such_file.txt] {held_0}}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,8 +4,6 @@
 // measure event
 module model_bench;
 
-    `include "model_params.svh"
-
     real  i_pd = 0.0;
     logic rst_pd_b = 1'b0;
     logic rst_hold = 1'b0;
@@ -19,16 +17,7 @@ module model_bench;
     real  v_cmp;
     logic sat;
 
-    channel #(
-        .TEMP_C(TEMP_C), .C_PD(C_PD), .C_PD_SLOPE(C_PD_SLOPE), .PD_RESET_V(PD_RESET_V), .PD_LEAK_A(PD_LEAK_A),
-        .PD_LEAK_SLOPE(PD_LEAK_SLOPE),
-        .CLAMP_GROUND_A(CLAMP_GROUND_A), .CLAMP_N(CLAMP_N), .C_HOLD(C_HOLD), .HOLD_RESET_V(HOLD_RESET_V),
-        .PEDESTAL_V(PEDESTAL_V), .PEDESTAL_SLOPE(PEDESTAL_SLOPE),
-        .PEDESTAL_CURVE(PEDESTAL_CURVE), .HOLD_LEAK_A(HOLD_LEAK_A),
-        .HOLD_LEAK_SLOPE(HOLD_LEAK_SLOPE),
-        .FOLLOWER_AT_1V(FOLLOWER_AT_1V), .FOLLOWER_GAIN(FOLLOWER_GAIN),
-        .FOLLOWER_CURVE(FOLLOWER_CURVE), .REPLICA_SHIFT_V(REPLICA_SHIFT_V)
-    ) dut (.*);
+    `include "fitted_channel.svh"
 
     string path;
     string name;

@@ -3,8 +3,6 @@
 // Held value over the photodiode span in 1 mV steps, one frame a level at a fixed integration time
 module span;
 
-    `include "model_params.svh"
-
     localparam real TICK_NS = 10_000.0;
     localparam real INTEGRATION_NS = 2_500_000.0;
     localparam real LOWEST_V = 0.35;
@@ -24,16 +22,7 @@ module span;
     real  v_cmp;
     logic sat;
 
-    channel #(
-        .TEMP_C(TEMP_C), .C_PD(C_PD), .C_PD_SLOPE(C_PD_SLOPE), .PD_RESET_V(PD_RESET_V),
-        .PD_LEAK_A(PD_LEAK_A), .PD_LEAK_SLOPE(PD_LEAK_SLOPE),
-        .CLAMP_GROUND_A(CLAMP_GROUND_A), .CLAMP_N(CLAMP_N), .C_HOLD(C_HOLD),
-        .HOLD_RESET_V(HOLD_RESET_V), .PEDESTAL_V(PEDESTAL_V), .PEDESTAL_SLOPE(PEDESTAL_SLOPE),
-        .PEDESTAL_CURVE(PEDESTAL_CURVE), .HOLD_LEAK_A(HOLD_LEAK_A),
-        .HOLD_LEAK_SLOPE(HOLD_LEAK_SLOPE), .FOLLOWER_AT_1V(FOLLOWER_AT_1V),
-        .FOLLOWER_GAIN(FOLLOWER_GAIN), .FOLLOWER_CURVE(FOLLOWER_CURVE),
-        .REPLICA_SHIFT_V(REPLICA_SHIFT_V)
-    ) dut (.*);
+    `include "fitted_channel.svh"
 
     real target;
 
