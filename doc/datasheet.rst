@@ -18,14 +18,13 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-The Netlist column says where each figure comes from. "Extracted core" means that the sample core
-(the bootstrapped switch with its boost and hold capacitors) is simulated from its extracted layout
-and every other block from its schematic. Note that signoff's values file labels these rows
-schematic, although its run notes list the sample core as extracted.
-
-The figures are those of the CI run on commit a6c92ab, except the gain, which comes from
-``signoff sim`` of the linearity bench. The Run column holds the placeholder **[run]** until the
-final CI run is named and its figures are filled in. Rows marked pending have no figure yet.
+Every figure comes from one run of the project's CI on commit @COMMIT@, read from the values
+file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
+from. "Extracted core" means that the sample core (the bootstrapped switch with its boost and hold
+capacitors) is simulated from its extracted layout and every other block from its schematic. Note
+that signoff's values file labels these rows schematic, although its run notes list the sample
+core as extracted. The model rows compare the real-number model with those same netlists, and the
+routed controller's figures come from the stock OpenROAD flow's own slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +195,8 @@ final CI run is named and its figures are filled in. Rows marked pending have no
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). A value inside 0 to 1 means that the
 controller has settled on a code that keeps the brightest photodiode in its linear span. Channel
-power and ``system_tt`` are judged at the typical corner only, and the three flow rows cover the
-flow's own slow and fast corners in one run.
+power and ``system_tt`` are judged at the typical corner only, and the logic and flow rows run
+once.
 
 Operating conditions
 --------------------
@@ -389,18 +388,48 @@ A frame therefore lasts N + 141 ticks, from 2.66 ms at code 1 to 21.41 ms at cod
 frame_sync must not come sooner. The held value is valid from the end of the sample until the
 hold reset of the next frame, and the stimulator reads it in that time.
 
+frame_sync and the release of rst_n must come from logic clocked by clk, because the controller
+samples frame_sync directly and its flow constrains both as launched by clk. Below about 0.26 nA
+the swing stays under half the span even at 20 ms, so the loop rests at code 16 with the brightest
+channel above vref_half.
+
 At the end of the photodiode reset the controller stores saturated, which is set when any channel
 holds less than vref. At the end of the second look it stores low_swing, which is set when no
 channel holds less than vref_half. The code then steps down by one after a saturated frame, or up
 by one after a low-swing frame, and stays within 1 to 16.
 
+Real-number model
+-----------------
+
+model/channel.sv models one channel in SystemVerilog with real ports (i_pd in amperes, vref and
+vref_half, and the outputs v_pd, v_hold, v_out and v_cmp in volts) and the channel's logic controls,
+and it gives sat as the comparator does. It is evaluated on events and needs no analog solver, so
+a controller bench of sixteen channels runs in Icarus in seconds. Its equations are those of the
+circuit. The photodiode loses charge from its reset level to the photocurrent and to a leakage
+linear in the level, on a capacitance C_PD + C_PD_SLOPE (v - 1 V), and stops at the junction's
+clamp -n Vt ln(I / I0). The sample shares the photodiode's charge with the hold and leaves a
+pedestal quadratic in the photodiode level, and the hold then leaks along a line in its level. The
+followers are quadratic about 1 V, and OFFSET_V gives each channel's decision-path offset, so
+mismatched dies can be run.
+
+The model bench fits every parameter at each corner from block runs (DC sweeps of the followers and
+the clamp, and five 3 ms frames with charge steps on both nodes), then compares the model with the
+transistors over sixteen other frames: thirteen levels at 2.5 ms, two at 6.25 ms and one saturated
+frame. The fitted values of the CI run are:
+
+@MODEL_PARAMS@
+
+On the model, the held value over the span in 1 mV steps stays within 0.19 mV of its best-fit line
+at every corner (Held value over the span on the model). A light sweep from 0.1 to 6 nA finds every
+code from 1 to 16 at rest with no limit cycle (Light sweep on the model), and 59 of 60 random
+scenes on dies with three times the project's decision-path sigma settle inside the window within
+10 frames (Random scenes on mismatched dies, which lists the miss).
+
 Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes. The plots in this draft come from ``signoff sim`` runs
-of the linearity, droop, offset (30 samples) and ``system_tt`` benches at their corners, with the
-sample core extracted.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit @COMMIT@.
 
 .. figure:: datasheet_linearity.png
 
@@ -419,8 +448,10 @@ sample core extracted.
 
    Whole circuit at tt (``system_tt``). The light on the brightest channel is 5 nA, drops to 2.5 nA
    during frame 8 and returns to 5 nA during frame 10. The code walks from 8 down to 1, steps up to
-   2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The right panel shows
-   the sixteen held values at the end of the run, with the brightest channel at 1.168 V.
+   2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The left panel also
+   gives the brightest channel's held value as each frame ends, near 0.12 V while its photodiode
+   saturates. The right panel shows the sixteen held values at the end of the run, with the
+   brightest channel at 1.168 V.
 
 .. figure:: datasheet_offset.png
 
