@@ -18,7 +18,7 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on commit @COMMIT@, read from the values
+Every figure comes from one run of the project's CI on commit a0a9a28, read from the values
 file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
 from. "Extracted core" means that the sample core (the bootstrapped switch with its boost and hold
 capacitors) is simulated from its extracted layout and every other block from its schematic. Note
@@ -28,7 +28,7 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 9 9 9 16 13
+   :widths: 40 12 9 9 9 21
 
    * - Characteristic
      - Limit
@@ -36,161 +36,150 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
      - ss_cold
      - ff_hot
      - Netlist
-     - Run
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
      - 0.0145
      - 0.0194
      - 0.0969
      - extracted core
-     - **[run]**
-   * - Gain of the held value against the photodiode voltage
-     -
-     - 0.7881
-     - 0.7682
-     - 0.8075
+   * - Charge-sharing gain of the model, from charge steps
+     - 0.762 to 0.828
+     - 0.791
+     - 0.771
+     - 0.810
      - extracted core
-     - **[run]**
    * - Droop of the held value over 1 ms at 70 C (mV)
      - at most 20
-     - 2.28
-     - 1.97
-     - 2.68
+     - 2.279
+     - 1.970
+     - 2.684
      - extracted core
-     - **[run]**
    * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
      - at most 20
-     - 2.27
-     - 1.96
-     - 2.67
+     - 2.269
+     - 1.962
+     - 2.670
      - extracted core
-     - **[run]**
+   * - Hold reset level below the supply (mV)
+     - 0 to 10
+     - 3.452
+     - 2.500
+     - 4.402
+     - extracted core
    * - Sample switch gate-source voltage (V)
      - at most 1.98
      - 1.635
      - 1.469
      - 1.777
      - extracted core
-     - **[run]**
    * - Worst voltage across a thick-oxide device of either bootstrapped switch (V)
      - at most 5
-     - 3.60
-     - 3.27
-     - 3.88
+     - 3.604
+     - 3.272
+     - 3.879
      - extracted core
-     - **[run]**
    * - Comparator offset sigma at vref (mV)
      - at most 5
-     - 1.79
-     - 1.81
-     - 1.77
+     - 1.792
+     - 1.812
+     - 1.774
      - schematic
-     - **[run]**
    * - Comparator offset sigma at the vref_half common mode (mV)
      - at most 5
-     - 1.79
-     - 1.81
-     - 1.78
+     - 1.794
+     - 1.814
+     - 1.783
      - schematic
-     - **[run]**
    * - Decision-path sigma at vref, channel and replica followers with the comparator (mV)
      - at most 5
-     - 4.06
-     - 4.14
-     - 3.98
+     - 4.062
+     - 4.137
+     - 3.983
      - schematic
-     - **[run]**
    * - Decision-path sigma at vref_half, channel and replica followers with the comparator (mV)
      - at most 5
-     - 4.09
-     - 4.18
-     - 4.01
+     - 4.095
+     - 4.182
+     - 4.008
      - schematic
-     - **[run]**
+   * - Replica shift, replica less channel follower at the same input (mV)
+     - -5 to 5
+     - -4.5e-06
+     - -1.6e-05
+     - -2.9e-06
+     - schematic
    * - Channel power, with its share of the bias and reference (uW)
      - at most 15
-     - 8.45
-     -
-     -
+     - 8.454
+     - 
+     - 
      - extracted core
-     - **[run]**
    * - Bias start-up after a 10 us supply ramp (us)
      - at most 100
-     - 21.1
-     - 36.2
-     - 20.2
+     - 21.13
+     - 36.17
+     - 20.23
      - schematic
-     - **[run]**
    * - Bias reference current (uA)
      - 0.5 to 1.5
      - 0.999
      - 0.847
      - 1.250
      - schematic
-     - **[run]**
    * - Window position of the brightest channel, light step (``system_tt``)
      - 0 to 1
      - 0.776
-     -
-     -
+     - 
+     - 
      - extracted core
-     - **[run]**
    * - Window position of the brightest channel from reset (``system``)
      - 0 to 1
      - 0.597
      - 0.523
      - 0.642
      - extracted core
-     - **[run]**
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
      - 0.870
      - 0.863
      - 0.873
      - extracted core
-     - **[run]**
-   * - Real-number model against the transistors, held value (mV)
+   * - Real-number model against the transistors, largest held-value difference (mV)
      - at most 1
-     - pending
-     - pending
-     - pending
-     - model
-     - **[run]**
-   * - Logic bench around the model, failed checks
+     - 0.150
+     - 0.204
+     - 0.190
+     - model against extracted core
+   * - Logic bench around sixteen channel models, failed checks
      - 0
-     - pending
-     -
-     -
-     - model
-     - **[run]**
-   * - Outputs unknown after reset in Icarus
      - 0
-     - pending
-     -
-     -
+     - 
+     - 
+     - model and RTL
+   * - Outputs unknown during and after reset in Icarus
+     - 0
+     - 0
+     - 
+     - 
      - RTL
-     - **[run]**
-   * - Routed controller, router and DRC violations
+   * - Routed controller, router, antenna and DRC violations
      - 0
-     - pending
-     -
-     -
+     - 0
+     - 
+     - 
      - routed layout
-     - **[run]**
-   * - Routed controller, worst setup slack with a 5% derate (ns)
+   * - Routed controller, worst setup slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - pending
-     -
-     -
+     - 3.509
+     - 
+     - 
      - routed layout
-     - **[run]**
-   * - Routed controller, worst hold slack with a 5% derate (ns)
+   * - Routed controller, worst hold slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - pending
-     -
-     -
+     - 0.104
+     - 
+     - 
      - routed layout
-     - **[run]**
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). A value inside 0 to 1 means that the
@@ -417,7 +406,58 @@ the clamp, and five 3 ms frames with charge steps on both nodes), then compares 
 transistors over sixteen other frames: thirteen levels at 2.5 ms, two at 6.25 ms and one saturated
 frame. The fitted values of the CI run are:
 
-@MODEL_PARAMS@
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Photodiode capacitance at 1 V, C_PD (pF)
+     - 8.118
+     - 8.131
+     - 8.103
+   * - Its change with the level, C_PD_SLOPE (fF/V)
+     - -21.74
+     - -25.30
+     - -17.68
+   * - Hold capacitance, C_HOLD (pF)
+     - 2.151
+     - 2.412
+     - 1.905
+   * - Charge-sharing gain C_PD / (C_PD + C_HOLD)
+     - 0.7906
+     - 0.7712
+     - 0.8096
+   * - Pedestal at a photodiode level of 1 V (mV)
+     - 9.503
+     - 9.626
+     - 9.621
+   * - Hold reset level below the supply (mV)
+     - 3.452
+     - 2.500
+     - 4.402
+   * - Photodiode leakage at 1 V (pA)
+     - 2.409
+     - 2.382
+     - 17.74
+   * - Hold leakage at 1 V (pA)
+     - 2.943
+     - 2.992
+     - 2.814
+   * - Clamp ideality n
+     - 1.532
+     - 1.490
+     - 1.512
+   * - Follower gain at 1 V
+     - 0.8188
+     - 0.8188
+     - 0.8240
+   * - Largest held-value difference, 16 frames (mV)
+     - 0.1501
+     - 0.2038
+     - 0.1896
 
 On the model, the held value over the span in 1 mV steps stays within 0.19 mV of its best-fit line
 at every corner (Held value over the span on the model). A light sweep from 0.1 to 6 nA finds every
@@ -429,7 +469,7 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit @COMMIT@.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit a0a9a28.
 
 .. figure:: datasheet_linearity.png
 

@@ -10,7 +10,9 @@ saturated photodiode below ground can neither overstress it nor drain the hold. 
 layout. A 16 um native source follower with a resistor level shift drives the held value to the
 stimulator, and a comparator on every channel tells a small SystemVerilog controller when the
 brightest photodiode has left its linear span. The controller steps the integration time by
-1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there.
+1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. A real-number SystemVerilog model
+of the channel, fitted to the transistors at each corner, carries the controller's own bench and
+the long records, and the controller goes through the kit's stock OpenROAD flow.
 
 ```
       vdd                          vdd              vref    vref_half
@@ -32,87 +34,116 @@ brightest photodiode has left its linear span. The controller steps the integrat
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on commit a6c92ab (2026-12-22), which ran
+Every figure below comes from one run of `.ci/run` on commit a0a9a28 (2026-12-22), which ran
 `signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are read from the files
 `build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv` that it writes.
+signoff/grisel.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF PASS.
 
 A bench that holds the sample core simulates it from its extracted layout, with the other blocks
 from their schematics. The netlist column says which. signoff's own table for grisel.toml words
 every met row "met on the schematic", although its run notes list sample_core as extracted in those
-benches, and the core's own run labels its figure "layout". No figure comes from the model yet.
+benches, and the core's own run labels its figure "layout". The model rows compare the real-number
+model with the same transistor netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Held-value deviation from the best-fit line (mV) | at most 3 | 0.0145 | 0.0194 | 0.0969 | extracted core | met |
 | Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0139 | 0.0209 | 0.0952 | extracted core | met |
-| Droop over 1 ms at 70 C (mV) | at most 20 | 2.28 | 1.97 | 2.68 | extracted core | met |
+| Droop over 1 ms at 70 C (mV) | at most 20 | 2.279 | 1.970 | 2.684 | extracted core | met |
 | Sample switch gate-source voltage (V) | at most 1.98 | 1.635 | 1.469 | 1.777 | extracted core | met |
-| Comparator offset sigma, 30 samples (mV) | at most 5 | 1.79 | 1.81 | 1.77 | schematic | met |
-| Channel power (uW) | at most 15 | 8.45 | | | extracted core | met |
-| Model against transistors (mV) | at most 1 | | | | | pending, no model yet |
-| Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.776 | | | extracted core | met |
+| Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.774 | schematic | met |
+| Channel power (uW) | at most 15 | 8.454 |  |  | extracted core | met |
+| Model against transistors, held value (mV) | at most 1 | 0.150 | 0.204 | 0.190 | model and extracted core | met |
+| Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.776 |  |  | extracted core | met |
 | Whole circuit from reset, window position (`system`) | 0 to 1 | 0.597 | 0.523 | 0.642 | extracted core | met |
-| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.1 | 36.2 | 20.2 | schematic | met |
-| Logic bench, reset test and routed slack | | | | | | pending |
+| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.13 | 36.17 | 20.23 | schematic | met |
+| Logic bench on the model, failed checks | 0 | 0 |  |  | model and RTL | met |
+| Outputs unknown during and after reset, Icarus | 0 | 0 |  |  | RTL | met |
+| Routed controller, router, antenna and DRC violations | 0 | 0 |  |  | routed layout | met |
+| Routed controller, worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.509 |  |  | routed layout | met |
+| Routed controller, worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.104 |  |  | routed layout | met |
 
 The core's own configuration, signoff/core.toml, passes KLayout's and Magic's DRC with no error,
-matches LVS (29 devices and 5 ports), and extracts 177 fF of wiring on 2495 um2. Its planted fault
-(a hold unit left off the top-plate strap) is caught by LVS. signoff/core.toml ends SIGNOFF PASS.
+matches LVS (29 devices and 5 ports), and extracts 177 fF of wiring on 2495 um2.
 
 The project adds rows of its own in signoff/grisel.toml. They all come from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 4.06 | 4.14 | 3.98 | schematic | met |
-| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 4.09 | 4.18 | 4.01 | schematic | met |
-| Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.79 | 1.81 | 1.78 | schematic | met |
-| Hold droop over 1 ms at 70 C with the next photodiode saturated (mV) | at most 20 | 2.27 | 1.96 | 2.67 | extracted core | met |
-| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.80 | 1.62 | 1.98 | extracted core | met, no 1.8 V device left |
-| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.60 | 3.27 | 3.88 | extracted core | met |
+| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 4.062 | 4.137 | 3.983 | schematic | met |
+| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 4.095 | 4.182 | 4.008 | schematic | met |
+| Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.794 | 1.814 | 1.783 | schematic | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated (mV) | at most 20 | 2.269 | 1.962 | 2.670 | extracted core | met |
+| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | extracted core | met, no 1.8 V device left |
+| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.604 | 3.272 | 3.879 | extracted core | met |
 | Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.870 | 0.863 | 0.873 | extracted core | met |
 | Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic | met |
 | Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
 | Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
+| Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.771 | 0.810 | schematic and extracted core | met |
+| Model's hold reset level below the supply (mV) | 0 to 10 | 3.452 | 2.500 | 4.402 | schematic and extracted core | met |
+| Model's replica shift, replica less channel follower (mV) | -5 to 5 | -4.5e-06 | -1.6e-05 | -2.9e-06 | schematic | met |
 
-The planted circuit fault of grisel.toml (the channel follower typed 1.6 um wide instead of 16 um)
-is caught by the decision-path row, at 7.6 to 7.8 mV of sigma.
+The model's parameters are fitted again at each corner from block runs that the model bench makes
+itself (DC sweeps of the followers and the photodiode clamp, and charge steps on the photodiode and
+the hold), never from the frames that it compares. The three parameter rows bound what the design's
+equations allow, so a slip that the fit would simply follow still fails a row. These runs carry no
+mismatch, so the replica shift is only a few nV here; the decision-path rows hold the mismatch of
+the two followers and the comparator.
+
+Four planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
+wide instead of 16 um fails the decision-path row, the hold reset switch's precharge device with
+its gate on the supply fails the model's agreement, and a code register that wraps from 16 to 1
+fails the logic bench. In core.toml, a hold unit left off the top-plate strap fails LVS.
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). In `system_tt` the light steps from 5 nA
-to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.168 V. In `system` the
-code walks from 8 down to 1 in bright light (6 nA), then climbs back to 3 when the light drops to
-1.5 nA.
+to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.168 V. In
+`system` the code walks from 8 down to 1 in bright light (6 nA), then climbs back to 3 when the
+light drops to 1.5 nA.
 
-Each block's shortest bench was also run at the corners that the specification's ranges allow
-beyond these three (`make crossings`, recorded in doc/crossings.rst). Every row held there.
+Records too long for CI are make targets, and their results are kept in doc/. On the model, the
+held value over the whole span in 1 mV steps stays within 0.19 mV of its line (doc/model_span.rst),
+every code from 1 to 16 rests somewhere in a light sweep from 0.1 to 6 nA with no limit cycle
+(doc/light_sweep.rst), and 59 of 60 random scenes on dies with three times the project's offset
+sigma settle inside the window within 10 frames (doc/scenes.rst, which lists the one miss). Each
+block's shortest bench was also run at the corners that the specification's ranges allow beyond
+these three (doc/crossings.rst). The datasheet is doc/datasheet.rst.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+The list is empty.
 
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6, make, Magic, the sky130A
-kit under `$PDK_ROOT` and the `signoff` command, which also runs KLayout and netgen. `signoff` is
-the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
-Today signoff/grisel.toml ends SIGNOFF OPEN, because the rows listed in signoff/pending are still
-open, and signoff/core.toml ends SIGNOFF PASS.
+kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command, which
+also runs KLayout and netgen. `signoff` is the project's sign-off tool, and only a run whose last
+line reads SIGNOFF PASS is signed off.
 
 Run the whole circuit at the typical corner. It prints the code of every frame and the sixteen held
-values, in about five minutes:
+values, in about ten minutes:
 
     make main
 
-Run the tests of the project's own measurements and the controller testbench:
+Run the tests of the project's own measurements, fits and report readers, and the controller
+testbench:
 
     make test
 
 One bench at one corner, the full sign-off, the core's layout (GDS under build/layout/) with its
-picture in doc/, and the crossing corners:
+picture in doc/, the crossing corners, the controller through the stock flow, the datasheet's plots
+from a finished run, and the three records on the model:
 
     make sim BENCH=linearity CORNER=ss_cold
     make signoff
     make layout
     make layout-png
     make crossings
+    make flow
+    make datasheet RUN=build/signoff/grisel
+    make model-span
+    make light-sweep
+    make scenes
 
 ## Layout of the repository
 
@@ -121,8 +152,10 @@ picture in doc/, and the crossing corners:
 | spice/ | one subcircuit a block, then channel.spice and array.spice |
 | layout/ | sample_core.tcl, the Magic script that draws the sample core |
 | rtl/ | the controller, alr_ctrl.sv |
-| benches/ | ngspice decks, their Tcl post-processing, the shared fixture and the d_cosim wrapper |
-| scripts/ | measure.tcl (fits and extractions used by the benches), the test runner, the crossing-corner run and the layout picture |
-| tests/ | tests of measure.tcl with their inputs in tests/cases/, the controller testbench, and the planted faults in tests/faults/ |
+| model/ | channel.sv, the channel's real-number model |
+| flow/ | the controller's stock OpenROAD flow: configuration, constraints and the script that reads its reports |
+| benches/ | ngspice decks with their Tcl post-processing, the shared fixture, the d_cosim wrapper, the model bench (model.tcl and benches/model/) and the logic benches (benches/logic/) |
+| scripts/ | measure.tcl (fits and extractions used by the benches), model_fit.tcl (the model's parameter fits), the test runner, the datasheet plots, the crossing-corner run, the span record and the layout picture |
+| tests/ | tests of the Tcl measurements with their inputs in tests/cases/, the controller testbench, and the planted faults in tests/faults/ |
 | signoff/ | grisel.toml (every row, on the leaf cells) and core.toml (the drawn core), the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the crossing-corner record and the layout picture |
+| doc/ | the datasheet, the design review table, the design notes, the records and the plots |
