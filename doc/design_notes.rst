@@ -1,8 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building Grisel, with its cause and the fix. Entries marked
-*open* are not fixed yet and stand on the pending list where a row covers them.
+Each entry is a failure met while building Grisel, with its cause and the fix.
 
 Bootstrapped switch
 -------------------

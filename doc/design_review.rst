@@ -48,18 +48,19 @@ row says so.
      - threatens the model row
      - The hold is reset in the last two ticks before the sample, and both input-side devices are
        long or stacked.
-     - ``droop`` at 70 C at every corner; ``model_agreement`` (pending)
+     - ``droop`` at 70 C at every corner; ``model_agreement``
    * - R5
      - A 4-bit register holding the code cannot hold 16, so stepping up from 15 wraps to 0.
      - breaks function
      - The register holds code - 1, resets to 7 and saturates at 0 and 15.
-     - Icarus testbench of the controller (``make test``); ``logic_bench`` (pending)
+     - Icarus testbench of the controller (``make test``); ``logic_bench``, whose planted fault
+       ``code_wraps_past_16`` brings this wrap back and is caught
    * - R6
      - 1.8 V devices in the gate pull-down see 2.3 to 3.8 V from the boosted net every frame.
      - device overstress
      - Every device between the boosted net and a low node is a g5v0d10v5 thick-oxide device.
      - ``switch_vgs`` prints the worst terminal voltage of every boot_switch device; row
-       ``thin_device_stress`` (pending: edge kicks and drain-source voltage on 1.8 V devices)
+       ``thin_device_stress``, met once no 1.8 V device was left in either switch
    * - R7
      - The sample and the photodiode reset ended and started on the same edge, so the reset poured
        current into the closing switch and moved the held value by 0.3 to 4 mV.
