@@ -1,5 +1,18 @@
-// Channel model with the parameters that the model bench fitted at one corner
+// Channel model and its signals, with the parameters that the model bench fitted at one corner
 `include "model_params.svh"
+
+real  i_pd = 0.0;
+logic rst_pd_b = 1'b0;
+logic rst_hold = 1'b0;
+logic sample = 1'b0;
+logic ref_sel = 1'b0;
+real  vref = 0.0;
+real  vref_half = 0.0;
+real  v_pd;
+real  v_hold;
+real  v_out;
+real  v_cmp;
+logic sat;
 
 channel #(
     .TEMP_C(TEMP_C), .C_PD(C_PD), .C_PD_SLOPE(C_PD_SLOPE), .PD_RESET_V(PD_RESET_V),

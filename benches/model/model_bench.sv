@@ -4,19 +4,6 @@
 // measure event
 module model_bench;
 
-    real  i_pd = 0.0;
-    logic rst_pd_b = 1'b0;
-    logic rst_hold = 1'b0;
-    logic sample = 1'b0;
-    logic ref_sel = 1'b0;
-    real  vref = 0.0;
-    real  vref_half = 0.0;
-    real  v_pd;
-    real  v_hold;
-    real  v_out;
-    real  v_cmp;
-    logic sat;
-
     `include "fitted_channel.svh"
 
     string path;
