@@ -221,11 +221,11 @@ Checks that let slips pass
    frame_sync high past the end of a frame.
 
 Scene 12 at tt rests below vref
-   In the scenes record (20 scenes at each corner, offsets drawn at 15 mV sigma, three times the
-   project's row) the brightest channel of scene 12 has an offset of -20.2 mV. It rests 5.6 mV
-   below vref at tt, inside the amount by which its offset moves the saturation trip, so that
-   scene is a listed miss of doc/scenes.rst. At the decision path's own sigma of 4 mV such an
-   offset is a 5 sigma draw.
+   In the scenes record (Random scenes on mismatched dies: 20 scenes at each corner, offsets
+   drawn at 15 mV sigma, three times the project's row) the brightest channel of scene 12 has an
+   offset of -20.2 mV. It rests 5.6 mV below vref at tt, inside the amount by which its offset
+   moves the saturation trip, so that scene stays in the record as a listed miss. At the decision
+   path's own sigma of 4 mV such an offset is about a 5 sigma draw.
 
 Dim light below 0.26 nA
    Below about 0.26 nA the swing stays under half the span even at 20 ms, so the loop rests at

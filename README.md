@@ -103,12 +103,13 @@ to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.16
 light drops to 1.5 nA.
 
 Records too long for CI are make targets, and their results are kept in doc/. On the model, the
-held value over the whole span in 1 mV steps stays within 0.19 mV of its line (doc/model_span.rst),
-every code from 1 to 16 rests somewhere in a light sweep from 0.1 to 6 nA with no limit cycle
-(doc/light_sweep.rst), and 59 of 60 random scenes on dies with three times the project's offset
-sigma settle inside the window within 10 frames (doc/scenes.rst, which lists the one miss). Each
-block's shortest bench was also run at the corners that the specification's ranges allow beyond
-these three (doc/crossings.rst). The datasheet is doc/datasheet.rst.
+held value over the whole span in 1 mV steps stays within 0.19 mV of its line (Held value over the
+span on the model), every code from 1 to 16 rests somewhere in a light sweep from 0.1 to 6 nA with
+no limit cycle (Light sweep on the model), and 59 of 60 random scenes on dies with three times the
+project's offset sigma settle inside the window within 10 frames (Random scenes on mismatched dies,
+which lists the one miss). Each block's shortest bench was also run at the corners that the
+specification's ranges allow beyond these three (Crossing corners). The figures, pins and timing
+for a designer who integrates Grisel are in the Grisel datasheet.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 The list is empty.
