@@ -73,14 +73,14 @@ LOGIC_MODEL := rtl/alr_ctrl.sv model/channel.sv benches/logic/logic_rig.sv
 
 light-sweep:
 	@mkdir -p build/logic
-	$(IVERILOG) -g2012 -o build/logic/light_sweep.vvp $(LOGIC_MODEL) benches/logic/light_sweep.sv
+	$(IVERILOG) -g2012 -o build/logic/light_sweep.vvp $(LOGIC_MODEL) benches/logic/records.sv
 	vvp -n build/logic/light_sweep.vvp > build/logic/light_sweep.log
 	tclsh benches/logic/records.tcl sweep build/logic/light_sweep.log doc/light_sweep.rst doc/light_sweep.png
 
 # Twenty random scenes on mismatched dies at the three corners, on the model (not in CI)
 scenes:
 	@mkdir -p build/logic
-	$(IVERILOG) -g2012 -o build/logic/scenes.vvp $(LOGIC_MODEL) benches/logic/scenes.sv
+	$(IVERILOG) -g2012 -Precords.SCENES=1 -o build/logic/scenes.vvp $(LOGIC_MODEL) benches/logic/records.sv
 	vvp -n build/logic/scenes.vvp > build/logic/scenes.log
 	tclsh benches/logic/records.tcl scenes build/logic/scenes.log doc/scenes.rst
 

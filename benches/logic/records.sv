@@ -1,13 +1,19 @@
 `timescale 1ns / 1ps
 
-// Scene record: random scenes on mismatched dies from reset, each at the three corners
-module scenes;
+// Long records on the model from reset: the light sweep (code at rest against the brightest
+// channel's current) or, with SCENES set, random scenes on mismatched dies at the three corners
+module records #(
+    parameter bit SCENES = 1'b0
+);
 
     localparam int TICK_NS = 10_000;
     localparam int CORNERS = 3;
-    localparam int SCENES = 20;
+    localparam real FIRST_NA = 0.1;
+    localparam real LAST_NA = 6.0;
+    localparam real RATIO = 1.01;
+    localparam int SCENE_COUNT = 20;
     localparam int FRAMES = 12;
-    localparam int RIGS = CORNERS * SCENES;
+    localparam int RIGS = SCENES ? CORNERS * SCENE_COUNT : CORNERS;
 
     logic clk = 1'b0;
 
@@ -19,7 +25,7 @@ module scenes;
 
     genvar k;
     for (k = 0; k < RIGS; k++) begin : rig
-        logic_rig #(.CORNER(k % CORNERS), .DIE(100 + k / CORNERS)) bench (
+        logic_rig #(.CORNER(k % CORNERS), .DIE(SCENES ? 100 + k / CORNERS : 0)) bench (
             .clk(clk && done[k] !== 1'b1),
             .done(done[k]),
             .failures(failures[32*k +: 32]),
@@ -27,7 +33,10 @@ module scenes;
         );
 
         initial begin
-            bench.scene_record(k / CORNERS, FRAMES);
+            if (SCENES)
+                bench.scene_record(k / CORNERS, FRAMES);
+            else
+                bench.sweep_record(FIRST_NA, LAST_NA, RATIO);
             bench.done = 1'b1;
         end
     end
@@ -40,7 +49,7 @@ module scenes;
         for (int r = 0; r < RIGS; r++)
             total += failures[32*r +: 32];
         $display("failures = %0d", total);
-        $display("scenes finished");
+        $display(SCENES ? "scenes finished" : "sweep finished");
         $finish;
     end
 
