@@ -3,6 +3,9 @@
 .include benches/fixture.spice
 
 .option reltol=1e-4
+* ngspice's default gmin of 1 pS across each of the three junctions on hold leaks eight to thirty
+* times more than the devices do at 70 C, so it is set far below their leakage here.
+.option gmin=1e-15
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -69,16 +69,22 @@ vthreshold threshold vss 0.25
 rthreshold threshold vcmp 10k
 
 * channel blocks at the top level
-* The channel's own netlist is not included, so that signoff finds the sample core written here
-* and renames its probes once the core is drawn.
+* The sample core is built here from its schematic parts, the switch and the four hold units, so
+* the row is judged on the schematic although the core is drawn. The gate net gets no estimated
+* wiring, because wiring there only lowers the boost.
 xpd_reset pd rst_pd_b vdd pd_reset
-xcore pd hold sample vdd vss sample_core
+xswitch pd hold sample vdd vss boot_switch
+xhold_1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xhold_2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xhold_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xhold_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
 xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
 
-* estimated wiring of the channel, none on hold, which stays inside the drawn core
+* estimated wiring of the channel
 cwire_pd pd vss 20f
+cwire_hold hold vss 20f
 cwire_out out vss 40f
 cwire_vcmp vcmp vss 20f
 cwire_vbn vbn vss 20f
@@ -92,9 +98,9 @@ cstimulator out vss 0.15p
 xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xcore.xswitch.bottom)
-save v(xcore.xswitch.gate) v(xcore.xswitch.onb) v(xcore.xswitch.ond)
-save v(xcore.xswitch.select) v(xcore.xswitch.select_mid) v(xcore.xswitch.top) v(xcore.xswitch.middle)
+save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xswitch.bottom)
+save v(xswitch.gate) v(xswitch.onb) v(xswitch.ond)
+save v(xswitch.select) v(xswitch.select_mid) v(xswitch.top) v(xswitch.middle)
 save v(xhold_reset.bottom) v(xhold_reset.gate) v(xhold_reset.onb)
 save v(xhold_reset.ond) v(xhold_reset.select) v(xhold_reset.select_mid)
 save v(xhold_reset.top) v(xhold_reset.middle)
@@ -107,9 +113,9 @@ echo "pd_min_v = $&pd_min_v"
 set wr_singlescale
 set wr_vecnames
 wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold)
-+ v(xcore.xswitch.bottom) v(xcore.xswitch.gate) v(xcore.xswitch.onb)
-+ v(xcore.xswitch.ond) v(xcore.xswitch.select) v(xcore.xswitch.select_mid)
-+ v(xcore.xswitch.top) v(xcore.xswitch.middle) v(xhold_reset.bottom) v(xhold_reset.gate)
++ v(xswitch.bottom) v(xswitch.gate) v(xswitch.onb)
++ v(xswitch.ond) v(xswitch.select) v(xswitch.select_mid)
++ v(xswitch.top) v(xswitch.middle) v(xhold_reset.bottom) v(xhold_reset.gate)
 + v(xhold_reset.onb) v(xhold_reset.ond) v(xhold_reset.select)
 + v(xhold_reset.select_mid) v(xhold_reset.top) v(xhold_reset.middle)
 .endc

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set waves [measure::table [file join [measure::run_dir] switch_vgs.txt]]
 lassign [measure::mos_devices [file join [file dirname [info script]] .. spice boot_switch.spice] boot_switch] ports devices
 
-measure::report vgs_max_v [measure::switch_vgs [measure::probe $waves xcore.xswitch.gate] \
+measure::report vgs_max_v [measure::switch_vgs [measure::probe $waves xswitch.gate] \
     [measure::probe $waves pd] [measure::probe $waves hold]]
 measure::report vgs_hold_reset_max_v [measure::switch_vgs [measure::probe $waves xhold_reset.gate] \
     [measure::probe $waves hold] [measure::probe $waves vdd]]
@@ -12,7 +12,7 @@ measure::report vgs_hold_reset_max_v [measure::switch_vgs [measure::probe $waves
 # Both instances, connected as in the channel (ports: in out on vdd vss)
 set worst [dict create thin 0.0 thick 0.0]
 foreach {label prefix connections} {
-    sample      xcore.xswitch  {pd hold sample vdd vss}
+    sample      xswitch        {pd hold sample vdd vss}
     hold_reset  xhold_reset    {hold vdd rst_hold vdd vss}
 } {
     foreach entry [measure::device_stress $waves $prefix $ports $connections $devices] {
