@@ -56,9 +56,26 @@ Hold leakage while the next photodiode saturates
    2.1 to 2.8 mV in 1 ms and the linearity figure stays below 0.09 mV.
 
 Droop figure and gmin
-   About 90% of the simulated droop comes from ngspice's default gmin of 1e-12 S across each
-   junction. With gmin at 1e-15 the droop at ff_hot falls from 2.98 mV to 0.28 mV. We keep the
-   default, so the figure overstates the droop.
+   Most of the simulated droop came from ngspice's default gmin of 1e-12 S across each junction,
+   about 3 pS on the hold node, which alone droops a 1.6 V hold by about 2.4 mV/ms at any
+   temperature. The droop bench, the whole-frame hold bench and the model bench now set
+   ``gmin=1e-15``. With the default gmin the CI run on a0a9a28 gave 2.279, 1.970 and 2.684 mV over
+   1 ms at tt, ss_cold and ff_hot (2.269, 1.962 and 2.670 mV with the next photodiode saturated).
+   With gmin at 1e-15, ``signoff sim`` of droop on f37470c gave 0.074, 0.047 and 0.151 mV (0.076,
+   0.047 and 0.155 mV saturated).
+
+Bottom plate below ground at the hold reset's turn-on
+   When the hold-reset cell turns on, its top plate shares charge with the gate before ``xinput``
+   conducts, and the floating bottom plate follows it down to -0.32, -0.38 and -0.47 V at
+   ss_cold, tt and ff_hot (``switch_vgs`` on f37470c). That forward-biases the n+ junctions of
+   ``xinput`` and ``xbottom`` (0.41 um2, 4.0 um of edge) for 10 to 50 ns while the photodiode
+   still integrates. Integrating the kit's diode law (jss, jsws, njs and xtis of the
+   nfet_g5v0d10v5) over the simulated dips gives 1e-5, 4e-4 and 0.25 fC per turn-on. At ff_hot
+   that is twice the 0.125 fC that we allow to reach the photodiode (a thousandth of the 0.1 nA
+   floor's charge over 1.25 ms). Changing the turn-on order of the shared cell would disturb the
+   drawn sample core, so the hold-reset cell's bottom-plate devices go into a deep n-well on vdd,
+   which collects the electrons before they reach the substrate. The cell is not drawn yet, so
+   this stands in signoff/pending until it is.
 
 Comparator, reference buffer and bias
 -------------------------------------
@@ -261,3 +278,18 @@ Repeated boot_switch definition
    twice, once as a listed cell and once as the cell that sample_core uses, so ngspice warns that
    boot_switch is redefined and ignores the second copy. Both copies come from
    spice/boot_switch.spice, so the warning is harmless.
+
+Gate-source voltage judged on the extracted core
+   ``switch_vgs`` held the drawn sample core, so the row was judged on its extraction, whose gate
+   wiring lowers the boost (1.635 V against 1.674 V on the schematic at tt). The specification
+   puts that row on the schematic. The bench now builds the core from ``boot_switch`` and the four
+   hold units, and ``signoff sim`` on f37470c gave 1.674, 1.502 and 1.829 V at tt, ss_cold and
+   ff_hot.
+
+Held value over the whole frame
+   Every row judged the held value just after its sample, while the stimulator reads it until the
+   next hold reset, up to 50 ms later. The ``frame_hold`` bench holds values sampled at 0.35 and
+   1.55 V for a whole 50 ms frame at 70 C, with the next 20 ms integration saturated, and opens
+   the step limit to 50 us because only the control edges are fast. A run with a 2 us step at
+   ff_hot gave the same change to 1 uV. ``signoff sim`` on f37470c gave 3.79, 2.37 and 7.76 mV at
+   tt, ss_cold and ff_hot, a mean of 0.076, 0.047 and 0.155 mV/ms.
