@@ -224,6 +224,41 @@ input (a pfet_01v8 gate of 40 by 1 um with 0.15 pF of wiring) and each comparato
 standard-cell input. The four channel controls are driven through sky130_fd_sc_hd__buf_2 cells,
 and each of rst_pd_b, rst_hold and sample carries about 0.32 pF of wiring across the array.
 
+Thresholds
+----------
+
+vref and vref_half come from the chip, and both must track vdd as their formulas do: vref by
+0.2 x vdd and vref_half one for one. The loop relies on the window of photodiode swing between
+them being wider than the factor of 2 from code 1 to code 2, and that window is narrowest at
+ss_cold, where the linearity bench gives a dark held level of 1.607 V and a gain of 0.768, so the
+window spans 1.306 V to 0.608 V of swing, a ratio of 2.15. A vref_half that is low or a vref that
+is high narrows it. The ratio stays above 2 while vref - 2 vref_half is at most 69 mV above its
+nominal value at ss_cold, and three sigma of the decision path's mismatch take 15 mV of that.
+The thresholds must therefore hold these tolerances at the array pins, at every supply:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 16 30
+
+   * - Pin
+     - Nominal
+     - Tolerance
+     - Reason
+   * - vref_half
+     - vdd - 0.48 V
+     - within 15 mV
+     - window ratio above 2 at ss_cold
+   * - vref
+     - 0.28 V + 0.2 x vdd
+     - within 20 mV
+     - window ratio above 2 at ss_cold, and the saturation decision within 26 mV of the
+       photodiode's 0.35 V
+
+With both at the edges of their tolerance and the decision path three sigma off, the window ratio
+at ss_cold is 2.008. A threshold that does not track vdd fails at the supply's ends. For example a
+vref_half held at its 1.8 V value of 1.32 V gives a window ratio of 1.998 at ff_hot (dark held level
+1.965 V), and the loop can then cycle between codes 1 and 2.
+
 Pins
 ----
 
@@ -376,6 +411,18 @@ sample, which lasts one tick (10 us). The phases are:
 A frame therefore lasts N + 141 ticks, from 2.66 ms at code 1 to 21.41 ms at code 16, and
 frame_sync must not come sooner. The held value is valid from the end of the sample until the
 hold reset of the next frame, and the stimulator reads it in that time.
+
+Power-up
+~~~~~~~~
+
+While rst_n is low the hold capacitors float and the outputs are undefined. After a power-on they
+sit near 0 V, which the followers turn into the brightest stimulus, so the stimulator must not run
+while rst_n is low. From the first clock edge after rst_n rises, the controller resets every hold
+to the supply for two ticks at once, and then for two ticks in every ten until the first frame's
+own hold reset. Every output is therefore dark from the release of rst_n until the first sample,
+also while the supply is still ramping up. The start-up resets never run into the frame's own
+hold reset, so rst_hold is never high for more than two ticks in a row, and the usual idle tick
+before the sample is kept.
 
 frame_sync and the release of rst_n must come from logic clocked by clk, because the controller
 samples frame_sync directly and its flow constrains both as launched by clk. Below about 0.26 nA
