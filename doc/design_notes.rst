@@ -261,3 +261,123 @@ Repeated boot_switch definition
    twice, once as a listed cell and once as the cell that sample_core uses, so ngspice warns that
    boot_switch is redefined and ignores the second copy. Both copies come from
    spice/boot_switch.spice, so the warning is harmless.
+
+Shield and LEF view
+-------------------
+
+A vss sheet of m5 covers the whole hold array, tied to the hold bottom plates by a column of via4
+on the generator's m4 strips at the right edge. The boost array and the gate unit have an m5 cover
+of their own on the boost bottom plates' net. An m5 line can therefore cross neither array, and
+the hold unit is now 15.5 um so that the hold node keeps the capacitance it was signed off with.
+The cell keeps its outline. The layout script also writes the core's LEF view with Magic's ``lef
+write -hide``. Its five pins are the tracks that carry the port labels, and everything else is
+obstruction, m5 over both arrays included. The probed inner nets stay plain labels. The pins pd,
+hold, sample and vdd lie inside the obstruction, so a router can't reach them from outside the
+cell, and the channel's floorplan has to bring them to the edge.
+
+The figures before come from the CI run on a0a9a28 and, for the extraction, from ``signoff run
+signoff/core.toml`` on bfad286. The figures after come from ``signoff run signoff/core.toml`` and
+``signoff sim signoff/grisel.toml BENCH --corner CORNER`` on the commit that adds this note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 18 18
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - Wiring of the core, ``sample_core.wiring_fF`` (fF)
+     -
+     - 177.0
+     - 269.4
+   * - Area, ``sample_core.area_um2`` (um2)
+     -
+     - 2495
+     - 2495
+   * - Extracted wiring from hold to vss (fF)
+     -
+     - 103.3
+     - 175.3
+   * - Hold MIM from the kit's model (pF)
+     - tt
+     - 2.035
+     - 1.959
+   * - Model's hold capacitance (pF)
+     - tt
+     - 2.151
+     - 2.147
+   * -
+     - ss_cold
+     - 2.412
+     - 2.399
+   * -
+     - ff_hot
+     - 1.905
+     - 1.910
+   * - ``model_gain``
+     - tt
+     - 0.791
+     - 0.7909
+   * -
+     - ss_cold
+     - 0.771
+     - 0.7722
+   * -
+     - ff_hot
+     - 0.810
+     - 0.8092
+   * - ``model_agreement`` (mV)
+     - tt
+     - 0.150
+     - 0.155
+   * -
+     - ss_cold
+     - 0.204
+     - 0.212
+   * -
+     - ff_hot
+     - 0.190
+     - 0.194
+   * - ``core_linearity`` (mV)
+     - tt
+     - 0.0139
+     - 0.0156
+   * -
+     - ss_cold
+     - 0.0209
+     - 0.0191
+   * -
+     - ff_hot
+     - 0.0952
+     - 0.0954
+   * - ``linearity`` (mV)
+     - ss_cold
+     - 0.0194
+     - 0.0179
+   * - ``droop`` (mV)
+     - ff_hot
+     - 2.684
+     - 2.676
+
+vss cover over the boost array
+   With the boost array's cover on vss, its 13 fF to the boosted top plate lowered the boost, and
+   at ss_cold the top of the span (pd at 1.55 V) no longer settled within its 10 us sample.
+   ``core_linearity`` read 22.7 mV at ss_cold and stayed near 0.02 mV at tt. On the boost bottom
+   plates' net the same coupling adds to the boost capacitor, the cover swings only between 0 and
+   pd, and ``core_linearity`` reads 0.019 mV at ss_cold.
+
+Little settling margin at ss_cold
+   Extra capacitance from the boosted top plate to vss, added by hand to a copy of the ss_cold
+   ``core_linearity`` deck, shows how near the switch runs to that edge. The figure stays near
+   0.02 mV up to 7 fF, reaches 0.47 mV with 10 fF and 4.6 mV with 13.4 fF, because the thick
+   switch, with its source at 1.55 V, has only about 1.2 V of gate drive there. Any further load on
+   the top plate or the gate, or a shorter sample, needs this run again.
+
+Hold capacitance under the shield
+   A full vss sheet over the 15.8 um hold units added 76 fF to the hold node, and ``model_gain``
+   at ss_cold fell from 0.771 to 0.7657, 0.0037 above its bound of 0.762. A slotted sheet (seven
+   1.6 um fingers with 2.96 um slots, which still leave no room for an m5 line at its spacing)
+   saved only 15 fF, because Magic prices each finger edge over m4 at 83 aF/um and a finger then
+   costs as much as about 4 um of full sheet. The hold units are now 15.5 um instead, which takes
+   76 fF of MIM off the hold at tt and brings ``model_gain`` at ss_cold to 0.7722.

@@ -70,6 +70,7 @@ proc mcon {x y} {contact mcon $x $y 0.17}
 proc via1 {x y} {contact via1 $x $y 0.3}
 proc via2 {x y} {contact metal2 $x $y 0.5; contact metal3 $x $y 0.5; contact via2 $x $y 0.4}
 proc via3 {x y} {contact metal3 $x $y 0.5; contact metal4 $x $y 0.5; contact via3 $x $y 0.4}
+proc via4 {x y} {contact via4 $x $y 1.18}
 
 # One net on an m2 track at height y: a lane from each terminal (NAME.SIDE) and a via on the track
 proc track {y terminals {more {}}} {
@@ -101,9 +102,16 @@ proc tap_ring {x1 y1 x2 y2} {
     }
 }
 
-proc pin {name layer x y} {
+proc probe {name layer x y} {
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $name c $layer
+}
+
+proc pin {name layer x y use} {
+    probe $name $layer $x $y
+    port make
+    port use $use
+    port class bidirectional
 }
 
 
@@ -146,7 +154,7 @@ place xgate_cap cap_mim_m3_1 8.0 14.5 w 3.4 l 3.4
 # hold array, 2 by 2, bottom plates joined in m3
 foreach row {0 1} {
     foreach column {0 1} {
-        place xhold_[expr {2 * $row + $column + 1}] cap_mim_m3_1 [expr {43.6 + 18.2 * $column}] [expr {4.5 + 17.6 * $row}] w 15.8 l 15.8
+        place xhold_[expr {2 * $row + $column + 1}] cap_mim_m3_1 [expr {43.6 + 18.2 * $column}] [expr {4.5 + 17.6 * $row}] w 15.5 l 15.5
     }
 }
 
@@ -230,10 +238,10 @@ via2 6.15 11.35
 
 # hold top plates: a tab from each unit to the bar between rows
 rect metal4 33.0 13.0 62.1 13.6
-rect metal4 41.37 12.1 44.37 13.1
-rect metal4 59.57 12.1 62.57 13.1
-rect metal4 41.37 13.5 44.37 14.5
-rect metal4 59.57 13.5 62.57 14.5
+rect metal4 41.37 11.8 44.37 13.1
+rect metal4 59.57 11.8 62.57 13.1
+rect metal4 41.37 13.5 44.37 14.8
+rect metal4 59.57 13.5 62.57 14.8
 rect metal3 34.77 -3.6 70.63 30.2
 
 # hold: bar down to the xswitch track
@@ -251,23 +259,47 @@ rect metal2 30.9 -3.6 31.9 -3.1
 via2 31.65 -3.35
 
 
-# ports and probed nets
-pin pd metal2 24.7 -2.3
-pin hold metal4 33.25 5.0
-pin sample metal2 3.4 3.0
-pin vdd metal2 8.0 9.6
-pin vss metal3 32.9 -3.35
-pin xswitch_gate metal2 20.0 3.7
-pin xswitch_top metal2 16.0 10.3
-pin xswitch_bottom metal2 18.5 3.0
-pin xswitch_onb metal2 8.0 2.3
-pin xswitch_ond metal2 7.0 3.7
-pin xswitch_select metal2 13.5 3.0
-pin xswitch_select_mid metal2 8.5 4.4
-pin xswitch_middle metal2 28.3 4.4
+# vss shield in m5 over the hold array
+# It stays inside the bottom plates' m3, so the cell keeps its outline.
+rect metal5 32.5 -3.6 70.63 30.2
+
+# shield down to the hold bottom plates through the generator's m4 strips on the right
+rect metal4 69.2 -3.54 70.61 30.14
+for {set y -2.5} {$y < 29.0} {set y [expr {$y + 3.0}]} {
+    via4 69.905 $y
+}
+
+# m5 cover over the boost array and the gate unit, on the boost bottom plates
+# A vss cover here loads the boosted top plate with 13 fF, and at ss_cold the top of the span
+# then no longer settles within its sample. On the bottom plates' net the cover adds to the boost
+# capacitor instead, and it swings only as far as pd.
+rect metal5 5.3 10.6 30.3 26.6
+
+# cover down to the bottom-plate strips of the right column
+foreach y {14.5 19.5 24.5} {
+    rect metal4 28.73 [expr {$y - 1.84}] 30.1 [expr {$y + 1.84}]
+    via4 29.5 $y
+}
+
+
+# ports in the schematic's order, then the probed nets
+pin pd metal2 24.7 -2.3 signal
+pin hold metal4 33.25 5.0 signal
+pin sample metal2 3.4 3.0 signal
+pin vdd metal2 8.0 9.6 power
+pin vss metal3 32.9 -3.35 ground
+probe xswitch_gate metal2 20.0 3.7
+probe xswitch_top metal2 16.0 10.3
+probe xswitch_bottom metal2 18.5 3.0
+probe xswitch_onb metal2 8.0 2.3
+probe xswitch_ond metal2 7.0 3.7
+probe xswitch_select metal2 13.5 3.0
+probe xswitch_select_mid metal2 8.5 4.4
+probe xswitch_middle metal2 28.3 4.4
 
 
 select top cell
 file mkdir build/layout
 gds write build/layout/sample_core.gds
+lef write build/layout/sample_core.lef -hide
 quit -noprompt
