@@ -74,10 +74,10 @@ rthreshold threshold vcmp 10k
 * wiring, because wiring there only lowers the boost.
 xpd_reset pd rst_pd_b vdd pd_reset
 xswitch pd hold sample vdd vss boot_switch
-xhold_1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xhold_2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xhold_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xhold_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xhold_1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xhold_2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xhold_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xhold_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
 xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
