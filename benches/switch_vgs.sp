@@ -82,9 +82,9 @@ xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
 xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
 
-* estimated wiring of the channel
+* estimated wiring of the channel, on hold that of the drawn core with its shield
 cwire_pd pd vss 20f
-cwire_hold hold vss 20f
+cwire_hold hold vss 0.18p
 cwire_out out vss 40f
 cwire_vcmp vcmp vss 20f
 cwire_vbn vbn vss 20f

@@ -147,8 +147,8 @@ tool's manual. R12 to R21 are the faults shown there.
    * - R16
      - The kit's MIM generator draws at most 30 by 30 um, so a 31.6 um hold capacitor can't be drawn.
      - blocks the layout
-     - Four 15.8 um hold units, nine 3.4 um boost units and one 3.4 um gate unit, as repeated
-       instances.
+     - Four hold units (15.5 um since the met5 shield), nine 3.4 um boost units and one 3.4 um
+       gate unit, as repeated instances.
      - core.toml LVS
    * - R17
      - Once the core is extracted flat, the probes inside the switch change name, so switch_vgs would
