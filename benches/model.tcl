@@ -27,6 +27,9 @@ proc simulate {name circuit body} {
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
     puts $handle "* Model bench: $name"
+    puts $handle "* gmin at 1e-15 S: the default 1e-12 S across each junction on the hold node would droop it"
+    puts $handle "* several times faster than the devices' own leakage, and the fits and comparisons follow the hold."
+    puts $handle ".option gmin=1e-15"
     puts $handle ".include $env(SIGNOFF_HEADER)"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
     puts $handle ".include $cells"
@@ -138,15 +141,42 @@ proc measures {points} {
     return [join $lines \n]
 }
 
-proc transient {events points} {
+proc transient {events points {limit 5e-6}} {
     set stop [lindex $events end 0]
     return [join [list \
-        ".option reltol=1e-5" \
+        "* Current tolerance at 10 pA: with gmin at 1e-15 the kit's photodiode junction, forward biased in a" \
+        "* saturated frame, failed the default 1 pA test at every step size as the sample or the hold reset closed" \
+        ".option reltol=1e-5 abstol=1e-11" \
         ".control" \
-        "save v(pd) v(hold)" \
-        [format "tran 100n %.9g 0 5u" $stop] \
+        "save v(pd) v(hold) v(out)" \
+        [format "tran 100n %.9g 0 %.9g" $stop $limit] \
         [measures $points] \
         ".endc"] \n]
+}
+
+# Source on a node of its own whose breakpoints fall every step inside the given windows. ngspice has
+# no step limit by phase, but after each breakpoint it cuts its step to a tenth of the gap, so this
+# keeps the steps short around the control edges while the tran's own limit stays open on the holds.
+proc pacing {windows step} {
+    set merged {}
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window from to
+        set from [expr {max($from, 0.0)}]
+        if {[llength $merged] > 0 && $from <= [lindex $merged end 1] + $step} {
+            lset merged end 1 [expr {max($to, [lindex $merged end 1])}]
+        } else {
+            lappend merged [list $from $to]
+        }
+    }
+    set points {}
+    foreach window $merged {
+        lassign $window from to
+        set count [expr {int(ceil(($to - $from) / $step))}]
+        for {set index 0} {$index <= $count} {incr index} {
+            lappend points [format %.9g [expr {$from + $index * $step}]] 0
+        }
+    }
+    return "vpace pace 0 pwl([join $points { }])"
 }
 
 # Follower, replica and clamp at DC
@@ -167,12 +197,14 @@ set inputs [measure::column $transfer v(input)]
 set outputs [measure::column $transfer v(out)]
 set references [measure::column $transfer v(vcmp)]
 
-# follower over the held span, and the replica's shift at the two thresholds' range
+# Follower over the held span, and the replica's shift at the two thresholds' range. Below about
+# 0.5 V the follower's sink leaves saturation, which bends the law and is never held.
+set span_low 0.55
 set span_in {}
 set span_out {}
 set shifts {}
 foreach input $inputs output $outputs reference $references {
-    if {$input >= 0.15 && $input <= $vdd} {
+    if {$input >= $span_low && $input <= $vdd} {
         lappend span_in $input
         lappend span_out $output
     }
@@ -180,7 +212,9 @@ foreach input $inputs output $outputs reference $references {
         lappend shifts [expr {$reference - $output}]
     }
 }
-lassign [fit::quadratic $span_in $span_out 1.0] follower_at_1v follower_gain follower_curve
+set follower [fit::polynomial $span_in $span_out 1.0 3]
+lassign $follower follower_at_1v follower_gain follower_curve follower_cubic
+set follower_residual [fit::residual $follower 1.0 $span_in $span_out]
 set replica_shift [expr {[::tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
 
 set names {}
@@ -193,6 +227,23 @@ foreach name $names {
     lappend clamp_levels [dict get $clamp $name]
 }
 lassign [fit::clamp $clamp_currents $clamp_levels $thermal_v] clamp_ground_a clamp_n
+
+# Hold leakage at DC over the held span
+# The hold is forced by a source with every control static: sample and hold reset off, and the
+# photodiode in reset as it is for most of a hold.
+set leak_step [expr {($vdd - $span_low) / 20.0}]
+set body "ipd pd vss 0\nvrst_pd_b rst_pd_b_drive 0 0\nvrst_hold rst_hold_drive 0 0\nvsample sample_drive 0 0\n"
+append body "vforce hold vss 1\n.option reltol=1e-5\n.control\n"
+append body [format "dc vforce %.6f %.6f %.6f\n" $span_low [expr {$vdd + $leak_step / 2.0}] $leak_step]
+append body "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir leakage.txt] i(vforce)\n.endc"
+simulate leakage channel.spice $body
+set leakage [measure::table [file join $dir leakage.txt]]
+set leak_levels [measure::column $leakage v-sweep]
+lassign [fit::hold_leakage $leak_levels [measure::column $leakage i(vforce)] 1.0] hold_leak hold_leak_slope \
+    hold_leak_residual
+if {[llength $leak_levels] < 20 || abs([lindex $leak_levels end] - $vdd) > 1e-6} {
+    error "the leakage sweep stopped at [lindex $leak_levels end] V after [llength $leak_levels] points"
+}
 
 # Charge steps, pedestal and leakage
 # Five frames of 3 ms: dark, lit to about 0.6 V and then dark for its last 0.8 ms, lit to about
@@ -226,8 +277,8 @@ for {set frame 0} {$frame < [llength $frames]} {incr frame} {
     lappend points pd_close_$frame pd $close
     lappend points hold_before_$frame hold [expr {$close - 0.5e-6}]
     lappend points held_$frame hold [expr {$open + 20e-6}]
-    lappend points droop_end_$frame hold [expr {$open + 20e-6 + $droop_time}]
     if {$frame < 2} {
+        lappend points droop_end_$frame hold [expr {$open + 20e-6 + $droop_time}]
         set draw_start [expr {$open + 40e-6 + $droop_time}]
         set draw_end [expr {$draw_start + $draw_time}]
         lappend hold_pwl [format %.9g $draw_start] 0 [format %.9g [expr {$draw_start + 1e-9}]] $hold_charge_current
@@ -271,23 +322,14 @@ set pd_reset_v [step pd_start_0]
 
 
 
-# hold: droop rates, the charge steps with the droop taken off, and the leakage line
-set droop_levels {}
-set droop_rates {}
-for {set frame 0} {$frame < [llength $frames]} {incr frame} {
-    lappend droop_levels [expr {([step held_$frame] + [step droop_end_$frame]) / 2.0 - 1.0}]
-    lappend droop_rates [expr {([step held_$frame] - [step droop_end_$frame]) / $droop_time}]
-}
+# hold: the charge steps, each with the droop of the 0.5 ms before it taken off
 set hold_capacitances {}
 for {set frame 0} {$frame < 2} {incr frame} {
+    set droop_rate [expr {([step held_$frame] - [step droop_end_$frame]) / $droop_time}]
     lappend hold_capacitances [fit::hold_capacitance [step draw_before_$frame] [step draw_after_$frame] \
-        [expr {$hold_charge_current * $draw_time}] [expr {[lindex $droop_rates $frame] * ($draw_time + 2e-6)}]]
+        [expr {$hold_charge_current * $draw_time}] [expr {$droop_rate * ($draw_time + 2e-6)}]]
 }
 set c_hold [expr {([lindex $hold_capacitances 0] + [lindex $hold_capacitances 1]) / 2.0}]
-lassign [measure::fit_line $droop_levels $droop_rates] rate_slope rate_at_1v
-set hold_leak [expr {$c_hold * $rate_at_1v}]
-set hold_leak_slope [expr {$c_hold * $rate_slope}]
-puts "# hold droop, level:mV/ms [lmap x $droop_levels y $droop_rates {format {%.3f:%.3f} [expr {$x + 1}] $y}]"
 set hold_reset_v 0.0
 for {set frame 0} {$frame < [llength $frames]} {incr frame} {
     set hold_reset_v [expr {$hold_reset_v + [step hold_before_$frame] / [llength $frames]}]
@@ -303,33 +345,77 @@ for {set frame 0} {$frame < [llength $frames]} {incr frame} {
     lappend pedestals [fit::pedestal $level [step hold_before_$frame] [step held_$frame] \
         $c_pd $c_hold $current $tick]
 }
-lassign [fit::quadratic $closes $pedestals 1.0] pedestal_v pedestal_slope pedestal_curve
+lassign [fit::polynomial $closes $pedestals 1.0 2] pedestal_v pedestal_slope pedestal_curve
 puts "# pedestal, level:mV [lmap x $closes y $pedestals {format {%.3f:%.3f} $x [expr {$y * 1e3}]}]"
 
 # Comparison frames
 # Thirteen levels across the span at 2.5 ms, alternating ends, then two levels and a saturated
-# frame at 6.25 ms. The held value is compared 0.3 ms after the sample opens.
+# frame at 6.25 ms. Then three frames of the datasheet's 50 ms period at the bottom, middle and top
+# of the span, each holding until the next frame's hold reset while that frame integrates, and a
+# last frame that ends the third hold. The held value is compared 0.3 ms after each sample opens and
+# at the end of each whole hold. The output is compared once the follower has slewed, 1 ms after
+# each sample inside the span, and along each whole hold.
 set compare_gap 0.33e-3
 set compared_after 0.3e-3
+set settled_after 1e-3
+set frame_period 50e-3
+set whole_integration 10e-3
 set frames {}
+set in_span {}
 foreach level {0.38 1.52 0.48 1.42 0.58 1.32 0.68 1.22 0.78 1.12 0.88 1.02 0.95} {
     lappend frames [list [expr {$nominal_c * ($vdd - $level) / 2.5e-3}] 2.5e-3 $compare_gap]
+    lappend in_span 1
 }
 foreach level {0.72 1.18} {
     lappend frames [list [expr {$nominal_c * ($vdd - $level) / 6.25e-3}] 6.25e-3 $compare_gap]
+    lappend in_span 1
 }
 lappend frames [list 4e-9 6.25e-3 $compare_gap]
-set events [frame_events $frames]
-set points {}
-for {set frame 0} {$frame < [llength $frames]} {incr frame} {
-    lappend points held_$frame hold [expr {[event_time $events sample 0 $frame] + $compared_after}]
-    lappend points pd_$frame pd [expr {[event_time $events sample 1 $frame] - 1e-9}]
+lappend in_span 0
+set whole_gap [expr {$frame_period - $whole_integration - 2 * $tick}]
+set whole_frames {}
+foreach level {0.40 0.95 1.50 1.20} gap [list $whole_gap $whole_gap $whole_gap $settled_after] {
+    if {$gap == $whole_gap} {
+        lappend whole_frames [llength $frames]
+    }
+    lappend frames [list [expr {$nominal_c * ($vdd - $level) / $whole_integration}] $whole_integration $gap]
+    lappend in_span 1
 }
-set body "[sources $events]\n[transient $events $points]"
+set events [frame_events $frames]
+
+set probes {}
+set out_frames {}
+set windows {}
+for {set frame 0} {$frame < [llength $frames]} {incr frame} {
+    set start [event_time $events rst_pd_b 1 $frame]
+    set close [event_time $events sample 1 $frame]
+    set open [event_time $events sample 0 $frame]
+    lappend probes held_$frame hold [expr {$open + $compared_after}] measure $frame
+    lappend probes pd_$frame pd [expr {$close - 1e-9}] probe_pd $frame
+    set out_times {}
+    if {[lindex $in_span $frame]} {
+        lappend out_times [expr {$open + $settled_after}]
+    }
+    if {$frame in $whole_frames} {
+        set hold_end [expr {[event_time $events rst_hold 1 [expr {$frame + 1}]] - 2e-6}]
+        lappend probes kept_$frame hold $hold_end keep $frame
+        lappend out_times [expr {($open + $hold_end) / 2.0}] $hold_end
+    }
+    foreach time $out_times {
+        lappend probes out_[llength $out_frames] out $time probe_out [llength $out_frames]
+        lappend out_frames $frame
+    }
+    lappend windows [list [expr {$start - 2 * $tick - 10e-6}] [expr {$close + 2 * $tick + 50e-6}]]
+}
+set points {}
 set names {}
-foreach {name node time} $points {
+foreach {name node time event index} $probes {
+    lappend points $name $node $time
     lappend names $name
 }
+# Steps of at most 25 us from the photodiode's release to just after its reset, and of 30 us over
+# the rest of each hold
+set body "[sources $events]\n[pacing $windows 25e-6]\n[transient $events $points 30e-6]"
 set transistors [fit::read_figures [simulate comparison channel.spice $body] $names]
 
 # model in Icarus
@@ -338,15 +424,14 @@ foreach {name value} [list TEMP_C $temp C_PD $c_pd C_PD_SLOPE $c_pd_slope PD_RES
         PD_LEAK_SLOPE $pd_leak_slope CLAMP_GROUND_A $clamp_ground_a CLAMP_N $clamp_n C_HOLD $c_hold HOLD_RESET_V $hold_reset_v \
         PEDESTAL_V $pedestal_v PEDESTAL_SLOPE $pedestal_slope PEDESTAL_CURVE $pedestal_curve HOLD_LEAK_A $hold_leak HOLD_LEAK_SLOPE $hold_leak_slope \
         FOLLOWER_AT_1V $follower_at_1v FOLLOWER_GAIN $follower_gain FOLLOWER_CURVE $follower_curve \
-        REPLICA_SHIFT_V $replica_shift] {
+        FOLLOWER_CUBIC $follower_cubic REPLICA_SHIFT_V $replica_shift] {
     puts $handle [format "localparam real %s = %.12g;" $name $value]
 }
 close $handle
 
 set measured $events
-for {set frame 0} {$frame < [llength $frames]} {incr frame} {
-    lappend measured [list [expr {[event_time $events sample 0 $frame] + $compared_after}] measure $frame]
-    lappend measured [list [expr {[event_time $events sample 1 $frame] - 1e-9}] probe_pd $frame]
+foreach {name node time event index} $probes {
+    lappend measured [list $time $event $index]
 }
 set handle [open [file join $dir events.txt] w]
 foreach event [lsort -real -index 0 $measured] {
@@ -362,25 +447,56 @@ set model_log [file join $dir model.log]
 exec vvp -n $binary +events=[file join $dir events.txt] >$model_log 2>@1
 set model [fit::read_figures $model_log $names]
 
-set model_held {}
-set transistor_held {}
-set model_pd {}
-set transistor_pd {}
-for {set frame 0} {$frame < [llength $frames]} {incr frame} {
-    lappend model_held [dict get $model held_$frame]
-    lappend transistor_held [dict get $transistors held_$frame]
-    lappend model_pd [dict get $model pd_$frame]
-    lappend transistor_pd [dict get $transistors pd_$frame]
-    puts [format "# frame %2d  photodiode %.4f V, model %+.3f mV  held %.4f V, model %+.3f mV" $frame \
-        [lindex $transistor_pd end] [expr {([lindex $model_pd end] - [lindex $transistor_pd end]) * 1e3}] \
-        [lindex $transistor_held end] [expr {([lindex $model_held end] - [lindex $transistor_held end]) * 1e3}]]
+# Model less transistors for the probes of one kind, in their order
+proc differences {prefix count} {
+    global model transistors
+    set model_values {}
+    set transistor_values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend model_values [dict get $model $prefix$index]
+        lappend transistor_values [dict get $transistors $prefix$index]
+    }
+    return [list $model_values $transistor_values]
 }
-lassign [fit::largest_difference $model_held $transistor_held] error worst
+
+proc mv {model transistors} {
+    return [format %+.3f [expr {($model - $transistors) * 1e3}]]
+}
+
+lassign [differences held_ [llength $frames]] model_held transistor_held
+lassign [differences pd_ [llength $frames]] model_pd transistor_pd
+lassign [differences out_ [llength $out_frames]] model_out transistor_out
+set model_kept {}
+set transistor_kept {}
+foreach frame $whole_frames {
+    lappend model_kept [dict get $model kept_$frame]
+    lappend transistor_kept [dict get $transistors kept_$frame]
+}
+for {set frame 0} {$frame < [llength $frames]} {incr frame} {
+    puts [format "# frame %2d  photodiode %.4f V, model %s mV  held %.4f V, model %s mV" $frame \
+        [lindex $transistor_pd $frame] [mv [lindex $model_pd $frame] [lindex $transistor_pd $frame]] \
+        [lindex $transistor_held $frame] [mv [lindex $model_held $frame] [lindex $transistor_held $frame]]]
+}
+foreach frame $whole_frames model_value $model_kept transistor_value $transistor_kept {
+    puts [format "# frame %2d  end of the whole hold %.4f V, droop %.3f mV, model %s mV" $frame $transistor_value \
+        [expr {([dict get $transistors held_$frame] - $transistor_value) * 1e3}] [mv $model_value $transistor_value]]
+}
+foreach frame $out_frames model_value $model_out transistor_value $transistor_out {
+    puts [format "# frame %2d  output %.4f V, model %s mV" $frame $transistor_value [mv $model_value $transistor_value]]
+}
+lassign [fit::largest_difference $model_held $transistor_held] sample_error worst
+lassign [fit::largest_difference $model_kept $transistor_kept] hold_error worst_hold
+lassign [fit::largest_difference $model_out $transistor_out] output_error worst_output
 lassign [fit::largest_difference $model_pd $transistor_pd] pd_error
 
 # figures
-measure::report error_mv [expr {$error * 1e3}]
+measure::report error_mv [expr {max($sample_error, $hold_error) * 1e3}]
+measure::report error_sample_mv [expr {$sample_error * 1e3}]
 measure::report worst_frame $worst
+measure::report error_hold_mv [expr {$hold_error * 1e3}]
+measure::report worst_hold_frame [lindex $whole_frames $worst_hold]
+measure::report output_error_mv [expr {$output_error * 1e3}]
+measure::report worst_output_frame [lindex $out_frames $worst_output]
 measure::report pd_error_mv [expr {$pd_error * 1e3}]
 measure::report gain [expr {$c_pd / ($c_pd + $c_hold)}]
 measure::report hold_reset_drop_mv [expr {($vdd - $hold_reset_v) * 1e3}]
@@ -394,5 +510,7 @@ measure::report pd_leak_pa [expr {$pd_leak * 1e12}]
 measure::report pd_leak_slope_pa [expr {$pd_leak_slope * 1e12}]
 measure::report hold_leak_pa [expr {$hold_leak * 1e12}]
 measure::report hold_leak_slope_pa [expr {$hold_leak_slope * 1e12}]
+measure::report hold_leak_residual_fa [expr {$hold_leak_residual * 1e15}]
 measure::report clamp_n $clamp_n
 measure::report follower_gain $follower_gain
+measure::report follower_residual_mv [expr {$follower_residual * 1e3}]

@@ -30,6 +30,7 @@ module channel #(
     parameter real FOLLOWER_AT_1V = 0.7,
     parameter real FOLLOWER_GAIN = 1.0,
     parameter real FOLLOWER_CURVE = 0.0,
+    parameter real FOLLOWER_CUBIC = 0.0,
 
     // decision path
     parameter real REPLICA_SHIFT_V = 0.0,
@@ -98,7 +99,7 @@ module channel #(
     function automatic real follower(input real level);
         real x;
         x = level - CENTER_V;
-        return FOLLOWER_AT_1V + FOLLOWER_GAIN * x + FOLLOWER_CURVE * x * x;
+        return FOLLOWER_AT_1V + x * (FOLLOWER_GAIN + x * (FOLLOWER_CURVE + x * FOLLOWER_CUBIC));
     endfunction
 
     // Photodiode level that holds a charge, taken from the level at 1 V, on its junction's

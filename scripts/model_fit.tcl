@@ -105,35 +105,92 @@ proc fit::clamp {currents levels thermal_v} {
     return [list [expr {exp($intercept / ($ideality * $thermal_v))}] $ideality]
 }
 
-# Least-squares quadratic about center: y = a0 + a1 (x - center) + a2 (x - center)^2
-proc fit::quadratic {xs ys center} {
+# Least-squares polynomial about center: y = a0 + a1 (x - center) + ... + ad (x - center)^d.
+# Returns {a0 a1 ... ad}.
+proc fit::polynomial {xs ys center degree} {
     set count [llength $xs]
     if {$count != [llength $ys]} {
-        error "quadratic: $count x values against [llength $ys] y values"
+        error "polynomial: $count x values against [llength $ys] y values"
     }
-    if {$count < 4} {
-        error "quadratic: needs at least 4 points, got $count"
+    if {![string is integer -strict $degree] || $degree < 1} {
+        error "polynomial: degree '$degree' is not a whole number of at least 1"
+    }
+    if {$count < $degree + 2} {
+        error "polynomial: degree $degree needs at least [expr {$degree + 2}] points, got $count"
     }
 
     # normal equations
-    set s(0) 0.0; set s(1) 0.0; set s(2) 0.0; set s(3) 0.0; set s(4) 0.0
-    set t(0) 0.0; set t(1) 0.0; set t(2) 0.0
+    for {set k 0} {$k <= 2 * $degree} {incr k} {
+        set s($k) 0.0
+    }
+    for {set k 0} {$k <= $degree} {incr k} {
+        set t($k) 0.0
+    }
     foreach x $xs y $ys {
-        fit::number $x "quadratic x"
-        fit::number $y "quadratic y"
+        fit::number $x "polynomial x"
+        fit::number $y "polynomial y"
         set u [expr {$x - $center}]
-        for {set k 0} {$k <= 4} {incr k} {
+        for {set k 0} {$k <= 2 * $degree} {incr k} {
             set s($k) [expr {$s($k) + $u ** $k}]
         }
-        for {set k 0} {$k <= 2} {incr k} {
+        for {set k 0} {$k <= $degree} {incr k} {
             set t($k) [expr {$t($k) + $y * $u ** $k}]
         }
     }
-    set matrix [list \
-        [list $s(0) $s(1) $s(2) $t(0)] \
-        [list $s(1) $s(2) $s(3) $t(1)] \
-        [list $s(2) $s(3) $s(4) $t(2)]]
+    set matrix {}
+    for {set row 0} {$row <= $degree} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $degree} {incr column} {
+            lappend line $s([expr {$row + $column}])
+        }
+        lappend line $t($row)
+        lappend matrix $line
+    }
     return [fit::solve $matrix]
+}
+
+# Value of a polynomial from fit::polynomial
+proc fit::evaluate {coefficients center x} {
+    set u [expr {$x - $center}]
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $u + $coefficient}]
+    }
+    return $value
+}
+
+# Largest distance of the points from a fitted polynomial
+proc fit::residual {coefficients center xs ys} {
+    set largest 0.0
+    foreach x $xs y $ys {
+        set distance [expr {abs([fit::evaluate $coefficients $center $x] - $y)}]
+        if {$distance > $largest} {
+            set largest $distance
+        }
+    }
+    return $largest
+}
+
+# Hold leakage line from DC points with the hold forced by a voltage source. ngspice counts a
+# source's current positive into its positive terminal, so a leakage that discharges the node shows
+# as a negative current. Returns {leakage at center, slope in A/V, largest residual in A}.
+proc fit::hold_leakage {levels currents center} {
+    if {[llength $levels] != [llength $currents]} {
+        error "hold_leakage: [llength $levels] levels against [llength $currents] currents"
+    }
+    if {[llength $levels] < 3} {
+        error "hold_leakage: needs at least 3 points, got [llength $levels]"
+    }
+    set leakages {}
+    foreach level $levels current $currents {
+        fit::number $level "hold_leakage level"
+        lappend leakages [expr {-[fit::number $current "hold_leakage current"]}]
+    }
+    if {[tcl::mathfunc::min {*}$levels] == [tcl::mathfunc::max {*}$levels]} {
+        error "hold_leakage: every point was taken at [lindex $levels 0] V"
+    }
+    set line [fit::polynomial $levels $leakages $center 1]
+    return [list {*}$line [fit::residual $line $center $levels $leakages]]
 }
 
 # Gaussian elimination with partial pivoting on an augmented matrix

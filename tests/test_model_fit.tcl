@@ -59,13 +59,55 @@ check clamp_short [fails {fit::clamp {1e-9 2e-9} {-0.1 -0.2 -0.3} $thermal_v}]
 # quadratic about 1 V: 0.7 + 0.82 (x - 1) + 0.05 (x - 1)^2
 set xs {0.2 0.5 0.8 1.1 1.4 1.7}
 set ys [lmap x $xs {expr {0.7 + 0.82 * ($x - 1) + 0.05 * ($x - 1) ** 2}}]
-lassign [fit::quadratic $xs $ys 1.0] a0 a1 a2
+lassign [fit::polynomial $xs $ys 1.0 2] a0 a1 a2
 check quadratic_known [expr {[near $a0 0.7 1e-9] && [near $a1 0.82 1e-9] && [near $a2 0.05 1e-9]}] "$a0 $a1 $a2"
-lassign [fit::quadratic [lreverse $xs] [lreverse $ys] 1.0] b0 b1 b2
+lassign [fit::polynomial [lreverse $xs] [lreverse $ys] 1.0 2] b0 b1 b2
 check quadratic_order [expr {[near $b1 0.82 1e-9] && [near $b2 0.05 1e-9]}]
-check quadratic_short [fails {fit::quadratic {0 1 2} {0 1 4} 1.0}]
-check quadratic_garbled [fails {fit::quadratic {0 1 2 3} {0 1 four 9} 1.0}]
-check quadratic_one_x [fails {fit::quadratic {1 1 1 1} {0 1 2 3} 1.0}]
+check quadratic_short [fails {fit::polynomial {0 1 2} {0 1 4} 1.0 2}]
+check quadratic_garbled [fails {fit::polynomial {0 1 2 3} {0 1 four 9} 1.0 2}]
+check quadratic_one_x [fails {fit::polynomial {1 1 1 1} {0 1 2 3} 1.0 2}]
+
+# cubic about 1 V over the held span: 0.65 + 0.84 u + 0.0035 u^2 - 0.0104 u^3
+set xs {0.55 0.7 0.85 1.0 1.15 1.3 1.45 1.6 1.75}
+set ys [lmap x $xs {expr {0.65 + 0.84 * ($x - 1) + 0.0035 * ($x - 1) ** 2 - 0.0104 * ($x - 1) ** 3}}]
+set cubic [fit::polynomial $xs $ys 1.0 3]
+lassign $cubic c0 c1 c2 c3
+check cubic_known [expr {[near $c0 0.65 1e-9] && [near $c1 0.84 1e-9] && [near $c2 0.0035 1e-9] && [near $c3 -0.0104 1e-9]}] $cubic
+check cubic_evaluate [near [fit::evaluate $cubic 1.0 1.5] [expr {0.65 + 0.42 + 0.000875 - 0.0013}] 1e-12]
+check cubic_residual_none [near [fit::residual $cubic 1.0 $xs $ys] 0.0 1e-9]
+check cubic_short [fails {fit::polynomial {0 1 2 3} {0 1 8 27} 1.0 3}]
+check polynomial_degree [fails {fit::polynomial $xs $ys 1.0 0}]
+check polynomial_degree_garbled [fails {fit::polynomial $xs $ys 1.0 two}]
+
+# the largest residual, first and last point, and its size against a quadratic that misses a cubic
+set line {1.0 2.0}
+check residual_first [near [fit::residual $line 1.0 {0.5 1.0 1.5} {0.003 1.0 2.0}] 0.003 1e-12]
+check residual_last [near [fit::residual $line 1.0 {0.5 1.0 1.5} {0.0 1.0 1.999}] 0.001 1e-12]
+set quadratic [fit::polynomial $xs $ys 1.0 2]
+check residual_cubic_missed [expr {[fit::residual $quadratic 1.0 $xs $ys] > 1e-5}]
+
+# hold leakage from forced DC points: 0.29 pA at 1 V rising 7 fA/V, as the source's current
+set levels {0.55 0.8 1.05 1.3 1.55 1.8}
+set currents [lmap v $levels {expr {-(0.29e-12 + 7e-15 * ($v - 1.0))}}]
+lassign [fit::hold_leakage $levels $currents 1.0] leak slope residual
+check leak_known [expr {[near $leak 0.29e-12 1e-20] && [near $slope 7e-15 1e-20]}] "$leak $slope"
+check leak_sign [expr {$leak > 0}]
+check leak_residual [near $residual 0.0 1e-20] $residual
+lassign [fit::hold_leakage [lreverse $levels] [lreverse $currents] 1.0] leak_reversed slope_reversed
+check leak_order [expr {[near $leak_reversed 0.29e-12 1e-20] && [near $slope_reversed 7e-15 1e-20]}]
+lassign [fit::hold_leakage {0.6 1.0 1.4} {-1e-12 -1.1e-12 -1e-12} 1.0] bowed - bowed_residual
+check leak_bow_residual [near $bowed_residual [expr {0.1e-12 * 2.0 / 3.0}] 1e-20] $bowed_residual
+check leak_short [fails {fit::hold_leakage {0.6 1.0} {-1e-12 -1e-12} 1.0}]
+check leak_one_level [fails {fit::hold_leakage {1.0 1.0 1.0} {-1e-12 -1e-12 -1e-12} 1.0}]
+check leak_lengths [fails {fit::hold_leakage {0.6 1.0 1.4} {-1e-12 -1e-12} 1.0}]
+check leak_garbled [fails {fit::hold_leakage {0.6 1.0 1.4} {-1e-12 nan -1e-12} 1.0}]
+
+# the same from a DC sweep table as the bench writes it
+set sweep [measure::table [file join $cases model_leakage.txt]]
+lassign [fit::hold_leakage [measure::column $sweep v-sweep] [measure::column $sweep i(vforce)] 1.0] leak slope
+check leak_table [expr {[near $leak 0.29e-12 1e-19] && [near $slope 7e-15 1e-19]}] "$leak $slope"
+check leak_table_column [fails {measure::column $sweep i(vhold)}]
+check leak_table_garbled [fails {measure::table [file join $cases model_leakage_garbled.txt]}]
 
 # largest difference, the worst first and last
 lassign [fit::largest_difference {1.0 2.0 3.0} {1.0005 2.0001 3.0}] largest index

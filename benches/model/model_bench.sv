@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// One channel model driven by the model bench's event list, printing the held value at each
-// measure event
+// One channel model driven by the model bench's event list, printing the held value, the output
+// or the photodiode at each probe event
 module model_bench;
 
     `include "fitted_channel.svh"
@@ -46,6 +46,12 @@ module model_bench;
             else if (name == "measure") begin
                 dut.update();
                 $display("held_%0d = %.9f", $rtoi(value), v_hold);
+            end else if (name == "keep") begin
+                dut.update();
+                $display("kept_%0d = %.9f", $rtoi(value), v_hold);
+            end else if (name == "probe_out") begin
+                dut.update();
+                $display("out_%0d = %.9f", $rtoi(value), v_out);
             end else if (name == "probe_pd") begin
                 dut.update();
                 $display("pd_%0d = %.9f", $rtoi(value), v_pd);
