@@ -27,8 +27,8 @@ proc simulate {name circuit body} {
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
     puts $handle "* Model bench: $name"
-    puts $handle "* gmin at 1e-15 S: the default 1e-12 S across each junction on the hold node would droop it"
-    puts $handle "* several times faster than the devices' own leakage, and the fits and comparisons follow the hold."
+    puts $handle "* gmin at 1e-15 S: the default 1e-12 S across each junction on the hold outweighs the devices'"
+    puts $handle "* own leakage there, which the leakage fit and the whole holds of the comparison follow."
     puts $handle ".option gmin=1e-15"
     puts $handle ".include $env(SIGNOFF_HEADER)"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
@@ -144,8 +144,8 @@ proc measures {points} {
 proc transient {events points {limit 5e-6}} {
     set stop [lindex $events end 0]
     return [join [list \
-        "* Current tolerance at 10 pA: with gmin at 1e-15 the kit's photodiode junction, forward biased in a" \
-        "* saturated frame, failed the default 1 pA test at every step size as the sample or the hold reset closed" \
+        "* Current tolerance of 10 pA: with gmin at 1e-15 and the photodiode junction forward biased in a" \
+        "* saturated frame, the default 1 pA stopped the tran on a time step too small at the sample or hold reset" \
         ".option reltol=1e-5 abstol=1e-11" \
         ".control" \
         "save v(pd) v(hold) v(out)" \
@@ -239,11 +239,11 @@ append body "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir leakage
 simulate leakage channel.spice $body
 set leakage [measure::table [file join $dir leakage.txt]]
 set leak_levels [measure::column $leakage v-sweep]
-lassign [fit::hold_leakage $leak_levels [measure::column $leakage i(vforce)] 1.0] hold_leak hold_leak_slope \
-    hold_leak_residual
 if {[llength $leak_levels] < 20 || abs([lindex $leak_levels end] - $vdd) > 1e-6} {
     error "the leakage sweep stopped at [lindex $leak_levels end] V after [llength $leak_levels] points"
 }
+lassign [fit::hold_leakage $leak_levels [measure::column $leakage i(vforce)] 1.0] hold_leak hold_leak_slope \
+    hold_leak_residual
 
 # Charge steps, pedestal and leakage
 # Five frames of 3 ms: dark, lit to about 0.6 V and then dark for its last 0.8 ms, lit to about
@@ -409,9 +409,11 @@ for {set frame 0} {$frame < [llength $frames]} {incr frame} {
 }
 set points {}
 set names {}
+set kinds [dict create held {} pd {} kept {} out {}]
 foreach {name node time event index} $probes {
     lappend points $name $node $time
     lappend names $name
+    dict lappend kinds [lindex [split $name _] 0] $name
 }
 # Steps of at most 25 us from the photodiode's release to just after its reset, and of 30 us over
 # the rest of each hold
@@ -447,42 +449,37 @@ set model_log [file join $dir model.log]
 exec vvp -n $binary +events=[file join $dir events.txt] >$model_log 2>@1
 set model [fit::read_figures $model_log $names]
 
-# Model less transistors for the probes of one kind, in their order
-proc differences {prefix count} {
+# Model's and transistors' values of the given probes, in their order
+proc paired {probes} {
     global model transistors
     set model_values {}
     set transistor_values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend model_values [dict get $model $prefix$index]
-        lappend transistor_values [dict get $transistors $prefix$index]
+    foreach probe $probes {
+        lappend model_values [dict get $model $probe]
+        lappend transistor_values [dict get $transistors $probe]
     }
     return [list $model_values $transistor_values]
 }
 
-proc mv {model transistors} {
+proc millivolts {model transistors} {
     return [format %+.3f [expr {($model - $transistors) * 1e3}]]
 }
 
-lassign [differences held_ [llength $frames]] model_held transistor_held
-lassign [differences pd_ [llength $frames]] model_pd transistor_pd
-lassign [differences out_ [llength $out_frames]] model_out transistor_out
-set model_kept {}
-set transistor_kept {}
-foreach frame $whole_frames {
-    lappend model_kept [dict get $model kept_$frame]
-    lappend transistor_kept [dict get $transistors kept_$frame]
-}
+lassign [paired [dict get $kinds held]] model_held transistor_held
+lassign [paired [dict get $kinds pd]] model_pd transistor_pd
+lassign [paired [dict get $kinds kept]] model_kept transistor_kept
+lassign [paired [dict get $kinds out]] model_out transistor_out
 for {set frame 0} {$frame < [llength $frames]} {incr frame} {
     puts [format "# frame %2d  photodiode %.4f V, model %s mV  held %.4f V, model %s mV" $frame \
-        [lindex $transistor_pd $frame] [mv [lindex $model_pd $frame] [lindex $transistor_pd $frame]] \
-        [lindex $transistor_held $frame] [mv [lindex $model_held $frame] [lindex $transistor_held $frame]]]
+        [lindex $transistor_pd $frame] [millivolts [lindex $model_pd $frame] [lindex $transistor_pd $frame]] \
+        [lindex $transistor_held $frame] [millivolts [lindex $model_held $frame] [lindex $transistor_held $frame]]]
 }
 foreach frame $whole_frames model_value $model_kept transistor_value $transistor_kept {
     puts [format "# frame %2d  end of the whole hold %.4f V, droop %.3f mV, model %s mV" $frame $transistor_value \
-        [expr {([dict get $transistors held_$frame] - $transistor_value) * 1e3}] [mv $model_value $transistor_value]]
+        [expr {([dict get $transistors held_$frame] - $transistor_value) * 1e3}] [millivolts $model_value $transistor_value]]
 }
 foreach frame $out_frames model_value $model_out transistor_value $transistor_out {
-    puts [format "# frame %2d  output %.4f V, model %s mV" $frame $transistor_value [mv $model_value $transistor_value]]
+    puts [format "# frame %2d  output %.4f V, model %s mV" $frame $transistor_value [millivolts $model_value $transistor_value]]
 }
 lassign [fit::largest_difference $model_held $transistor_held] sample_error worst
 lassign [fit::largest_difference $model_kept $transistor_kept] hold_error worst_hold

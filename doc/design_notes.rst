@@ -150,7 +150,8 @@ Real-number model
 The model bench fits every parameter of model/channel.sv at each corner from block runs (DC sweeps
 of the followers and the photodiode clamp, and five 3 ms frames with charge steps on both nodes),
 then runs sixteen other frames on the transistors and on the model. Each row below is one attempt,
-with the largest held-value difference at tt, ss_cold and ff_hot.
+with the largest held-value difference at tt, ss_cold and ff_hot. The hold leakage and the follower
+were fitted again later, as the section on the model over the whole hold describes.
 
 Constant leakage and a linear pedestal (0.63, 1.19 and 1.41 mV)
    With one dark ramp for the photodiode leakage and the pedestal taken as linear through three
@@ -261,3 +262,90 @@ Repeated boot_switch definition
    twice, once as a listed cell and once as the cell that sample_core uses, so ngspice warns that
    boot_switch is redefined and ignores the second copy. Both copies come from
    spice/boot_switch.spice, so the warning is harmless.
+
+The model over the whole hold
+-----------------------------
+
+The model bench now fits the hold leakage from DC points with the hold forced by a source, fits
+the follower over the held span only, and adds three frames of the datasheet's 50 ms period at the
+bottom, middle and top of the span. Their held values are compared at the end of each whole hold
+as well, and the output at every settled point in the span. Every deck of the bench runs at gmin
+1e-15 S. The figures below are from ``signoff sim signoff/grisel.toml model`` on commit 9b4d809 at
+each corner, against the same command on commit bfad286 before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Hold leakage at 1 V, default gmin, DC points (pA)
+     - 3.003
+     - 3.000
+     - 3.288
+   * - Hold leakage at 1 V, gmin 1e-15 S, DC points (pA)
+     - 0.0062
+     - 0.0031
+     - 0.290
+   * - Hold leakage at 1 V, droop line of bfad286 (pA)
+     - 2.943
+     - 2.992
+     - 2.814
+   * - Transistors' droop over a whole hold, top of the span (mV)
+     - 0.189
+     - 0.100
+     - 7.690
+   * - Model against transistors, just after the sample (mV)
+     - 0.124
+     - 0.200
+     - 0.204
+   * - Model against transistors, end of the whole holds (mV)
+     - 0.039
+     - 0.078
+     - 0.190
+   * - Model's output against the transistors' out (mV)
+     - 0.076
+     - 0.094
+     - 0.161
+
+The default-gmin row comes from the leakage decks of the same runs, with the gmin line taken out
+and run by hand. Its slope is 3.0 pA/V at every corner, which is the 1 pS that the default puts across
+each of the three junctions on the hold.
+
+Hold leakage made of gmin
+   The droop line of bfad286 gave 2.8 to 3.0 pA at 1 V, and the same DC points give 3.0 to 3.3 pA
+   under the default gmin but 0.003 to 0.29 pA at 1e-15 S. The model followed the simulator's
+   gmin, not the devices, and its line also leaned on a droop at 0.2 V below the span. The
+   leakage is now a line through 21 DC points from 0.55 V to the supply, which stays within
+   1.6 fA of the points at ff_hot.
+
+Follower fitted through its sink's knee
+   The quadratic fitted from 0.15 V was 15.2, 21.0 and 11.1 mV off inside the held span at tt,
+   ss_cold and ff_hot. A quadratic from 0.55 V was still 1.09 mV off at 0.55 V at tt, so the law
+   has a cubic term, fitted from 0.55 V to the supply, and is within 0.10, 0.21 and 0.15 mV. At
+   the two thresholds the old law was 4.9 to 12.7 mV off and the new one is within 0.04 mV, so the
+   replica's v_cmp, which uses the same law, moves by as much.
+
+Time step too small on a saturated frame
+   With gmin at 1e-15 the comparison stopped at ss_cold with a time step too small at the close of
+   the saturated frame, with the trouble on pd. Gear integration passed there but stopped at the
+   hold reset of the parameter run's saturated frame, and at the close under the planted
+   hold-reset fault at every corner. The trouble comes from the kit's photodiode junction, forward
+   biased 0.3 to 0.4 V below ground, because both failing cases ran with a plain diode in its place
+   in a copy of the deck. A current tolerance of 10 pA in place of the default 1 pA let every case
+   run, so the transient decks set abstol to 1e-11. It left every probe of the tt comparison
+   unchanged to the 0.1 uV that the log prints.
+
+Step limit over the whole holds
+   With the step opened to 50 us everywhere but near the control edges, at tt the photodiode of the
+   4.6 nA frame ended 0.098 mV away from a run at 5 us. Breakpoints every 25 us from each
+   photodiode release to just after its reset and a 30 us limit elsewhere stay within 0.004 mV of
+   the 5 us run at all three corners. The bench takes about 28 s a corner with three corners at
+   once, against about 22 s before, so ``minutes`` on the model bench is 4.
+
+Planted hold-reset fault
+   Under tests/faults/hold_reset_unboosted.patch, in a copy of the project, ``error_mv`` is 4.69,
+   121.5 and 0.916 mV at tt, ss_cold and ff_hot, so ``model_agreement`` fails at tt and ss_cold.
+   Before the change it was 1.21 mV at ff_hot. The hold reset row misses at every corner
+   (326, 837 and 316 mV).
