@@ -227,3 +227,166 @@ found no fault that breaks a limit or a function. Three cases break margin.
      - The limit is 100 us and the row holds at every corner and crossing, so the budget is
        restated at 30 us and the bias generator is not changed.
      - ``bias_startup`` at every corner; crossings
+
+Review of the signed-off design
+-------------------------------
+
+The design that signs off on both configurations was run on a clean clone, its whole-circuit
+benches at the six crossings, a power-up with rst_n released halfway up the supply ramp, and the
+model on frames that its bench never compares. Its netlists, benches, layout script, model and
+datasheet were read as at a design review. The figures signed off, but they judged the held value
+just after its sample, while the stimulator uses it for the whole frame and from power-up on.
+R25 to R31 are the faults shown there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - After power-up every hold sits near 0 V until the first sample, 10 ms after the first
+       frame_sync, and the follower turns that into the brightest output. With the chip's 50 ms
+       frame_sync that is up to 60 ms of full stimulus on all 16 channels.
+     - unintended stimulus
+     - From the first clock edge after rst_n rises, the controller resets every hold for two
+       ticks at once and then every 10 ticks until the first frame's own hold reset. The
+       datasheet says that the outputs are undefined while rst_n is low and that the stimulator
+       must not run then.
+     - row ``powerup_dark`` at every corner, in two cases; the controller testbench and
+       ``logic_bench`` check the sequence; planted fault ``powerup_flag_resets_low``
+   * - R26
+     - The datasheet called the held value valid for the whole frame, but droop was measured over
+       1 ms, and at ff_hot it came to 2.68 mV/ms, 134 mV over a 50 ms frame. Most of it was
+       ngspice's default gmin on the three junctions of the hold node, so the figure measured the
+       simulator.
+     - wrong figure, use unverified
+     - Every bench whose figure is a hold-node leakage sets gmin to 1e-15 S, and the design notes
+       keep the default-gmin figures. The held value is judged over the whole 50 ms frame.
+     - rows ``droop`` and ``hold_leakage_saturated``, new row ``frame_hold`` (20 mV over 50 ms
+       at 70 C)
+   * - R27
+     - The model's hold leakage was a line through 0.5 ms droops, one of them at 0.2 V, outside the
+       span. A value held through a whole 20 ms integration at ff_hot then differed from the
+       transistors by up to 3 mV. The model's output was off by 11 to 18 mV, because the
+       follower's law was fitted through its sink's knee, and no row compared it.
+     - misses a specification row in use
+     - The hold leakage is fitted from DC points over the held span with the hold forced, the
+       model is also compared at the end of whole 50 ms holds, and the follower is fitted over
+       the held span only.
+     - ``model_agreement``, now the worse of both comparisons; new row
+       ``model_output_agreement`` (1 mV)
+   * - R28
+     - ``switch_vgs`` held the drawn core, so a row that the specification puts on the schematic
+       was judged on the extraction, whose gate wiring lowers the boost (1.635 V against
+       1.674 V at tt).
+     - optimistic figure on a locked row
+     - The bench builds the core from ``boot_switch`` and the four hold units.
+     - ``switch_vgs``, ``thin_device_stress`` and ``thick_device_stress`` on the schematic
+   * - R29
+     - At each turn-on of the hold-reset cell its boost bottom plate dips below vss while the
+       photodiode beside it still integrates, which forward-biases n+ junctions in the substrate.
+     - unverified injection
+     - Estimated below. At ff_hot the charge reaches twice the 0.125 fC bound, so the hold-reset
+       cell's bottom-plate devices go into a deep n-well on vdd when the cell is drawn.
+     - this estimate; open in signoff/pending as ``hold_reset_wells`` until the cell is drawn
+   * - R30
+     - The hold and boost arrays were top metal (m4) with nothing above. A 1.8 V line routed in m5
+       over the hold array couples about 10 fF and moves the held value by about 8 mV.
+     - fails in integration
+     - A vss m5 sheet over the hold array and an m5 cover on the boost bottom plates' net over the
+       boost array. The hold units shrink from 15.8 to 15.5 um, so the hold keeps its
+       capacitance and ``model_gain`` its margin. The core has a LEF view.
+     - core.toml ``drc``, ``lvs``, ``pex``, ``lef`` and ``core_linearity``; ``model_gain``
+   * - R31
+     - The window of photodiode swing between the thresholds is 2.15 at ss_cold, so vref_half
+       34 mV low brings it to 2 and the limit cycle between codes 1 and 2 back. The datasheet gave
+       the thresholds by formula only.
+     - breaks the loop on a board
+     - The datasheet gives each threshold's tolerance and how it tracks vdd, with the reason:
+       vref_half within 15 mV and vref within 20 mV, which keep the ratio above 2 at ss_cold with
+       three sigma of decision-path mismatch.
+     - datasheet, Thresholds
+
+Charge injected by the hold reset (R29)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bottom plate of the hold-reset cell carries two n+ diffusions in the substrate, the source of
+``xinput`` (0.1218 um2, 1.42 um) and the drain of ``xbottom`` (0.29 um2, 2.58 um), 0.41 um2 and
+4.0 um in all. The kit's nfet_g5v0d10v5 gives jss = 3.75e-4 A/m2 and jsws = 5.84e-11 A/m at
+30 C, with njs = 1.0773 and xtis = 0.76, so the saturation current is 3.9e-16 A at 30 C and, with
+the band gap's usual temperature law, 3.4e-18, 2.5e-16 and 6.1e-14 A at 0, 27 and 70 C. In
+``switch_vgs`` on f37470c the bottom plate dips at each turn-on to -0.32, -0.38 and -0.47 V at
+ss_cold, tt and ff_hot, for about 45, 17 and 10 ns. Integrating Is (exp(-v / (njs Vt)) - 1) over
+the simulated dips gives 1e-5, 4e-4 and 0.25 fC a turn-on, the same at every photodiode level.
+
+The bound is 0.125 fC, a thousandth of the 125 fC that the 0.1 nA floor gives over 1.25 ms. At
+ff_hot the injected charge is twice that, and the photodiode is large enough to collect much of
+it, so we take the whole. At power-up the first frame sees about 100 more turn-ons (R25), 25 fC
+at ff_hot in its first integration, or 3 mV on 8 pF if all of it were collected. Changing the
+turn-on order would change the shared ``boot_switch`` and with it the drawn sample core, whose own
+dip falls at the sample, when its photodiode stops integrating. The hold-reset cell's ``xinput``
+and ``xbottom`` therefore go into a deep n-well on vdd, which collects the electrons before they
+reach the substrate. The cell is not drawn yet, so this stays open in signoff/pending.
+
+Review of the plan for the frame, power-up and modes
+----------------------------------------------------
+
+The plan for the work after sign-off (the frame, power-up and the modes) was read by one fresh
+reviewer against the specification, the design as it stands, its waveforms and the sign-off tool's
+manual. R32 to R36 are the faults shown. R33 and R34 belong to the low-power mode, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A row on the forward bias of every junction of both switches reads 0.62 to 0.81 V at every
+       corner against 0.3 V, mostly for p+ junctions in the n-wells of ``xtop`` that inject
+       nothing into the photodiode's substrate, so grisel.toml could not pass.
+     - blocks sign-off
+     - No such row. The charge that can reach the photodiode is estimated from the kit's
+       junction parameters instead (R29).
+     - the R29 estimate
+   * - R33
+     - In a folded cascode the supply current is the folding sinks' current, so a low-power mode
+       that switches off only the tail saves nothing and draws 8.0 uW against its 6 uW budget.
+     - budget can't hold
+     - The enable cuts every current path (tail, both folding sinks and the common-source sink).
+     - planned rows ``lp_channel_power``, ``comparator_wakeup``, with the offset and decision
+       rows run again with the enable devices; not built yet
+   * - R34
+     - With the replica sinks off, nothing pulls vcmp down from the half-span level after the
+       second look, and at ss_cold the replica needs 0.75 to 0.95 ms to bring it back, against
+       0.99 ms from the sample to the first strobe.
+     - breaks the loop in low-power mode
+     - cmp_en rises 100 ticks before the sample.
+     - planned row ``vcmp_settle`` and the system bench in low-power mode; not built yet
+   * - R35
+     - Whole 50 ms holds at 13 levels with leakage fitted on three holds would take the model
+       bench to about 35 minutes a corner, and the planted hold-reset fault runs it again at
+       every corner, so CI would take 40 to 70 minutes. The bench had no ``minutes`` key.
+     - breaks CI and a signed-off row
+     - The leakage is fitted from DC points with the hold forced, whole holds are compared at
+       three levels in one deck with the step limit opened during the hold, and the bench sets
+       its ``minutes``.
+     - the model bench's time in CI; CI's own time
+   * - R36
+     - ``powerup_dark`` judged from the ramp's end plus one reset period, with rst_n released
+       mid-ramp only, can't fail. A controller that resets the holds every 100 ticks passes,
+       while with rst_n released after the ramp, the usual case, every hold stays near 0 V for
+       about 1 ms.
+     - safety-relevant fault unseen
+     - A hold reset at once on release and then every 10 ticks. The row is judged from 100 us
+       after the later of the release and the ramp's end, in two cases, release mid-ramp and
+       after the ramp.
+     - ``powerup_dark`` in both cases at every corner
