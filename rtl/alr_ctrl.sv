@@ -4,6 +4,10 @@
 // integrate for 125 * (code + 1) clock ticks, the hold capacitors are reset and sampled, and the
 // comparators are read twice, first against vref (saturated) and then against vref_half
 // (low_swing). At the end of the frame the code steps down after saturation or up after a low swing.
+// From the release of rst_n until the first frame's own hold reset, a two-tick start-up hold reset
+// every 10 ticks keeps the floating hold nodes at the dark level. Each of these pulses is whole,
+// starts only where it ends at least one idle tick before the frame's hold reset, and never meets
+// a sample.
 module alr_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,6 +37,7 @@ module alr_ctrl (
     localparam logic [COUNT_BITS-1:0] HOLD_RESET_TICKS = 2;
     localparam logic [COUNT_BITS-1:0] PD_RESET_TICKS = 99;
     localparam logic [COUNT_BITS-1:0] SECOND_LOOK_TICKS = 40;
+    localparam logic [3:0] DARK_PERIOD_TICKS = 10;
 
     // Comparator OR and synchroniser
     logic sat_any;
@@ -109,6 +114,34 @@ module alr_ctrl (
         end
     end
 
+    // Start-up hold resets
+    // dark_tick leaves reset at the last tick of its period, so the first edge after the release
+    // of rst_n starts a pulse. A pulse may start only while at least three integrate ticks remain,
+    // so it ends with one idle tick before the frame's own hold reset.
+    logic powering_up;
+    logic [3:0] dark_tick;
+    logic [3:0] dark_tick_next;
+    logic dark_room;
+    logic dark_pulse;
+
+    assign dark_tick_next = (dark_tick == DARK_PERIOD_TICKS - 1'b1) ? 4'd0 : dark_tick + 1'b1;
+    assign dark_room = (phase_next == WAIT) ||
+                       (phase_next == INTEGRATE && count_next >= COUNT_BITS'(2));
+    assign dark_pulse = powering_up &&
+                        ((dark_tick_next == 4'd0 && dark_room) || (dark_tick_next == 4'd1 && rst_hold));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            powering_up <= 1'b1;
+            dark_tick <= DARK_PERIOD_TICKS - 1'b1;
+        end else begin
+            if (phase_next == HOLD_RESET)
+                powering_up <= 1'b0;
+            if (powering_up)
+                dark_tick <= dark_tick_next;
+        end
+    end
+
     // The controls are decoded from the next phase and registered, so the analog side never sees
     // a decoding glitch.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -125,7 +158,7 @@ module alr_ctrl (
             rst_pd_b <= (phase_next == INTEGRATE) || (phase_next == HOLD_RESET) ||
                         (phase_next == GAP_BEFORE) || (phase_next == SAMPLE) ||
                         (phase_next == GAP_AFTER);
-            rst_hold <= (phase_next == HOLD_RESET);
+            rst_hold <= (phase_next == HOLD_RESET) || dark_pulse;
             sample <= (phase_next == SAMPLE);
             ref_sel <= (phase_next == SECOND_LOOK);
         end

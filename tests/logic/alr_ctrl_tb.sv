@@ -176,6 +176,102 @@ module alr_ctrl_tb;
         check(moved == 0, $sformatf("%s: controls moved in %0d idle ticks", name, moved));
     endtask
 
+    // Start-up hold resets, from the release of rst_n through the first frame. Called on the
+    // falling edge at which rst_n rose, so the next rising edge starts tick 0. frame_sync is seen
+    // by the edge that starts tick sync_tick. A start-up pulse begins on every tenth tick and is
+    // left out where it would not end one idle tick before the frame's own hold reset.
+    task automatic check_startup(input int sync_tick, input string name);
+        int n;
+        int f;
+        int start;
+        int ticks;
+        int wrong;
+        int first_wrong;
+        int pulses;
+        int last_pulse;
+        int unknown_ticks;
+        logic [3:0] code_before;
+        logic [3:0] expect_code;
+        logic expected_pd;
+        logic expected_hold;
+        logic expected_sample;
+        logic expected_ref;
+
+        code_before = code;
+        expect_code = (code_before == 15) ? code_before : code_before + 1'b1;
+        n = 125 * (code_before + 1);
+        ticks = sync_tick + n + 141 + TAIL_TICKS;
+        wrong = 0;
+        first_wrong = -1;
+        pulses = 0;
+        last_pulse = -1;
+        unknown_ticks = 0;
+        sat = '0;
+
+        frame_sync = (sync_tick == 0);
+        next_tick();
+        for (int t = 0; t < ticks; t++) begin
+            f = t - sync_tick;
+            start = t - t % 10;
+            expected_pd = (f >= 0) && (f < n + 2);
+            expected_hold = (f == n - 3) || (f == n - 2) ||
+                            (t % 10 < 2 && (start < sync_tick || start - sync_tick <= n - 6));
+            expected_sample = (f == n);
+            expected_ref = (f >= n + 101) && (f < n + 141);
+
+            if (!outputs_known())
+                unknown_ticks++;
+            if ({rst_pd_b, rst_hold, sample, ref_sel} !==
+                {expected_pd, expected_hold, expected_sample, expected_ref}) begin
+                wrong++;
+                if (first_wrong < 0)
+                    first_wrong = t;
+            end
+            if (rst_hold === 1'b1 && f < n - 3 && t % 10 == 0) begin
+                pulses++;
+                last_pulse = t;
+            end
+            if (t == 0)
+                check(rst_hold === 1'b1, $sformatf("%s: no hold reset on the first tick", name));
+
+            frame_sync = (t + 1 == sync_tick);
+            next_tick();
+        end
+        frame_sync = 1'b0;
+
+        check(unknown_ticks == 0, $sformatf("%s: outputs unknown in %0d ticks", name, unknown_ticks));
+        check(wrong == 0, $sformatf("%s: controls wrong in %0d ticks, first at tick %0d (frame from tick %0d, N = %0d)",
+                                    name, wrong, first_wrong, sync_tick, n));
+        check(pulses == (sync_tick + n - 6) / 10 + 1 && last_pulse == 10 * ((sync_tick + n - 6) / 10),
+              $sformatf("%s: %0d start-up pulses, the last at tick %0d", name, pulses, last_pulse));
+        check(code === expect_code, $sformatf("%s: code is %0d, expected %0d", name, code, expect_code));
+    endtask
+
+    // Releases rst_n from a three-tick reset on a falling edge, with the code reset to 7
+    task automatic release_reset();
+        #(TICK_NS / 4) rst_n = 1'b0;
+        repeat (3) next_tick();
+        rst_n = 1'b1;
+    endtask
+
+    // Whole run: no rst_hold run longer than two ticks, and one idle tick on both sides of a sample
+    int hold_run = 0;
+    int longest_hold_run = 0;
+    int sample_next_to_hold = 0;
+    logic hold_before = 1'b0;
+    logic sample_before = 1'b0;
+
+    always @(negedge clk) begin
+        hold_run = (rst_hold === 1'b1) ? hold_run + 1 : 0;
+        if (hold_run > longest_hold_run)
+            longest_hold_run = hold_run;
+        if (sample === 1'b1 && (rst_hold !== 1'b0 || hold_before !== 1'b0) ||
+            rst_hold === 1'b1 && sample_before === 1'b1)
+            sample_next_to_hold++;
+        hold_before = rst_hold;
+        sample_before = sample;
+    end
+
     frame_stimulus_t stimulus;
 
     initial begin
@@ -193,9 +289,19 @@ module alr_ctrl_tb;
         frame_sync = 1'b0;
         sat = '0;
         rst_n = 1'b1;
-        repeat (5) next_tick();
-        check(outputs_known(), "outputs unknown after reset");
-        check_quiet(20, "after reset");
+        check_startup(5, "frame_sync soon after the first release");
+
+        // frame_sync with the release, and at every phase of the start-up period against the
+        // frame's hold reset, then long after the release
+        for (int sync_tick = 0; sync_tick < 10; sync_tick++) begin
+            release_reset();
+            check_startup(sync_tick, $sformatf("frame_sync at tick %0d after release", sync_tick));
+        end
+        release_reset();
+        check_startup(457, "frame_sync long after release");
+        release_reset();
+        check_startup(5000, "frame_sync 50 ms after release");
+        check_quiet(20, "after the start-up frame");
 
         // Constant saturation: the code walks down to 0 and stays there. Each frame drives a
         // different input of the OR.
@@ -268,7 +374,16 @@ module alr_ctrl_tb;
               "mid-frame reset did not clear the controls and code");
         repeat (5) next_tick();
         rst_n = 1'b1;
-        check_quiet(20, "after the mid-frame reset");
+        check_startup(60, "after the mid-frame reset");
+
+        // Later frames carry no start-up pulse
+        stimulus.sat_first = '0;
+        stimulus.sat_second = 16'h0002;
+        run_frame(stimulus, "frame after the mid-frame reset");
+
+        check(longest_hold_run == 2, $sformatf("rst_hold high for %0d ticks in a row", longest_hold_run));
+        check(sample_next_to_hold == 0,
+              $sformatf("sample overlaps or touches rst_hold in %0d ticks", sample_next_to_hold));
 
         if (failed != 0)
             $fatal(1, "alr_ctrl testbench failed");
