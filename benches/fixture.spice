@@ -29,9 +29,9 @@ xload15 out15 vdd vss stimulator
 * Controller link
 * alr_ctrl runs in d_cosim under the model name controller, which each deck defines because
 * its path is the deck's own. Each sat output drives one standard-cell input before its bridge,
-* and the four controls reach the array through standard-cell buffers.
+* and the four controls reach the array through standard-cell buffers. rst_n comes from the deck.
 .subckt alr_link sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel code0 code1 code2 code3 vdd vss
++ rst_pd_b rst_hold sample ref_sel code0 code1 code2 code3 rst_n vdd vss
 
 * comparator receivers
 xreceive0 sat0 vss vss vdd vdd sat_cell0 sky130_fd_sc_hd__buf_1
@@ -55,8 +55,11 @@ xreceive15 sat15 vss vss vdd vdd sat_cell15 sky130_fd_sc_hd__buf_1
 asat_in [sat_cell0 sat_cell1 sat_cell2 sat_cell3 sat_cell4 sat_cell5 sat_cell6 sat_cell7
 + sat_cell8 sat_cell9 sat_cell10 sat_cell11 sat_cell12 sat_cell13 sat_cell14 sat_cell15]
 + [sat_d0 sat_d1 sat_d2 sat_d3 sat_d4 sat_d5 sat_d6 sat_d7
-+ sat_d8 sat_d9 sat_d10 sat_d11 sat_d12 sat_d13 sat_d14 sat_d15] sat_bridge
-.model sat_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
++ sat_d8 sat_d9 sat_d10 sat_d11 sat_d12 sat_d13 sat_d14 sat_d15] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* reset
+areset [rst_n] [rst_n_d] input_bridge
 
 * clock
 * An event-domain oscillator into d_cosim, so its edges cost the analog solver no timepoint.
@@ -66,7 +69,7 @@ aclock clock_rate clk clock_source
 + rise_delay=1n fall_delay=1n
 
 * controller
-alogic [clk sat_d0 sat_d1 sat_d2 sat_d3 sat_d4 sat_d5 sat_d6 sat_d7
+alogic [clk rst_n_d sat_d0 sat_d1 sat_d2 sat_d3 sat_d4 sat_d5 sat_d6 sat_d7
 + sat_d8 sat_d9 sat_d10 sat_d11 sat_d12 sat_d13 sat_d14 sat_d15]
 + [rst_pd_b_d rst_hold_d sample_d ref_sel_d saturated_d low_swing_d code3_d code2_d code1_d code0_d]
 + controller

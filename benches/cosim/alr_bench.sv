@@ -1,19 +1,19 @@
 `timescale 1ns / 1ns
 
-// Controller as ngspice's d_cosim runs it, with the chip's reset and frame timer stood in by the bench
+// Controller as ngspice's d_cosim runs it, with the chip's frame timer stood in by the bench
 module alr_bench #(
-    parameter int RESET_TICKS = 3,
-    parameter int FIRST_SYNC_TICK = 10,
+    parameter int FIRST_SYNC_TICK = 7,
     parameter int HOLD_TICKS = 100
 ) (
     // One vector each way, because d_cosim matches bits by position. The ascending ranges make
-    // bit k the k-th node of the instance's bracket (clk, then sat0 to sat15; rst_pd_b, rst_hold,
-    // sample, ref_sel, saturated, low_swing, then code bits 3 to 0).
-    input  wire [0:16] from_spice,
+    // bit k the k-th node of the instance's bracket (clk, rst_n, then sat0 to sat15; rst_pd_b,
+    // rst_hold, sample, ref_sel, saturated, low_swing, then code bits 3 to 0).
+    input  wire [0:17] from_spice,
     output wire [0:9]  to_spice
 );
 
     wire        clk = from_spice[0];
+    wire        rst_n = from_spice[1];
     wire [15:0] sat;
     wire        rst_pd_b;
     wire        rst_hold;
@@ -25,15 +25,14 @@ module alr_bench #(
 
     genvar i;
     for (i = 0; i < 16; i++) begin : sat_order
-        assign sat[i] = from_spice[1 + i];
+        assign sat[i] = from_spice[2 + i];
     end
 
     assign to_spice = {rst_pd_b, rst_hold, sample, ref_sel, saturated, low_swing, code};
 
-    // Reset and frame timer
+    // Frame timer
     // The chip gives frame_sync every 50 ms. We give it HOLD_TICKS after each frame's end instead,
     // which keeps the transistor runs short and still leaves the held value its 1 ms of hold.
-    logic       rst_n = 1'b0;
     logic       frame_sync = 1'b0;
     logic       ref_sel_last = 1'b0;
     int         ticks = 0;
@@ -41,23 +40,30 @@ module alr_bench #(
     int         frame = 0;
     logic [3:0] code_at_start = 4'd7;
 
-    // hold_tick numbers the hold tick that each rising edge starts. frame_sync is raised on the
-    // edge that starts hold tick HOLD_TICKS, so the next frame begins after exactly HOLD_TICKS.
-    always @(posedge clk) begin
-        ticks <= ticks + 1;
-        if (ticks + 1 == RESET_TICKS)
-            rst_n <= 1'b1;
-
-        ref_sel_last <= ref_sel;
-        if (ref_sel_last && !ref_sel)
-            hold_tick = 2;
-        else if (hold_tick > 0)
-            hold_tick = hold_tick + 1;
-
-        frame_sync <= 1'b0;
-        if (ticks + 1 == FIRST_SYNC_TICK || hold_tick == HOLD_TICKS) begin
-            frame_sync <= 1'b1;
+    // ticks counts the rising edges since the release of rst_n, and the first frame_sync is raised
+    // on edge FIRST_SYNC_TICK. hold_tick numbers the hold tick that each rising edge starts.
+    // frame_sync is raised on the edge that starts hold tick HOLD_TICKS, so the next frame begins
+    // after exactly HOLD_TICKS.
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ticks <= 0;
             hold_tick = 0;
+            frame_sync <= 1'b0;
+            ref_sel_last <= 1'b0;
+        end else begin
+            ticks <= ticks + 1;
+
+            ref_sel_last <= ref_sel;
+            if (ref_sel_last && !ref_sel)
+                hold_tick = 2;
+            else if (hold_tick > 0)
+                hold_tick = hold_tick + 1;
+
+            frame_sync <= 1'b0;
+            if (ticks + 1 == FIRST_SYNC_TICK || hold_tick == HOLD_TICKS) begin
+                frame_sync <= 1'b1;
+                hold_tick = 0;
+            end
         end
     end
 

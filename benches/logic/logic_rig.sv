@@ -208,11 +208,31 @@ module logic_rig #(
         return {rst_pd_b, rst_hold, sample, ref_sel} === 4'b0000;
     endfunction
 
+    // Start-up hold resets
+    // since_release numbers the tick that each rising edge starts after the release of rst_n.
+    // Until the first frame's own hold reset, a two-tick pulse starts every tenth tick unless it
+    // would not end one idle tick before that hold reset, which falls on frame tick n - 3.
+    int since_release = -1;
+    bit first_frame_pending = 1'b0;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            since_release <= -1;
+        else
+            since_release <= since_release + 1;
+
+    function automatic bit startup_pulse(input int frame_start, input int n);
+        int start;
+        start = since_release - since_release % 10;
+        return first_frame_pending && since_release >= 0 && since_release % 10 < 2 &&
+               (frame_start < 0 || start - frame_start <= n - 6);
+    endfunction
+
     function automatic bit at_reset_values();
         return controls_idle() && code === 4'd7 && saturated === 1'b0 && low_swing === 1'b0;
     endfunction
 
-    // Idle ticks between frames: no control moves and the code stays
+    // Idle ticks between frames: no control moves but the start-up hold resets, and the code stays
     task automatic wait_idle(input int ticks);
         int moved;
         logic [3:0] code_before;
@@ -221,7 +241,8 @@ module logic_rig #(
         code_before = code;
         repeat (ticks) begin
             @(negedge clk);
-            if (!controls_idle() || code !== code_before)
+            if ({rst_pd_b, rst_hold, sample, ref_sel} !== {1'b0, startup_pulse(-1, 0), 2'b00} ||
+                code !== code_before)
                 moved++;
         end
         if (moved != 0)
@@ -230,7 +251,8 @@ module logic_rig #(
 
     // One frame from its frame_sync to its end, with extra frame_sync pulses at the given ticks.
     // Tick t is the clock period after the t-th rising edge, counted from the edge that takes
-    // frame_sync. The timing of sample and ref_sel, the decisions and the next code are checked.
+    // frame_sync. The timing of rst_hold, sample and ref_sel, the decisions and the next code are
+    // checked.
     task automatic run_frame(input int extra_sync, input int second_extra_sync, input int sync_ticks);
         int n;
         int t;
@@ -238,6 +260,9 @@ module logic_rig #(
         int sample_ticks;
         int first_ref;
         int end_tick;
+        int frame_start;
+        int wrong_hold;
+        int first_wrong_hold;
         bit want_saturated;
         bit want_low_swing;
         int want_code;
@@ -253,10 +278,19 @@ module logic_rig #(
         sample_ticks = 0;
         first_ref = -1;
         end_tick = -1;
+        wrong_hold = 0;
+        first_wrong_hold = -1;
         t = -1;
         while (end_tick < 0 && t < n + 160) begin
             @(negedge clk);
             t++;
+            if (t == 0)
+                frame_start = since_release;
+            if (rst_hold !== ((t == n - 3) || (t == n - 2) || startup_pulse(frame_start, n))) begin
+                wrong_hold++;
+                if (first_wrong_hold < 0)
+                    first_wrong_hold = t;
+            end
             if (sample) begin
                 sample_ticks++;
                 if (first_sample < 0)
@@ -270,6 +304,11 @@ module logic_rig #(
         end
         frame_sync = (t + 1 < sync_ticks);
 
+        if (wrong_hold != 0)
+            fail($sformatf("code %0d: rst_hold wrong in %0d ticks, first at tick %0d%s", expected_code,
+                           wrong_hold, first_wrong_hold,
+                           first_frame_pending ? " of the first frame after release" : ""));
+        first_frame_pending = 1'b0;
         if (first_sample != n || sample_ticks != 1)
             fail($sformatf("code %0d: sample at tick %0d for %0d ticks, expected tick %0d for 1",
                            expected_code, first_sample, sample_ticks, n));
@@ -333,6 +372,7 @@ module logic_rig #(
         if (!at_reset_values())
             fail("controls or code left their reset values during reset");
         rst_n = 1'b1;
+        first_frame_pending = 1'b1;
         expected_code = 8;
         wait_idle(5);
     endtask
@@ -526,6 +566,7 @@ module logic_rig #(
         frame_sync = 1'b0;
         @(negedge clk);
         rst_n = 1'b1;
+        first_frame_pending = 1'b1;
         expected_code = 8;
         wait_idle(20);
         frame();
