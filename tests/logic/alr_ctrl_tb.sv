@@ -54,6 +54,11 @@ module alr_ctrl_tb;
         int          early_sync_tick;
     } frame_stimulus_t;
 
+    // rst_pd_b, rst_hold, sample and ref_sel of the timing table at tick f of a frame
+    function automatic logic [3:0] table_controls(input int f, input int n);
+        return {f >= 0 && f < n + 2, f == n - 3 || f == n - 2, f == n, f >= n + 101 && f < n + 141};
+    endfunction
+
     // One frame from frame_sync to TAIL_TICKS ticks after its end. Every control is compared
     // with the timing table at every tick, and the decisions and code at the strobes.
     task automatic run_frame(input frame_stimulus_t stimulus, input string name);
@@ -103,10 +108,7 @@ module alr_ctrl_tb;
         frame_sync = 1'b0;
 
         for (int t = 0; t < ticks; t++) begin
-            expected_pd = (t < n + 2);
-            expected_hold = (t == n - 3) || (t == n - 2);
-            expected_sample = (t == n);
-            expected_ref = (t >= n + 101) && (t < n + 141);
+            {expected_pd, expected_hold, expected_sample, expected_ref} = table_controls(t, n);
 
             if (rst_pd_b !== expected_pd) wrong_pd++;
             if (rst_hold !== expected_hold) wrong_hold++;
@@ -192,10 +194,7 @@ module alr_ctrl_tb;
         int unknown_ticks;
         logic [3:0] code_before;
         logic [3:0] expect_code;
-        logic expected_pd;
-        logic expected_hold;
-        logic expected_sample;
-        logic expected_ref;
+        logic [3:0] expected;
 
         code_before = code;
         expect_code = (code_before == 15) ? code_before : code_before + 1'b1;
@@ -213,16 +212,12 @@ module alr_ctrl_tb;
         for (int t = 0; t < ticks; t++) begin
             f = t - sync_tick;
             start = t - t % 10;
-            expected_pd = (f >= 0) && (f < n + 2);
-            expected_hold = (f == n - 3) || (f == n - 2) ||
-                            (t % 10 < 2 && (start < sync_tick || start - sync_tick <= n - 6));
-            expected_sample = (f == n);
-            expected_ref = (f >= n + 101) && (f < n + 141);
+            expected = table_controls(f, n);
+            expected[2] |= t % 10 < 2 && (start < sync_tick || start - sync_tick <= n - 6);
 
             if (!outputs_known())
                 unknown_ticks++;
-            if ({rst_pd_b, rst_hold, sample, ref_sel} !==
-                {expected_pd, expected_hold, expected_sample, expected_ref}) begin
+            if ({rst_pd_b, rst_hold, sample, ref_sel} !== expected) begin
                 wrong++;
                 if (first_wrong < 0)
                     first_wrong = t;
