@@ -2,12 +2,10 @@
 
 // Integration-time search for the pixel array. Each frame_sync starts one frame: the photodiodes
 // integrate for 125 * (code + 1) clock ticks, the hold capacitors are reset and sampled, and the
-// comparators are read twice, first against vref (saturated) and then against vref_half
-// (low_swing). At the end of the frame the code steps down after saturation or up after a low swing.
-// From the release of rst_n until the first frame's own hold reset, a two-tick start-up hold reset
-// every 10 ticks keeps the floating hold nodes at the dark level. Each of these pulses is whole,
-// starts only where it ends at least one idle tick before the frame's hold reset, and never meets
-// a sample.
+// comparators are read first against vref (saturated) and then against vref_half (low_swing), so
+// that the code steps down after saturation or up after a low swing. From the release of rst_n
+// until the first frame's own hold reset, a two-tick hold reset every 10 ticks keeps the floating
+// holds at the dark level, and each of these pulses ends at least one idle tick before that reset.
 module alr_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -116,8 +114,9 @@ module alr_ctrl (
 
     // Start-up hold resets
     // dark_tick leaves reset at the last tick of its period, so the first edge after the release
-    // of rst_n starts a pulse. A pulse may start only while at least three integrate ticks remain,
-    // so it ends with one idle tick before the frame's own hold reset.
+    // of rst_n starts a pulse. A pulse starts only where at least three integrate ticks remain,
+    // its own first tick included, so that it ends one idle tick before the frame's own hold
+    // reset. Its second tick follows only a first one.
     logic powering_up;
     logic [3:0] dark_tick;
     logic [3:0] dark_tick_next;
