@@ -4,6 +4,7 @@
 .include benches/fixture.spice
 
 * Supply and thresholds ramp from 0 in 100 us
+* The thresholds reach the array through the same 10 kohm source resistance as in the system decks.
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vground vss 0 0
 vref_source vref_source 0 pwl(0 0 100u {0.8*0.35 + 0.2*vdd})

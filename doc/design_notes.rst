@@ -261,3 +261,67 @@ Repeated boot_switch definition
    twice, once as a listed cell and once as the cell that sample_core uses, so ngspice warns that
    boot_switch is redefined and ignores the second copy. Both copies come from
    spice/boot_switch.spice, so the warning is harmless.
+
+Power-up
+--------
+
+While rst_n is low the hold nodes float, and after power-on they sit near 0 V (between -0.37 and
+-0.19 V in the power-up bench at 6 nA), which the follower would pass to the stimulator as the
+brightest level until the first sample, up to 60 ms after power-on with the chip's 50 ms
+frame_sync. From the first clock edge after the release of rst_n the controller now gives a
+two-tick hold reset at once and then one every 10 ticks, until the first frame's own hold reset.
+A start-up pulse starts only where it can end one idle tick before that hold reset, so rst_hold is
+never high for more than two ticks in a row and never meets a sample. The pulses also carry the
+holds up with a supply that is still ramping when rst_n is released early.
+
+The power-up bench ramps the supply and both thresholds from 0 in 100 us and releases rst_n at
+50 us or at 150 us. The table gives powerup_dark (the lowest of the 16 holds from 100 us after the
+later of the release and the end of the ramp until the first sample, less the held level of
+vref_half) from ``signoff sim signoff/grisel.toml powerup`` on commit 0f4aa6f. The controller's
+logic has not changed since. One case takes 2.5 min of CPU at tt and ff_hot and 3.2 min at
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release at 50 us (mV)
+     - Release at 150 us (mV)
+   * - tt
+     - 437.6
+     - 434.8
+   * - ss_cold
+     - 447.5
+     - 444.9
+   * - ff_hot
+     - 435.3
+     - 434.0
+
+Lowest point at each turn-on of the hold reset
+   Between start-up pulses every hold stays within 1.5 mV of the supply, yet the figure sits about
+   45 mV lower. At each turn-on of the hold reset the hold dips by about 40 mV for 0.2 us before
+   it settles at the supply (seen over the first 1.5 ms at tt with the release at 150 us). The
+   figure keeps that dip, since the stimulator sees it too.
+
+A lone first pulse passes after the ramp
+   With the release after the ramp, a controller that keeps only the first start-up pulse still
+   met powerup_dark at tt (423.0 mV), since one reset on a settled supply lasts until the sample.
+   Released at 50 us it failed (-202.0 mV), because its one reset came at 64 to 84 us, on a
+   supply still rising from 1.15 to 1.51 V, and the lowest hold read 1.118 V.
+   The row keeps both cases for that reason, and the controller testbench checks the whole pulse
+   train.
+
+Planted fault
+   With the start-up flag reset low (tests/faults/startup_flag_reset_low.patch) no start-up pulse
+   is given, and powerup_dark at tt read -1519.0 mV with the release at 50 us and -1507.6 mV at
+   150 us, with the lowest hold at -0.20 and -0.19 V.
+
+Small move of system_tt
+   After the change system_tt at tt gave a window position of 0.777 against 0.776, with the same
+   code in every frame and final code 1. The old controller with the new rst_n wiring gave 0.7757,
+   so the release of rst_n from the deck moves nothing. With the start-up pulses the run takes 36%
+   more timepoints, and the held values differ from the old controller's by -0.5 to +0.6 mV over
+   the first two frames and by +1.2 mV on every channel at 81 ms. system at tt moved the other
+   way, to 0.596 against 0.597 and to 0.869 against 0.870 after the light drops, with codes 1 and
+   3 as before. This is taken as the solver's spread at ``reltol=1e-4`` and was not isolated
+   further.
