@@ -277,8 +277,8 @@ holds up with a supply that is still ramping when rst_n is released early.
 The power-up bench ramps the supply and both thresholds from 0 in 100 us and releases rst_n at
 50 us or at 150 us. The table gives powerup_dark (the lowest of the 16 holds from 100 us after the
 later of the release and the end of the ramp until the first sample, less the held level of
-vref_half) from ``signoff sim signoff/grisel.toml powerup`` on commit 0f4aa6f. The controller's
-logic has not changed since. One case takes 2.5 min of CPU at tt and ff_hot and 3.2 min at
+vref_half) from ``signoff sim signoff/grisel.toml powerup`` on commit 0f4aa6f, and the same
+figures again on commit 6ea8e40. One case takes 2.5 min of CPU at tt and ff_hot and 3.2 min at
 ss_cold.
 
 .. list-table::
