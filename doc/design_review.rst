@@ -257,7 +257,7 @@ R25 to R31 are the faults shown there.
        datasheet says that the outputs are undefined while rst_n is low and that the stimulator
        must not run then.
      - row ``powerup_dark`` at every corner, in two cases; the controller testbench and
-       ``logic_bench`` check the sequence; planted fault ``powerup_flag_resets_low``
+       ``logic_bench`` check the sequence; planted fault ``startup_flag_reset_low``
    * - R26
      - The datasheet called the held value valid for the whole frame, but droop was measured over
        1 ms, and at ff_hot it came to 2.68 mV/ms, 134 mV over a 50 ms frame. Most of it was
