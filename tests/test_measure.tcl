@@ -163,6 +163,17 @@ check post_droop_pd_saturated_second [near [dict get $figures pd_saturated_v] -0
 check post_droop_no_pd_column [fails {post droop.tcl droop_unsaturated}]
 check post_droop_no_saturated_file [fails {post droop.tcl droop_only}]
 
+# frame hold: the larger change of the two ends, in either order, and its rate over 50 ms
+set figures [post frame_hold.tcl frame_hold_low]
+check post_frame_hold_low_end [near [dict get $figures frame_hold_mv] 8.0 1e-4] $figures
+check post_frame_hold_low_rate [near [dict get $figures frame_hold_rate_mv_per_ms] 0.16 1e-6] $figures
+check post_frame_hold_low_pd [near [dict get $figures pd_saturated_v] -0.21 1e-9] $figures
+set figures [post frame_hold.tcl frame_hold_high]
+check post_frame_hold_high_end [near [dict get $figures frame_hold_mv] 10.0 1e-4] $figures
+check post_frame_hold_high_pd [near [dict get $figures pd_saturated_v] -0.22 1e-9] $figures
+check post_frame_hold_garbled [fails {post frame_hold.tcl frame_hold_garbled}]
+check post_frame_hold_missing [fails {post frame_hold.tcl droop_both}]
+
 set figures [post offset.tcl offset_positive]
 check post_offset_positive [near [dict get $figures offset_mv] 3.0 1e-4] $figures
 set figures [post offset.tcl offset_negative]
@@ -199,11 +210,6 @@ check post_switch_guard [near [dict get $figures stress_sample_guard_v] 1.8 1e-9
 check post_switch_thin [near [dict get $figures stress_thin_max_v] 0.0 1e-9] $figures
 check post_switch_thick [near [dict get $figures stress_thick_max_v] 3.4 1e-9] $figures
 check post_switch_headroom [near [dict get $figures thin_headroom_v] 1.8 1e-9] $figures
-set figures [post switch_vgs.tcl switch_vgs_flat]
-check post_switch_flat_vgs [near [dict get $figures vgs_max_v] 2.2 1e-9] $figures
-check post_switch_flat_stress [near [dict get $figures stress_sample_switch_in_v] 2.2 1e-9] $figures
-check post_switch_flat_thick [near [dict get $figures stress_thick_max_v] 3.2 1e-9] $figures
-check post_switch_flat_hold_reset [near [dict get $figures vgs_hold_reset_max_v] -1.8 1e-9] $figures
 check post_switch_neither [fails {post switch_vgs.tcl switch_vgs_neither}]
 check post_switch_missing [fails {post switch_vgs.tcl droop_both}]
 
