@@ -144,9 +144,10 @@ proc measures {points} {
 proc transient {events points {limit 5e-6}} {
     set stop [lindex $events end 0]
     return [join [list \
-        "* Current tolerance of 10 pA: with gmin at 1e-15 and the photodiode junction forward biased in a" \
-        "* saturated frame, the default 1 pA stopped the tran on a time step too small at the sample or hold reset" \
-        ".option reltol=1e-5 abstol=1e-11" \
+        "* Current tolerance of 100 pA, charge tolerance of 0.1 aC and 100 iterations a step: with gmin at" \
+        "* 1e-15 and the photodiode junction forward biased in a saturated frame, tighter or default settings" \
+        "* stopped the tran on a time step too small at the sample or hold reset" \
+        ".option reltol=1e-5 abstol=1e-10 chgtol=1e-16 itl4=100" \
         ".control" \
         "save v(pd) v(hold) v(out)" \
         [format "tran 100n %.9g 0 %.9g" $stop $limit] \

@@ -486,8 +486,12 @@ Time step too small on a saturated frame
    hold-reset fault at every corner. The trouble comes from the kit's photodiode junction, forward
    biased 0.3 to 0.4 V below ground, because both failing cases ran with a plain diode in its place
    in a copy of the deck. A current tolerance of 10 pA in place of the default 1 pA let every case
-   run, so the transient decks set abstol to 1e-11. It left every probe of the tt comparison
-   unchanged to the 0.1 uV that the log prints.
+   run at first, but the CI run on f9af279, with the shielded core, stopped again at ss_cold
+   under the planted fault, first in the parameter run and then, with a charge tolerance of
+   0.1 aC, at the close of the comparison's saturated frame. Three settings were then run through
+   the bench at every corner, clean and under the fault, and the transient decks now take a current
+   tolerance of 100 pA, a charge tolerance of 0.1 aC and 100 iterations a step, which ran every
+   case. The clean figures moved by a few uV.
 
 Step limit over the whole holds
    With the step opened to 50 us everywhere but near the control edges, at tt the photodiode of the
