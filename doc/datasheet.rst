@@ -5,7 +5,7 @@ Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY
 Each channel resets its photodiode to the supply, lets it integrate, and shares its charge with a
 2 pF MIM hold capacitor through a bootstrapped switch. The held value is a linear share of the
 photodiode voltage, with a gain near 0.8 over the 0.35 to 1.55 V span, and it stays within 0.1 mV
-of a straight line at every corner. A native source follower with a resistor level shift drives
+of a straight line at every corner. Over a whole 50 ms frame at 70 C it moves by less than 8 mV. A native source follower with a resistor level shift drives
 each held value to one stimulator input. A comparator on every channel tells the controller when
 the brightest photodiode has left its linear span, and the controller steps the integration time
 by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to bring it back.
@@ -18,13 +18,16 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on commit a0a9a28, read from the values
-file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
+Every figure comes from one run of the project's CI on a clean clone of commit 2761d01, read from
+the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
 from. "Extracted core" means that the sample core (the bootstrapped switch with its boost and hold
 capacitors) is simulated from its extracted layout and every other block from its schematic. Note
 that signoff's values file labels these rows schematic, although its run notes list the sample
-core as extracted. The model rows compare the real-number model with those same netlists, and the
-routed controller's figures come from the stock OpenROAD flow's own slow and fast corners.
+core as extracted. The gate-source voltage and the device stress are judged on the switch's
+schematic, where the specification puts them. The model rows compare the real-number model with
+those same netlists, and the routed controller's figures come from the stock OpenROAD flow's own
+slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see Droop and gmin
+below).
 
 .. list-table::
    :header-rows: 1
@@ -38,46 +41,59 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
      - Netlist
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
-     - 0.0145
-     - 0.0194
-     - 0.0969
+     - 0.0156
+     - 0.0179
+     - 0.0984
      - extracted core
    * - Charge-sharing gain of the model, from charge steps
      - 0.762 to 0.828
      - 0.791
-     - 0.771
-     - 0.810
+     - 0.772
+     - 0.809
      - extracted core
    * - Droop of the held value over 1 ms at 70 C (mV)
      - at most 20
-     - 2.279
-     - 1.970
-     - 2.684
+     - 0.073
+     - 0.046
+     - 0.150
      - extracted core
    * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
      - at most 20
-     - 2.269
-     - 1.962
-     - 2.670
+     - 0.076
+     - 0.047
+     - 0.154
+     - extracted core
+   * - Change of the held value over a whole 50 ms frame at 70 C, next integration saturated (mV)
+     - at most 20
+     - 3.798
+     - 2.378
+     - 7.741
+     - extracted core
+   * - Lowest hold from power-up until the first sample, above vref_half, rst_n released at
+       50 us and at 150 us of a 100 us supply ramp (mV)
+     - at least 0
+     - 435.8, 437.1
+     - 447.2, 446.2
+     - 435.6, 436.2
      - extracted core
    * - Hold reset level below the supply (mV)
      - 0 to 10
-     - 3.452
-     - 2.500
-     - 4.402
+     - 3.430
+     - 2.489
+     - 4.359
      - extracted core
    * - Sample switch gate-source voltage (V)
      - at most 1.98
-     - 1.635
-     - 1.469
-     - 1.777
-     - extracted core
+     - 1.673
+     - 1.500
+     - 1.829
+     - schematic
    * - Worst voltage across a thick-oxide device of either bootstrapped switch (V)
      - at most 5
      - 3.604
      - 3.272
      - 3.879
-     - extracted core
+     - schematic
    * - Comparator offset sigma at vref (mV)
      - at most 5
      - 1.792
@@ -104,9 +120,9 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
      - schematic
    * - Replica shift, replica less channel follower at the same input (mV)
      - -5 to 5
-     - -4.5e-06
-     - -1.6e-05
-     - -2.9e-06
+     - -1.6e-08
+     - -2.4e-08
+     - -1.7e-07
      - schematic
    * - Channel power, with its share of the bias and reference (uW)
      - at most 15
@@ -134,21 +150,28 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
      - extracted core
    * - Window position of the brightest channel from reset (``system``)
      - 0 to 1
-     - 0.597
-     - 0.523
-     - 0.642
+     - 0.594
+     - 0.521
+     - 0.641
      - extracted core
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
-     - 0.870
-     - 0.863
-     - 0.873
+     - 0.868
+     - 0.860
+     - 0.874
      - extracted core
-   * - Real-number model against the transistors, largest held-value difference (mV)
+   * - Real-number model against the transistors, largest held-value difference, after the
+       sample and after a whole hold (mV)
      - at most 1
-     - 0.150
-     - 0.204
-     - 0.190
+     - 0.125
+     - 0.205
+     - 0.208
+     - model against extracted core
+   * - Real-number model's output against the transistors' out over the held span (mV)
+     - at most 1
+     - 0.076
+     - 0.093
+     - 0.165
      - model against extracted core
    * - Logic bench around sixteen channel models, failed checks
      - 0
@@ -170,13 +193,13 @@ routed controller's figures come from the stock OpenROAD flow's own slow and fas
      - routed layout
    * - Routed controller, worst setup slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 3.509
+     - 3.493
      - 
      - 
      - routed layout
    * - Routed controller, worst hold slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 0.104
+     - 0.101
      - 
      - 
      - routed layout
@@ -186,6 +209,53 @@ The window position places the brightest channel's held value between the satura
 controller has settled on a code that keeps the brightest photodiode in its linear span. Channel
 power and ``system_tt`` are judged at the typical corner only, and the logic and flow rows run
 once.
+
+Droop and gmin
+~~~~~~~~~~~~~~
+
+The droop and frame-hold figures above are simulated with ngspice's gmin at 1e-15 S. Its default
+of 1e-12 S puts about 3 pS across the three junctions on the hold node, which alone droops a 1.6 V
+hold by about 2.4 mV/ms and outweighs the devices' own leakage eight to thirty times at 70 C. The
+table gives the held value's droop per millisecond and over the frame, each with the gmin that it
+was simulated with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 12 12 8
+
+   * - Droop at 70 C
+     - gmin
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Over 1 ms, largest of both ends of the span (mV)
+     - 1e-15 S
+     - 0.073
+     - 0.046
+     - 0.150
+     - 2761d01
+   * - Over 1 ms, largest of both ends of the span (mV)
+     - 1e-12 S
+     - 2.279
+     - 1.970
+     - 2.684
+     - a0a9a28
+   * - Over a 50 ms frame, next integration saturated (mV)
+     - 1e-15 S
+     - 3.798
+     - 2.378
+     - 7.741
+     - 2761d01
+   * - Mean rate over the 50 ms frame (mV/ms)
+     - 1e-15 S
+     - 0.076
+     - 0.048
+     - 0.155
+     - 2761d01
+
+The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
+frame it changes by at most 7.7 mV at ff_hot, against the specification's droop limit of 20 mV.
 
 Operating conditions
 --------------------
@@ -320,7 +390,9 @@ connect to the array pins of the same names, and sat[15:0] to the sixteen compar
      - 100 kHz clock, one tick is 10 us.
    * - rst_n
      - in
-     - Asynchronous reset, active low. The code returns to 8 (10 ms).
+     - Asynchronous reset, active low. The code returns to 8 (10 ms). The outputs are undefined
+       while it is low. From its release until the first sample every hold is reset to the
+       supply, two ticks in every ten.
    * - frame_sync
      - in
      - A rising edge starts a frame. An edge that arrives before the previous frame has ended is
@@ -445,13 +517,16 @@ circuit. The photodiode loses charge from its reset level to the photocurrent an
 linear in the level, on a capacitance C_PD + C_PD_SLOPE (v - 1 V), and stops at the junction's
 clamp -n Vt ln(I / I0). The sample shares the photodiode's charge with the hold and leaves a
 pedestal quadratic in the photodiode level, and the hold then leaks along a line in its level. The
-followers are quadratic about 1 V, and OFFSET_V gives each channel's decision-path offset, so
-mismatched dies can be run.
+followers are cubic about 1 V, fitted over the held span, and OFFSET_V gives each channel's
+decision-path offset, so mismatched dies can be run.
 
 The model bench fits every parameter at each corner from block runs (DC sweeps of the followers and
-the clamp, and five 3 ms frames with charge steps on both nodes), then compares the model with the
-transistors over sixteen other frames: thirteen levels at 2.5 ms, two at 6.25 ms and one saturated
-frame. The fitted values of the CI run are:
+the clamp, DC points of the hold's leakage from 0.55 V to the supply with the hold forced, and five
+3 ms frames with charge steps on both nodes). It then compares the model with the transistors over
+sixteen other frames, thirteen levels at 2.5 ms, two at 6.25 ms and one saturated frame, just after
+each sample, and over three whole 50 ms holds at the bottom, middle and top of the span at their
+ends. The output v_out is compared with the transistors' out wherever the follower has settled.
+The fitted values of the CI run are:
 
 .. list-table::
    :header-rows: 1
@@ -466,45 +541,53 @@ frame. The fitted values of the CI run are:
      - 8.131
      - 8.103
    * - Its change with the level, C_PD_SLOPE (fF/V)
-     - -21.74
-     - -25.30
-     - -17.68
+     - -21.73
+     - -25.26
+     - -17.62
    * - Hold capacitance, C_HOLD (pF)
-     - 2.151
-     - 2.412
-     - 1.905
+     - 2.146
+     - 2.398
+     - 1.910
    * - Charge-sharing gain C_PD / (C_PD + C_HOLD)
-     - 0.7906
-     - 0.7712
-     - 0.8096
+     - 0.7909
+     - 0.7722
+     - 0.8093
    * - Pedestal at a photodiode level of 1 V (mV)
-     - 9.503
-     - 9.626
-     - 9.621
+     - 10.24
+     - 10.34
+     - 10.38
    * - Hold reset level below the supply (mV)
-     - 3.452
-     - 2.500
-     - 4.402
+     - 3.430
+     - 2.489
+     - 4.359
    * - Photodiode leakage at 1 V (pA)
-     - 2.409
-     - 2.382
-     - 17.74
+     - 0.209
+     - 0.002
+     - 15.72
    * - Hold leakage at 1 V (pA)
-     - 2.943
-     - 2.992
-     - 2.814
+     - 0.0062
+     - 0.0031
+     - 0.290
    * - Clamp ideality n
-     - 1.532
-     - 1.490
-     - 1.512
+     - 1.529
+     - 1.487
+     - 1.510
    * - Follower gain at 1 V
-     - 0.8188
-     - 0.8188
-     - 0.8240
-   * - Largest held-value difference, 16 frames (mV)
-     - 0.1501
-     - 0.2038
-     - 0.1896
+     - 0.8423
+     - 0.8389
+     - 0.8437
+   * - Largest held-value difference just after the sample, 16 frames (mV)
+     - 0.125
+     - 0.205
+     - 0.208
+   * - Largest held-value difference at the end of the whole holds (mV)
+     - 0.040
+     - 0.071
+     - 0.196
+   * - Largest output difference over the held span (mV)
+     - 0.076
+     - 0.093
+     - 0.165
 
 On the model, the held value over the span in 1 mV steps stays within 0.19 mV of its best-fit line
 at every corner (Held value over the span on the model). A light sweep from 0.1 to 6 nA finds every
@@ -516,20 +599,19 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit a0a9a28.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 2761d01.
 
 .. figure:: datasheet_linearity.png
 
    Held value against the photodiode voltage at the sample (linearity bench), and its deviation
-   from the same best-fit line that the linearity row uses. The largest deviation is 0.097 mV at
+   from the same best-fit line that the linearity row uses. The largest deviation is 0.098 mV at
    ff_hot.
 
 .. figure:: datasheet_droop.png
 
-   Change of the held value over the millisecond that the droop row measures, at 70 C. Solid lines
-   hold a photodiode sampled at 1.55 V, dashed lines one sampled at 0.35 V. About 90% of this
-   droop comes from ngspice's default gmin across the junctions (Design notes, "Droop figure and
-   gmin"), so the figures overstate it.
+   Change of the held value over the millisecond that the droop row measures, at 70 C, with
+   ngspice's gmin at 1e-15 S. Solid lines hold a photodiode sampled at 1.55 V, dashed lines one
+   sampled at 0.35 V.
 
 .. figure:: datasheet_frames.png
 
@@ -548,8 +630,14 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
 Layout
 ------
 
-The sample core is drawn in Magic and signed off from its extracted layout. It covers 2495 um2,
-matches its schematic with 29 devices and 5 ports, and adds 177 fF of extracted wiring.
+The sample core is drawn in Magic and signed off from its extracted layout. It covers 2495 um2
+(73.23 by 33.8 um), matches its schematic with 29 devices and 5 ports, and adds 269 fF of
+extracted wiring. A vss sheet of met5 covers the hold array, and a met5 cover on the boost
+capacitor's bottom plate covers the boost array, so no line routed above the core can couple into
+the held value or be kicked by the boosted net. The core's LEF view (``make layout`` writes
+build/layout/sample_core.lef) has the five ports as pins and the rest of the cell, met5 included,
+as obstruction. The pins pd, hold, sample and vdd lie inside the obstruction, so the channel's
+floorplan must bring them out to the cell's edge.
 
 .. figure:: sample_core_layout.png
 

@@ -61,8 +61,8 @@ Droop figure and gmin
    temperature. The droop bench, the whole-frame hold bench and the model bench now set
    ``gmin=1e-15``. With the default gmin the CI run on a0a9a28 gave 2.279, 1.970 and 2.684 mV over
    1 ms at tt, ss_cold and ff_hot (2.269, 1.962 and 2.670 mV with the next photodiode saturated).
-   With gmin at 1e-15, ``signoff sim`` of droop on f37470c gave 0.074, 0.047 and 0.151 mV (0.076,
-   0.047 and 0.155 mV saturated).
+   With gmin at 1e-15 the CI run on 2761d01, with the shielded core, gave 0.073, 0.046 and
+   0.150 mV (0.076, 0.047 and 0.154 mV saturated).
 
 Bottom plate below ground at the hold reset's turn-on
    When the hold-reset cell turns on, its top plate shares charge with the gate before ``xinput``
@@ -284,16 +284,16 @@ Gate-source voltage judged on the extracted core
    ``switch_vgs`` held the drawn sample core, so the row was judged on its extraction, whose gate
    wiring lowers the boost (1.635 V against 1.674 V on the schematic at tt). The specification
    puts that row on the schematic. The bench now builds the core from ``boot_switch`` and the four
-   hold units, and ``signoff sim`` on f37470c gave 1.674, 1.502 and 1.829 V at tt, ss_cold and
-   ff_hot.
+   hold units, with the drawn core's hold wiring as its estimate, and the CI run on 2761d01 gave
+   1.673, 1.500 and 1.829 V at tt, ss_cold and ff_hot.
 
 Held value over the whole frame
    Every row judged the held value just after its sample, while the stimulator reads it until the
    next hold reset, up to 50 ms later. The ``frame_hold`` bench holds values sampled at 0.35 and
    1.55 V for a whole 50 ms frame at 70 C, with the next 20 ms integration saturated, and opens
    the step limit to 50 us because only the control edges are fast. A run with a 2 us step at
-   ff_hot gave the same change to 1 uV. ``signoff sim`` on f37470c gave 3.79, 2.37 and 7.76 mV at
-   tt, ss_cold and ff_hot, a mean of 0.076, 0.047 and 0.155 mV/ms.
+   ff_hot gave the same change to 1 uV. The CI run on 2761d01 gave 3.80, 2.38 and 7.74 mV at
+   tt, ss_cold and ff_hot, a mean of 0.076, 0.048 and 0.155 mV/ms.
 
 Shield and LEF view
 -------------------

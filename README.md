@@ -5,14 +5,16 @@ channel resets its photodiode to the supply, lets it integrate, and shares its c
 MIM hold capacitor through a bootstrapped switch, so the held value is a linear share of the
 photodiode voltage with a gain near 0.8 over the 0.35 to 1.55 V span. The switch is built of
 thick-oxide devices and split in two, with its middle held at the supply while it is off, so a
-saturated photodiode below ground can neither overstress it nor drain the hold. The sample core
-(the switch with its boost and hold capacitors) is drawn in Magic and signed off from its extracted
-layout. A 16 um native source follower with a resistor level shift drives the held value to the
-stimulator, and a comparator on every channel tells a small SystemVerilog controller when the
-brightest photodiode has left its linear span. The controller steps the integration time by
-1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. A real-number SystemVerilog model
-of the channel, fitted to the transistors at each corner, carries the controller's own bench and
-the long records, and the controller goes through the kit's stock OpenROAD flow.
+saturated photodiode below ground can neither overstress it nor drain the hold. The sample core (the
+switch with its boost and hold capacitors) is drawn in Magic under a met5 cover, has a LEF view, and
+is signed off from its extracted layout. A 16 um native source follower with a resistor level shift
+drives the held value to the stimulator, and a comparator on every channel tells a small
+SystemVerilog controller when the brightest photodiode has left its linear span. The controller
+steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. From
+the release of reset until the first sample the controller keeps every hold at the supply, so every
+output is dark after power-up. A real-number SystemVerilog model of the channel, fitted to the
+transistors at each corner, carries the controller's own bench and the long records, and the
+controller goes through the kit's stock OpenROAD flow.
 
 ```
       vdd                          vdd              vref    vref_half
@@ -34,67 +36,81 @@ the long records, and the controller goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on commit a0a9a28 (2026-12-22), which ran
-`signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are read from the files
-`build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv` that it writes.
-signoff/grisel.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF PASS.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2761d01
+(2026-12-23), which ran `signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are
+read from the files `build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv`
+that it writes. signoff/core.toml ended SIGNOFF PASS and signoff/grisel.toml SIGNOFF PASS.
 
 A bench that holds the sample core simulates it from its extracted layout, with the other blocks
-from their schematics. The netlist column says which. signoff's own table for grisel.toml words
-every met row "met on the schematic", although its run notes list sample_core as extracted in those
-benches, and the core's own run labels its figure "layout". The model rows compare the real-number
-model with the same transistor netlists.
+from their schematics. These are linearity, droop (with hold_leakage_saturated), frame_hold, power,
+model, system, system_tt and powerup. The netlist column says which. signoff's own table for
+grisel.toml words every met row "met on the schematic", although its run notes list sample_core as
+extracted in those benches, and the core's own run labels its figure "layout". switch_vgs holds the
+switch's schematic (boot_switch and the four hold units), as the specification puts that row on the
+schematic. The model rows compare the real-number model with the same transistor netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0145 | 0.0194 | 0.0969 | extracted core | met |
-| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0139 | 0.0209 | 0.0952 | extracted core | met |
-| Droop over 1 ms at 70 C (mV) | at most 20 | 2.279 | 1.970 | 2.684 | extracted core | met |
-| Sample switch gate-source voltage (V) | at most 1.98 | 1.635 | 1.469 | 1.777 | extracted core | met |
+| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0156 | 0.0179 | 0.0984 | extracted core | met |
+| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0156 | 0.0191 | 0.0954 | extracted core | met |
+| Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.073 | 0.046 | 0.150 | extracted core | met |
+| Sample switch gate-source voltage (V) | at most 1.98 | 1.673 | 1.500 | 1.829 | schematic | met |
 | Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.774 | schematic | met |
 | Channel power (uW) | at most 15 | 8.454 |  |  | extracted core | met |
-| Model against transistors, held value (mV) | at most 1 | 0.150 | 0.204 | 0.190 | model and extracted core | met |
+| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.125 | 0.205 | 0.208 | model and extracted core | met |
 | Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.776 |  |  | extracted core | met |
-| Whole circuit from reset, window position (`system`) | 0 to 1 | 0.597 | 0.523 | 0.642 | extracted core | met |
+| Whole circuit from reset, window position (`system`) | 0 to 1 | 0.594 | 0.521 | 0.641 | extracted core | met |
 | Bias start-up, 10 us supply ramp (us) | at most 100 | 21.13 | 36.17 | 20.23 | schematic | met |
 | Logic bench on the model, failed checks | 0 | 0 |  |  | model and RTL | met |
 | Outputs unknown during and after reset, Icarus | 0 | 0 |  |  | RTL | met |
 | Routed controller, router, antenna and DRC violations | 0 | 0 |  |  | routed layout | met |
-| Routed controller, worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.509 |  |  | routed layout | met |
-| Routed controller, worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.104 |  |  | routed layout | met |
+| Routed controller, worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.493 |  |  | routed layout | met |
+| Routed controller, worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.101 |  |  | routed layout | met |
 
 The core's own configuration, signoff/core.toml, passes KLayout's and Magic's DRC with no error,
-matches LVS (29 devices and 5 ports), and extracts 177 fF of wiring on 2495 um2.
+matches LVS (29 devices and 5 ports), extracts 269 fF of wiring on 2495 um2, and its LEF view
+(5 pins, every other piece of metal under an obstruction) passes signoff's lef check.
 
-The project adds rows of its own in signoff/grisel.toml. They all come from the same run.
+The project adds rows of its own in signoff/grisel.toml. They all come from the same run. The
+power-up row gives the release of rst_n halfway up the supply ramp, then after it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
+| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 435.8, 437.1 | 447.2, 446.2 | 435.6, 436.2 | extracted core | met |
+| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 3.798 | 2.378 | 7.741 | extracted core | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.076 | 0.047 | 0.154 | extracted core | met |
+| Model's output against the transistors' out over the held span (`model_output_agreement`, mV) | at most 1 | 0.076 | 0.093 | 0.165 | model and extracted core | met |
 | Decision-path sigma at vref, 30 samples (mV) | at most 5 | 4.062 | 4.137 | 3.983 | schematic | met |
 | Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 4.095 | 4.182 | 4.008 | schematic | met |
 | Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.794 | 1.814 | 1.783 | schematic | met |
-| Hold droop over 1 ms at 70 C with the next photodiode saturated (mV) | at most 20 | 2.269 | 1.962 | 2.670 | extracted core | met |
-| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | extracted core | met, no 1.8 V device left |
-| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.604 | 3.272 | 3.879 | extracted core | met |
-| Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.870 | 0.863 | 0.873 | extracted core | met |
+| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | schematic | met, no 1.8 V device left |
+| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.604 | 3.272 | 3.879 | schematic | met |
+| Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.868 | 0.860 | 0.874 | extracted core | met |
 | Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic | met |
 | Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
 | Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
-| Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.771 | 0.810 | schematic and extracted core | met |
-| Model's hold reset level below the supply (mV) | 0 to 10 | 3.452 | 2.500 | 4.402 | schematic and extracted core | met |
-| Model's replica shift, replica less channel follower (mV) | -5 to 5 | -4.5e-06 | -1.6e-05 | -2.9e-06 | schematic | met |
+| Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.772 | 0.809 | schematic and extracted core | met |
+| Model's hold reset level below the supply (mV) | 0 to 10 | 3.430 | 2.489 | 4.359 | schematic and extracted core | met |
+| Model's replica shift, replica less channel follower (mV) | -5 to 5 | -1.6e-08 | -2.4e-08 | -1.7e-07 | schematic | met |
+
+The hold benches set ngspice's gmin to 1e-15 S, because its default of 1e-12 S across each junction
+on the hold leaks far more than the devices do. With the default, the same droop bench read 2.279,
+1.970 and 2.684 mV over 1 ms (CI run on a0a9a28). The design notes keep both.
 
 The model's parameters are fitted again at each corner from block runs that the model bench makes
-itself (DC sweeps of the followers and the photodiode clamp, and charge steps on the photodiode and
-the hold), never from the frames that it compares. The three parameter rows bound what the design's
-equations allow, so a slip that the fit would simply follow still fails a row. These runs carry no
-mismatch, so the replica shift is only a few nV here; the decision-path rows hold the mismatch of
-the two followers and the comparator.
+itself (DC sweeps of the followers and the photodiode clamp, DC points of the hold's leakage over
+the held span, and charge steps on the photodiode and the hold), never from the frames that it
+compares. It is compared with the transistors just after each of sixteen samples, at the end of
+three whole 50 ms holds across the span, and at its output wherever the follower has settled. The
+three parameter rows bound what the design's equations allow, so a slip that the fit would simply
+follow still fails a row. These runs carry no mismatch, so the replica shift is only a few nV
+here; the decision-path rows hold the mismatch of the two followers and the comparator.
 
-Four planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
+Five planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
 wide instead of 16 um fails the decision-path row, the hold reset switch's precharge device with
-its gate on the supply fails the model's agreement, and a code register that wraps from 16 to 1
-fails the logic bench. In core.toml, a hold unit left off the top-plate strap fails LVS.
+its gate on the supply fails the model's agreement, a code register that wraps from 16 to 1 fails
+the logic bench, and a controller whose start-up flag resets low, so that it gives no start-up hold
+reset, fails powerup_dark. In core.toml, a hold unit left off the top-plate strap fails LVS.
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). In `system_tt` the light steps from 5 nA
@@ -112,7 +128,8 @@ specification's ranges allow beyond these three (Crossing corners). The figures,
 for a designer who integrates Grisel are in the Grisel datasheet.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
-The list is empty.
+It holds one item: the hold-reset cell, which is not drawn yet, must put its bottom-plate devices in
+a deep n-well (design review, R29).
 
 ## Getting started
 
