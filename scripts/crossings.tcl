@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 # Each block's shortest bench
-set benches {switch_vgs linearity droop offset bias_startup decision}
+set benches {switch_vgs linearity droop frame_hold offset bias_startup decision}
 
 # Corners that the specification's ranges allow beyond the three signed off
 set corners {
