@@ -295,6 +295,15 @@ Held value over the whole frame
    ff_hot gave the same change to 1 uV. The CI run on 2761d01 gave 3.80, 2.38 and 7.74 mV at
    tt, ss_cold and ff_hot, a mean of 0.076, 0.048 and 0.155 mV/ms.
 
+Hold reset input device at the sf crossing
+   At sf, 1.62 V, 70 C (``make crossings`` on b936c4f) the whole-frame hold reads 18.53 mV, still
+   under the 20 mV limit but with little margin, against 7.7 mV at ff_hot. A run of the droop deck
+   at that crossing with the device currents saved puts 0.70 pA through ``xinput`` of the
+   hold-reset cell, from a hold at 0.60 V into its bottom plate at 0 V with its gate at 0 V, which
+   is nearly all of the droop. A longer or stacked ``xinput`` in the hold-reset cell would restore
+   the margin. It shares ``boot_switch`` with the drawn core, so the change waits for the
+   hold-reset cell of its own that the deep n-well of R29 needs as well.
+
 Shield and LEF view
 -------------------
 
