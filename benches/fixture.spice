@@ -29,9 +29,10 @@ xload15 out15 vdd vss stimulator
 * Controller link
 * alr_ctrl runs in d_cosim under the model name controller, which each deck defines because
 * its path is the deck's own. Each sat output drives one standard-cell input before its bridge,
-* and the four controls reach the array through standard-cell buffers. rst_n comes from the deck.
+* and the five controls reach the array through standard-cell buffers. rst_n and lp come from the
+* deck.
 .subckt alr_link sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel code0 code1 code2 code3 rst_n vdd vss
++ rst_pd_b rst_hold sample ref_sel cmp_en code0 code1 code2 code3 rst_n lp vdd vss
 
 * comparator receivers
 xreceive0 sat0 vss vss vdd vdd sat_cell0 sky130_fd_sc_hd__buf_1
@@ -58,8 +59,8 @@ asat_in [sat_cell0 sat_cell1 sat_cell2 sat_cell3 sat_cell4 sat_cell5 sat_cell6 s
 + sat_d8 sat_d9 sat_d10 sat_d11 sat_d12 sat_d13 sat_d14 sat_d15] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* reset
-areset [rst_n] [rst_n_d] input_bridge
+* reset and mode
+areset [rst_n lp] [rst_n_d lp_d] input_bridge
 
 * clock
 * An event-domain oscillator into d_cosim, so its edges cost the analog solver no timepoint.
@@ -69,18 +70,21 @@ aclock clock_rate clk clock_source
 + rise_delay=1n fall_delay=1n
 
 * controller
-alogic [clk rst_n_d sat_d0 sat_d1 sat_d2 sat_d3 sat_d4 sat_d5 sat_d6 sat_d7
+alogic [clk rst_n_d lp_d sat_d0 sat_d1 sat_d2 sat_d3 sat_d4 sat_d5 sat_d6 sat_d7
 + sat_d8 sat_d9 sat_d10 sat_d11 sat_d12 sat_d13 sat_d14 sat_d15]
-+ [rst_pd_b_d rst_hold_d sample_d ref_sel_d saturated_d low_swing_d code3_d code2_d code1_d code0_d]
++ [rst_pd_b_d rst_hold_d sample_d ref_sel_d cmp_en_d saturated_d low_swing_d
++ code3_d code2_d code1_d code0_d]
 + controller
 
 * control drivers
-acontrol [rst_pd_b_d rst_hold_d sample_d ref_sel_d] [rst_pd_b_a rst_hold_a sample_a ref_sel_a] control_bridge
+acontrol [rst_pd_b_d rst_hold_d sample_d ref_sel_d cmp_en_d]
++ [rst_pd_b_a rst_hold_a sample_a ref_sel_a cmp_en_a] control_bridge
 .model control_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xdrive_rst_pd_b rst_pd_b_a vss vss vdd vdd rst_pd_b sky130_fd_sc_hd__buf_2
 xdrive_rst_hold rst_hold_a vss vss vdd vdd rst_hold sky130_fd_sc_hd__buf_2
 xdrive_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xdrive_ref_sel ref_sel_a vss vss vdd vdd ref_sel sky130_fd_sc_hd__buf_2
+xdrive_cmp_en cmp_en_a vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 * code, for the log
 acode [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_bridge

@@ -1,4 +1,4 @@
-* Channel power: the array through one 21.41 ms frame at code 16, every hold starting in the held span
+* Channel power: the array through one frame at code 16, every hold starting in the held span
 .include spice/channel.spice
 .include spice/array.spice
 .include benches/fixture.spice
@@ -18,13 +18,18 @@ rref_half vref_half_source vref_half 10k
 * (tick 0), the hold is reset at ticks 97 and 98, sampled at tick 100, and the pd reset comes back
 * at tick 102. The measured frame starts at 1.3 ms with N = 2000 ticks of 10 us. The hold is
 * reset at ticks N-3 and N-2, sampled at tick N, the pd reset comes back at N+2 and the second
-* look runs from N+101 to N+141, where the frame ends 21.41 ms after its start.
+* look runs from N+101 to N+141. With lp low the measured frame ends there, 21.41 ms after its
+* start, since every current is steady through the rest of a frame. In low-power mode (lp = 1)
+* it runs its whole 50 ms, and cmp_en is low from its start, high from tick N-100 to the end of
+* the second look, then low again.
 .param tick=10u edge=2n
 .param first=0.1m first_ticks=100
 .param start=1.3m ticks=2000
+.param lp=0
+.param frame_ticks={lp > 0.5 ? 5000 : ticks + 141}
 .param cpd_total={8p + 32f}
 .csparam start={start}
-.csparam finish={start + (ticks + 141)*tick}
+.csparam finish={start + frame_ticks*tick}
 
 * Scene
 * The light takes the brightest channel to 0.35 V at the end of each integration and the dimmest
@@ -37,7 +42,7 @@ xscene pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 lig
 xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel vref vref_half vdd vss array
++ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vdd vss array
 
 * Stimulator inputs
 xload out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd vss
@@ -78,10 +83,14 @@ vsample sample_in 0 pwl(0 0
 + {start+(ticks+1)*tick} {vdd} {start+(ticks+1)*tick+edge} 0)
 vref_sel ref_sel_in 0 pwl(0 0 {start+(ticks+101)*tick} 0 {start+(ticks+101)*tick+edge} {vdd}
 + {start+(ticks+141)*tick} {vdd} {start+(ticks+141)*tick+edge} 0)
+vcmp_en cmp_en_in 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-lp)}
++ {start+(ticks-100)*tick} {vdd*(1-lp)} {start+(ticks-100)*tick+edge} {vdd}
++ {start+(ticks+141)*tick} {vdd} {start+(ticks+141)*tick+edge} {vdd*(1-lp)})
 xdrive_rst_pd_b rst_pd_b_in vss vss vdd vdd rst_pd_b sky130_fd_sc_hd__buf_2
 xdrive_rst_hold rst_hold_in vss vss vdd vdd rst_hold sky130_fd_sc_hd__buf_2
 xdrive_sample sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xdrive_ref_sel ref_sel_in vss vss vdd vdd ref_sel sky130_fd_sc_hd__buf_2
+xdrive_cmp_en cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 .control
 * channel 0 sinks, the follower's and the comparator's four, which carry all its supply current

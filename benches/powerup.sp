@@ -21,7 +21,7 @@ xscene pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 lig
 xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel vref vref_half vdd vss array
++ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vdd vss array
 xloads out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + vdd vss stimulators
 
@@ -29,8 +29,9 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
 * rst_n rises halfway up the ramp (50 us) or after it (150 us), on a falling clock edge.
 .param release = 150u
 vreset rst_n vss pwl(0 0 {release} 0 {release + 1n} {vdd})
+vlp lp vss 0
 xlink sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel code0 code1 code2 code3 rst_n vdd vss alr_link
++ rst_pd_b rst_hold sample ref_sel cmp_en code0 code1 code2 code3 rst_n lp vdd vss alr_link
 * Icarus runs only after ngspice accepts a step, so a control edge always lands in the past. The
 * output delay of 9 us with a step limit of 9 us places every edge exactly 9 us after its clock
 * edge and never makes ngspice take an accepted step back, which Icarus cannot follow.

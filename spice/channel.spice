@@ -1,11 +1,11 @@
 * One pixel channel: photodiode reset, sample core, hold reset, follower and comparator
-.subckt channel pd out sat rst_pd_b rst_hold sample vcmp vbn vbp vcn vcp vdd vss
+.subckt channel pd out sat rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss
 
 xpd_reset pd rst_pd_b vdd pd_reset
 xcore pd hold sample vdd vss sample_core
 xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
-xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+xcomparator vcmp out sat cmp_en vbn vbp vcn vcp vdd vss comparator
 
 * estimated wiring
 * pd runs about 100 um from the photodiode pad, out about 200 um to the stimulator input, and
