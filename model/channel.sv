@@ -3,8 +3,9 @@
 // Real-number model of one pixel channel. The photodiode integrates its current on its capacitance
 // from the reset level down to the clamp of its junction, the sample shares its charge with the
 // hold capacitor and leaves a pedestal, the hold node leaks, and the follower and the replica map
-// the held value and the selected threshold to the comparator inputs. The state is kept as a level
-// and the time it was taken, so the model is evaluated on events and needs no analog solver.
+// the held value and the selected threshold to the comparator inputs, whose decision stays low
+// while cmp_en is low and for a wake-up time after it rises. The state is kept as a level and the
+// time it was taken, so the model is evaluated on events and needs no analog solver.
 module channel #(
     parameter real TEMP_C = 27.0,
 
@@ -35,6 +36,8 @@ module channel #(
     // decision path
     parameter real REPLICA_SHIFT_V = 0.0,
     parameter real OFFSET_V = 0.0,
+    // comparator and replica wake-up after cmp_en rises
+    parameter real WAKE_NS = 1_000_000.0,
 
     parameter real REFRESH_NS = 50_000.0
 ) (
@@ -43,6 +46,7 @@ module channel #(
     input  logic rst_hold,
     input  logic sample,
     input  logic ref_sel,
+    input  logic cmp_en,
     input  real  vref,
     input  real  vref_half,
     output real  v_pd,
@@ -63,6 +67,9 @@ module channel #(
     real hold_time;
     real shared_capacitance;
     real pd_at_close;
+    logic awake;
+    real enabled_at;
+    real woken_from;
 
     initial begin
         thermal_v = BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
@@ -72,6 +79,9 @@ module channel #(
         hold_level = 0.0;
         hold_time = 0.0;
         pd_at_close = PD_RESET_V;
+        awake = 1'b1;
+        enabled_at = 0.0;
+        woken_from = -1.0;
     end
 
     function automatic real seconds();
@@ -178,7 +188,7 @@ module channel #(
         v_hold = hold_now();
         v_out = follower(v_hold);
         v_cmp = follower(ref_sel ? vref_half : vref) + REPLICA_SHIFT_V;
-        sat = (v_out - v_cmp) < OFFSET_V;
+        sat = awake && (v_out - v_cmp) < OFFSET_V;
     endtask
 
     // photocurrent
@@ -222,6 +232,24 @@ module channel #(
 
     always @(ref_sel or vref or vref_half)
         update();
+
+    // Comparator enable
+    // sat stays low from the fall of cmp_en until WAKE_NS after its next rise. Each rise schedules
+    // its own wake-up, which counts only if no other rise or fall came since.
+    always @(cmp_en) begin
+        awake = 1'b0;
+        if (cmp_en === 1'b1) begin
+            enabled_at = $realtime;
+            woken_from <= #(WAKE_NS) enabled_at;
+        end
+        update();
+    end
+
+    always @(woken_from)
+        if (cmp_en === 1'b1 && woken_from == enabled_at) begin
+            awake = 1'b1;
+            update();
+        end
 
     // Slow changes (the ramp, the droop) reach the outputs at this interval
     initial begin

@@ -6,6 +6,7 @@ logic rst_pd_b = 1'b0;
 logic rst_hold = 1'b0;
 logic sample = 1'b0;
 logic ref_sel = 1'b0;
+logic cmp_en = 1'b1;
 real  vref = 0.0;
 real  vref_half = 0.0;
 real  v_pd;
