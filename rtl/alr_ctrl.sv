@@ -1,20 +1,27 @@
 `timescale 1ns / 1ns
 
-// Integration-time search for the pixel array. Each frame_sync starts one frame: the photodiodes
-// integrate for 125 * (code + 1) clock ticks, the hold capacitors are reset and sampled, and the
-// comparators are read first against vref (saturated) and then against vref_half (low_swing), so
-// that the code steps down after saturation or up after a low swing. From the release of rst_n
-// until the first frame's own hold reset, a two-tick hold reset every 10 ticks keeps the floating
-// holds at the dark level, and each of these pulses ends at least one idle tick before that reset.
+// Integration-time search for the pixel array. Each frame starts on a rising frame_sync, taken
+// through a two-flop synchroniser: the photodiodes integrate for 125 * (code + 1) clock ticks, the
+// hold capacitors are reset and sampled, and the comparators are read first against vref
+// (saturated) and then against vref_half (low_swing), so that the code steps down after saturation
+// or up after a low swing. lp, manual and code_in are taken at each frame's start: lp keeps cmp_en
+// low except from 100 ticks before the sample to the end of the second look, and manual runs the
+// frame at code_in with the search idle. From the release of rst_n until the first frame's own
+// hold reset, a two-tick hold reset every 10 ticks keeps the floating holds at the dark level, and
+// each of these pulses ends at least one idle tick before that reset.
 module alr_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        frame_sync,
     input  logic [15:0] sat,
+    input  logic        lp,
+    input  logic        manual,
+    input  logic [3:0]  code_in,
     output logic        rst_pd_b,
     output logic        rst_hold,
     output logic        sample,
     output logic        ref_sel,
+    output logic        cmp_en,
     output logic [3:0]  code,
     output logic        saturated,
     output logic        low_swing
@@ -36,6 +43,9 @@ module alr_ctrl (
     localparam logic [COUNT_BITS-1:0] PD_RESET_TICKS = 99;
     localparam logic [COUNT_BITS-1:0] SECOND_LOOK_TICKS = 40;
     localparam logic [3:0] DARK_PERIOD_TICKS = 10;
+    // Integrate ticks still to come after the one at which cmp_en rises. The integrate phase ends
+    // three ticks before the sample, so this puts the rise 100 ticks before the sample.
+    localparam logic [COUNT_BITS-1:0] WAKE_COUNT = 96;
 
     // Comparator OR and synchroniser
     logic sat_any;
@@ -55,17 +65,26 @@ module alr_ctrl (
     end
 
     // Frame start
+    // frame_sync may come from another clock domain, so it takes two flops before the edge
+    // detector, which delays each frame by two ticks.
+    logic frame_sync_meta;
+    logic frame_sync_sync;
     logic frame_sync_last;
     logic frame_start;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            frame_sync_meta <= 1'b0;
+            frame_sync_sync <= 1'b0;
             frame_sync_last <= 1'b0;
-        else
-            frame_sync_last <= frame_sync;
+        end else begin
+            frame_sync_meta <= frame_sync;
+            frame_sync_sync <= frame_sync_meta;
+            frame_sync_last <= frame_sync_sync;
+        end
     end
 
-    assign frame_start = frame_sync && !frame_sync_last;
+    assign frame_start = frame_sync_sync && !frame_sync_last;
 
     // Sequencer
     phase_t phase;
@@ -74,18 +93,23 @@ module alr_ctrl (
     logic [COUNT_BITS-1:0] count_next;
     logic [COUNT_BITS-1:0] integrate_ticks;
     logic phase_done;
+    logic frame_begins;
+    logic [3:0] frame_code;
+
+    assign frame_begins = (phase == WAIT) && frame_start;
+    assign frame_code = manual ? code_in : code;
+    assign phase_done = (count == '0);
 
     // The integrate phase ends three ticks early, so the photodiode sees exactly N ticks up to
     // the sample.
-    assign integrate_ticks = COUNT_BITS'(125) * ({7'd0, code} + 1'b1) - 3'd3;
-    assign phase_done = (count == '0);
+    assign integrate_ticks = COUNT_BITS'(125) * ({7'd0, frame_code} + 1'b1) - 3'd3;
 
     always_comb begin
         phase_next = phase;
         count_next = count - 1'b1;
         if (phase == WAIT) begin
             count_next = '0;
-            if (frame_start) begin
+            if (frame_begins) begin
                 phase_next = INTEGRATE;
                 count_next = integrate_ticks - 1'b1;
             end
@@ -141,6 +165,27 @@ module alr_ctrl (
         end
     end
 
+    // Frame settings
+    logic low_power;
+    logic low_power_next;
+    logic manual_frame;
+    logic comparators_off;
+
+    assign low_power_next = frame_begins ? lp : low_power;
+    assign comparators_off = low_power_next &&
+                             ((phase_next == WAIT) ||
+                              (phase_next == INTEGRATE && count_next > WAKE_COUNT));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_power <= 1'b0;
+            manual_frame <= 1'b0;
+        end else if (frame_begins) begin
+            low_power <= lp;
+            manual_frame <= manual;
+        end
+    end
+
     // The controls are decoded from the next phase and registered, so the analog side never sees
     // a decoding glitch.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -151,6 +196,7 @@ module alr_ctrl (
             rst_hold <= 1'b0;
             sample <= 1'b0;
             ref_sel <= 1'b0;
+            cmp_en <= 1'b1;
         end else begin
             phase <= phase_next;
             count <= count_next;
@@ -160,6 +206,7 @@ module alr_ctrl (
             rst_hold <= (phase_next == HOLD_RESET) || dark_pulse;
             sample <= (phase_next == SAMPLE);
             ref_sel <= (phase_next == SECOND_LOOK);
+            cmp_en <= !comparators_off;
         end
     end
 
@@ -173,11 +220,15 @@ module alr_ctrl (
             saturated <= 1'b0;
             low_swing <= 1'b0;
             code <= 4'd7;
+        end else if (frame_begins) begin
+            if (manual)
+                code <= code_in;
         end else if (phase_done) begin
             if (phase == PD_RESET)
                 saturated <= sat_sync;
-            if (phase == SECOND_LOOK) begin
+            if (phase == SECOND_LOOK)
                 low_swing <= low_swing_next;
+            if (phase == SECOND_LOOK && !manual_frame) begin
                 if (saturated && code != 4'd0)
                     code <= code - 1'b1;
                 else if (!saturated && low_swing_next && code != 4'd15)
