@@ -40,17 +40,24 @@ module logic_bench;
                 bench.reset_mid_frame();
                 bench.r1_band();
                 bench.light_sweep(SWEEP_RATIO);
+                bench.low_power_walks();
+                bench.low_power_switches();
+                bench.manual_cases();
                 bench.done = 1'b1;
             end
         end else if (k < CORNERS) begin : suite
             initial begin
                 bench.r1_band();
                 bench.light_sweep(SWEEP_RATIO);
+                bench.low_power_walks();
+                bench.low_power_switches();
+                bench.manual_cases();
                 bench.done = 1'b1;
             end
         end else begin : suite
             initial begin
                 bench.die_scenes();
+                bench.die_modes();
                 bench.done = 1'b1;
             end
         end

@@ -4,17 +4,21 @@
 module logic_reset;
 
     localparam int TICK_NS = 10_000;
-    localparam int OUTPUTS = 7;
+    localparam int OUTPUTS = 8;
     localparam int FRAME_LIMIT = 2300;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        frame_sync = 1'b0;
     logic [15:0] sat = '0;
+    logic        lp = 1'b0;
+    logic        manual = 1'b0;
+    logic [3:0]  code_in = 4'd0;
     logic        rst_pd_b;
     logic        rst_hold;
     logic        sample;
     logic        ref_sel;
+    logic        cmp_en;
     logic [3:0]  code;
     logic        saturated;
     logic        low_swing;
@@ -24,10 +28,14 @@ module logic_reset;
         .rst_n(rst_n),
         .frame_sync(frame_sync),
         .sat(sat),
+        .lp(lp),
+        .manual(manual),
+        .code_in(code_in),
         .rst_pd_b(rst_pd_b),
         .rst_hold(rst_hold),
         .sample(sample),
         .ref_sel(ref_sel),
+        .cmp_en(cmp_en),
         .code(code),
         .saturated(saturated),
         .low_swing(low_swing)
@@ -41,8 +49,8 @@ module logic_reset;
     bit [OUTPUTS-1:0] unknown_seen = '0;
 
     function automatic bit [OUTPUTS-1:0] unknown_now();
-        return {$isunknown(low_swing), $isunknown(saturated), $isunknown(code), $isunknown(ref_sel),
-                $isunknown(sample), $isunknown(rst_hold), $isunknown(rst_pd_b)};
+        return {$isunknown(cmp_en), $isunknown(low_swing), $isunknown(saturated), $isunknown(code),
+                $isunknown(ref_sel), $isunknown(sample), $isunknown(rst_hold), $isunknown(rst_pd_b)};
     endfunction
 
     function automatic string output_name(input int index);
@@ -53,7 +61,8 @@ module logic_reset;
             3: return "ref_sel";
             4: return "code";
             5: return "saturated";
-            default: return "low_swing";
+            6: return "low_swing";
+            default: return "cmp_en";
         endcase
     endfunction
 
@@ -68,7 +77,7 @@ module logic_reset;
     endtask
 
     // Every change, and every tick for an output that never changes
-    always @(rst_pd_b or rst_hold or sample or ref_sel or code or saturated or low_swing)
+    always @(rst_pd_b or rst_hold or sample or ref_sel or cmp_en or code or saturated or low_swing)
         if (watching)
             #0 record();
 
@@ -77,7 +86,9 @@ module logic_reset;
             record();
 
     // Comparators as the array would drive them, off the clock edges: saturated for the first
-    // frames, then a low swing, then inside the window
+    // frames, then a low swing, then inside the window. lp is high in every other frame, and
+    // manual in a few, with code_in unknown while manual is low. Each setting changes within a
+    // tick of a frame's end, before the next frame_sync.
     int frame = 0;
 
     always @(negedge ref_sel)
@@ -91,6 +102,9 @@ module logic_reset;
             sat = '0;
         else
             sat = ref_sel ? 16'h0400 : '0;
+        lp = frame % 2;
+        manual = (frame >= 6 && frame < 9) || (frame >= 20 && frame < 23);
+        code_in = manual ? 4'(5 * frame) : 4'bxxxx;
         #(TICK_NS * 0.63);
     end
 

@@ -58,10 +58,14 @@ module logic_rig #(
     logic                rst_n = 1'b1;
     logic                frame_sync = 1'b0;
     logic [CHANNELS-1:0] sat;
+    logic                lp = 1'b0;
+    logic                manual = 1'b0;
+    logic [3:0]          code_in = 4'd0;
     logic                rst_pd_b;
     logic                rst_hold;
     logic                sample;
     logic                ref_sel;
+    logic                cmp_en;
     logic [3:0]          code;
     logic                saturated;
     logic                low_swing;
@@ -71,10 +75,14 @@ module logic_rig #(
         .rst_n(rst_n),
         .frame_sync(frame_sync),
         .sat(sat),
+        .lp(lp),
+        .manual(manual),
+        .code_in(code_in),
         .rst_pd_b(rst_pd_b),
         .rst_hold(rst_hold),
         .sample(sample),
         .ref_sel(ref_sel),
+        .cmp_en(cmp_en),
         .code(code),
         .saturated(saturated),
         .low_swing(low_swing)
@@ -119,6 +127,7 @@ module logic_rig #(
             .rst_hold(rst_hold),
             .sample(sample),
             .ref_sel(ref_sel),
+            .cmp_en(cmp_en),
             .vref(vref),
             .vref_half(vref_half),
             .v_pd(v_pd),
@@ -138,6 +147,17 @@ module logic_rig #(
     int frames_checked = 0;
     string where = "start";
 
+    // lp of the last frame started, which sets cmp_en until the next frame's start, and the codes
+    // that the frames since the last reset started with
+    logic lp_in_force = 1'b0;
+    string trajectory = "";
+
+    // A change of lp, manual and code_in that run_frame makes at tick switch_tick of its frame
+    int switch_tick = -1;
+    logic switch_lp;
+    logic switch_manual;
+    logic [3:0] switch_code_in;
+
     assign failures = failure_count;
     assign frames = frames_checked;
 
@@ -151,6 +171,17 @@ module logic_rig #(
 
     function automatic string corner_name();
         return (CORNER == 1) ? "ss_cold" : (CORNER == 2) ? "ff_hot" : "tt";
+    endfunction
+
+    // Built with if rather than ?:, which pads the shorter string literal
+    function automatic string mode_note(input bit low_power, input bit manual_frame);
+        string note;
+        note = "";
+        if (manual_frame)
+            note = {note, ", manual"};
+        if (low_power)
+            note = {note, ", low power"};
+        return note;
     endfunction
 
     task automatic fail(input string message);
@@ -229,10 +260,12 @@ module logic_rig #(
     endfunction
 
     function automatic bit at_reset_values();
-        return controls_idle() && code === 4'd7 && saturated === 1'b0 && low_swing === 1'b0;
+        return controls_idle() && cmp_en === 1'b1 && code === 4'd7 && saturated === 1'b0 &&
+               low_swing === 1'b0;
     endfunction
 
-    // Idle ticks between frames: no control moves but the start-up hold resets, and the code stays
+    // Idle ticks between frames: no control moves but the start-up hold resets, cmp_en keeps the
+    // level of the last frame's lp, and the code stays
     task automatic wait_idle(input int ticks);
         int moved;
         logic [3:0] code_before;
@@ -241,8 +274,8 @@ module logic_rig #(
         code_before = code;
         repeat (ticks) begin
             @(negedge clk);
-            if ({rst_pd_b, rst_hold, sample, ref_sel} !== {1'b0, startup_pulse(-1, 0), 2'b00} ||
-                code !== code_before)
+            if ({rst_pd_b, rst_hold, sample, ref_sel, cmp_en} !==
+                {1'b0, startup_pulse(-1, 0), 2'b00, !lp_in_force} || code !== code_before)
                 moved++;
         end
         if (moved != 0)
@@ -250,12 +283,14 @@ module logic_rig #(
     endtask
 
     // One frame from its frame_sync to its end, with extra frame_sync pulses at the given ticks.
-    // Tick t is the clock period after the t-th rising edge, counted from the edge that takes
-    // frame_sync. The timing of rst_hold, sample and ref_sel, the decisions and the next code are
-    // checked.
+    // Tick t is the clock period after the rising edge that starts the frame, which comes two
+    // edges after the one that takes frame_sync, at tick -2. The frame runs with the lp, manual and
+    // code_in in force at its start. The timing of rst_pd_b, rst_hold, sample, ref_sel and cmp_en,
+    // the decisions and the next code are checked.
     task automatic run_frame(input int extra_sync, input int second_extra_sync, input int sync_ticks);
         int n;
         int t;
+        int first_pd;
         int first_sample;
         int sample_ticks;
         int first_ref;
@@ -263,24 +298,37 @@ module logic_rig #(
         int frame_start;
         int wrong_hold;
         int first_wrong_hold;
+        int wrong_cmp;
+        int first_wrong_cmp;
+        bit frame_lp;
+        bit frame_manual;
+        int frame_code;
         bit want_saturated;
         bit want_low_swing;
         int want_code;
 
-        n = 125 * expected_code;
-        want_saturated = expect_saturated(expected_code);
-        want_low_swing = expect_low_swing(expected_code);
-        want_code = expect_next(expected_code);
+        frame_lp = lp;
+        frame_manual = manual;
+        frame_code = manual ? code_in + 1 : expected_code;
+        n = 125 * frame_code;
+        want_saturated = expect_saturated(frame_code);
+        want_low_swing = expect_low_swing(frame_code);
+        want_code = frame_manual ? frame_code : expect_next(frame_code);
+        trajectory = {trajectory, $sformatf(" %0d", frame_code)};
 
         @(negedge clk);
         frame_sync = 1'b1;
+        first_pd = -3;
         first_sample = -1;
         sample_ticks = 0;
         first_ref = -1;
         end_tick = -1;
+        frame_start = -1;
         wrong_hold = 0;
         first_wrong_hold = -1;
-        t = -1;
+        wrong_cmp = 0;
+        first_wrong_cmp = -3;
+        t = -3;
         while (end_tick < 0 && t < n + 160) begin
             @(negedge clk);
             t++;
@@ -291,6 +339,15 @@ module logic_rig #(
                 if (first_wrong_hold < 0)
                     first_wrong_hold = t;
             end
+            if (cmp_en !== ((t < 0) ? !lp_in_force : !frame_lp || (t >= n - 100 && t < n + 141))) begin
+                wrong_cmp++;
+                if (first_wrong_cmp < -2)
+                    first_wrong_cmp = t;
+            end
+            if (rst_pd_b === 1'b1 && first_pd < -2)
+                first_pd = t;
+            if (t == 0 && code + 5'd1 !== frame_code)
+                fail($sformatf("code %0d at the frame's start, expected %0d", code + 5'd1, frame_code));
             if (sample) begin
                 sample_ticks++;
                 if (first_sample < 0)
@@ -300,36 +357,66 @@ module logic_rig #(
                 first_ref = t;
             if (!ref_sel && first_ref >= 0)
                 end_tick = t;
-            frame_sync = (t + 1 < sync_ticks) || (t + 1 == extra_sync) || (t + 1 == second_extra_sync);
+            frame_sync = (t + 3 < sync_ticks) || (extra_sync >= 0 && t + 1 == extra_sync) ||
+                         (second_extra_sync >= 0 && t + 1 == second_extra_sync);
+            if (switch_tick >= 0 && t + 1 == switch_tick) begin
+                lp = switch_lp;
+                manual = switch_manual;
+                code_in = switch_code_in;
+                switch_tick = -1;
+            end
         end
-        frame_sync = (t + 1 < sync_ticks);
+        frame_sync = (t + 3 < sync_ticks);
+        lp_in_force = frame_lp;
 
-        if (wrong_hold != 0)
-            fail($sformatf("code %0d: rst_hold wrong in %0d ticks, first at tick %0d%s", expected_code,
-                           wrong_hold, first_wrong_hold,
-                           first_frame_pending ? " of the first frame after release" : ""));
+        if (switch_tick >= 0)
+            fail($sformatf("code %0d: the switch at tick %0d came after the frame's end", frame_code,
+                           switch_tick));
+        switch_tick = -1;
+        if (first_pd != 0)
+            fail($sformatf("code %0d: rst_pd_b rose at tick %0d, expected two ticks after frame_sync",
+                           frame_code, first_pd));
+        if (wrong_hold != 0 && first_frame_pending)
+            fail($sformatf("code %0d: rst_hold wrong in %0d ticks, first at tick %0d of the first frame after release",
+                           frame_code, wrong_hold, first_wrong_hold));
+        else if (wrong_hold != 0)
+            fail($sformatf("code %0d: rst_hold wrong in %0d ticks, first at tick %0d", frame_code,
+                           wrong_hold, first_wrong_hold));
         first_frame_pending = 1'b0;
+        if (wrong_cmp != 0)
+            fail($sformatf("code %0d, lp %b: cmp_en wrong in %0d ticks, first at tick %0d", frame_code,
+                           frame_lp, wrong_cmp, first_wrong_cmp));
         if (first_sample != n || sample_ticks != 1)
             fail($sformatf("code %0d: sample at tick %0d for %0d ticks, expected tick %0d for 1",
-                           expected_code, first_sample, sample_ticks, n));
+                           frame_code, first_sample, sample_ticks, n));
         if (end_tick < 0) begin
-            fail($sformatf("code %0d: frame not over by tick %0d", expected_code, t));
+            fail($sformatf("code %0d: frame not over by tick %0d", frame_code, t));
         end else begin
             if (first_ref != n + 101 || end_tick != n + 141)
                 fail($sformatf("code %0d: ref_sel over ticks %0d to %0d, expected %0d to %0d",
-                               expected_code, first_ref, end_tick, n + 101, n + 141));
+                               frame_code, first_ref, end_tick, n + 101, n + 141));
             if (saturated !== want_saturated || low_swing !== want_low_swing)
-                fail($sformatf("code %0d: saturated %b low_swing %b, expected %b %b", expected_code,
-                               saturated, low_swing, want_saturated, want_low_swing));
+                fail($sformatf("code %0d%s: saturated %b low_swing %b, expected %b %b", frame_code,
+                               mode_note(frame_lp, frame_manual), saturated, low_swing,
+                               want_saturated, want_low_swing));
             if (code + 5'd1 !== want_code)
-                fail($sformatf("code %0d: next code %0d, expected %0d", expected_code, code + 5'd1,
-                               want_code));
+                fail($sformatf("code %0d%s: next code %0d, expected %0d", frame_code,
+                               mode_note(frame_lp, frame_manual), code + 5'd1, want_code));
         end
         expected_code = want_code;
         frames_checked++;
 
         wait_idle((extra_sync >= 0 || sync_ticks > 1) ? 20 : GAP_TICKS);
         frame_sync = 1'b0;
+    endtask
+
+    // lp, manual and code_in change at the given tick of the next frame
+    task automatic switch_at(input int tick, input logic next_lp, input logic next_manual,
+                             input int next_code);
+        switch_tick = tick;
+        switch_lp = next_lp;
+        switch_manual = next_manual;
+        switch_code_in = next_code - 1;
     endtask
 
     task automatic frame();
@@ -374,6 +461,8 @@ module logic_rig #(
         rst_n = 1'b1;
         first_frame_pending = 1'b1;
         expected_code = 8;
+        lp_in_force = 1'b0;
+        trajectory = "";
         wait_idle(5);
     endtask
 
@@ -416,32 +505,40 @@ module logic_rig #(
         end
     endtask
 
-    // Light sweep of the brightest channel up and down, every code met somewhere
+    // Light sweep of the brightest channel up and down, every code met somewhere, every other
+    // point in low-power mode
     task automatic light_sweep(input real ratio);
         int at_rest;
         int seen [17];
+        int point;
         real current_na;
 
         for (int c = 1; c <= 16; c++)
             seen[c] = 0;
         reset_loop();
 
+        point = 0;
         current_na = 0.1;
         while (current_na <= 6.0) begin
-            where = $sformatf("sweep up, %0.3f nA", current_na);
+            lp = point % 2;
+            where = $sformatf("sweep up, %0.3f nA%s", current_na, mode_note(lp, 1'b0));
             set_brightest(5, current_na);
             settle(at_rest);
             seen[at_rest]++;
             current_na = current_na * ratio;
+            point++;
         end
         current_na = 6.0;
         while (current_na >= 0.1) begin
-            where = $sformatf("sweep down, %0.3f nA", current_na);
+            lp = point % 2;
+            where = $sformatf("sweep down, %0.3f nA%s", current_na, mode_note(lp, 1'b0));
             set_brightest(5, current_na);
             settle(at_rest);
             seen[at_rest]++;
             current_na = current_na / ratio;
+            point++;
         end
+        lp = 1'b0;
 
         where = "sweep";
         for (int c = 1; c <= 16; c++)
@@ -503,18 +600,23 @@ module logic_rig #(
         set_brightest(0, 0.6);
         frame();
 
+        // The last reaches the edge detector two ticks after it is taken, on the last tick of the
+        // second look.
         n = 125 * expected_code;
-        early = '{50, n - 3, n, n + 60, n + 120, n + 141};
+        early = '{50, n - 3, n, n + 60, n + 120, n + 139};
         for (int k = 0; k < 6; k++) begin
             where = $sformatf("frame_sync at tick %0d of a frame of code %0d", early[k], expected_code);
             run_frame(early[k], -1, 1);
             n = 125 * expected_code;
-            early = '{50, n - 3, n, n + 60, n + 120, n + 141};
+            early = '{50, n - 3, n, n + 60, n + 120, n + 139};
         end
 
         where = "frame_sync doubled";
+        run_frame(0, -1, 1);
         run_frame(2, -1, 1);
         run_frame(1, 3, 1);
+        where = "frame_sync two ticks wide";
+        run_frame(-1, -1, 2);
         where = "frame_sync three ticks wide";
         run_frame(-1, -1, 3);
         where = "frame_sync held high past the frame's end";
@@ -545,7 +647,7 @@ module logic_rig #(
             frame_sync = 1'b1;
             @(negedge clk);
             frame_sync = 1'b0;
-            for (t = 0; t < points[k]; t++)
+            for (t = -2; t < points[k]; t++)
                 @(negedge clk);
             if ((k == 1 || k == 2) && rst_hold !== 1'b1 || k == 3 && sample !== 1'b1 ||
                 k == 5 && ref_sel !== 1'b1)
@@ -597,6 +699,156 @@ module logic_rig #(
             set_scene((DIE + 3 * k) % CHANNELS, current_na, DIE + 400 + k);
             settle(at_rest);
         end
+    endtask
+
+    // Modes
+
+    // Low-power frames from reset walk and rest as full-power ones, frame by frame
+    task automatic low_power_walks();
+        int at_rest;
+        string walks [2];
+        real lights [5];
+
+        lights = '{6.0, 0.1, 0.8, 2.5, r1_band_light(0.5)};
+        for (int k = 0; k < 5; k++) begin
+            for (int mode = 0; mode < 2; mode++) begin
+                where = $sformatf("from reset, %0.3f nA%s", lights[k], mode_note(mode, 1'b0));
+                reset_loop();
+                lp = mode;
+                set_brightest((3 * k) % CHANNELS, lights[k]);
+                settle(at_rest);
+                walks[mode] = trajectory;
+            end
+            lp = 1'b0;
+            if (walks[1] != walks[0])
+                fail($sformatf("low-power codes%s against full-power codes%s", walks[1], walks[0]));
+        end
+    endtask
+
+    // lp switched at points across a frame, each way, counts from the next frame's start
+    task automatic low_power_switches();
+        int at_rest;
+        int n;
+        int points [8];
+
+        where = "before the lp switches";
+        reset_loop();
+        lp = 1'b0;
+        manual = 1'b0;
+        set_brightest(7, 1.2);
+        settle(at_rest);
+        for (int pass = 0; pass < 2; pass++) begin
+            lp = pass;
+            for (int k = 0; k < 8; k++) begin
+                n = 125 * expected_code;
+                points = '{40, n - 101, n - 100, n - 99, n, n + 60, n + 120, n + 140};
+                where = $sformatf("lp switched to %b at tick %0d of a frame of code %0d", !lp,
+                                  points[k], expected_code);
+                switch_at(points[k], !lp, 1'b0, 1);
+                frame();
+            end
+        end
+
+        where = "after the lp switches";
+        settle(at_rest);
+        lp = 1'b0;
+    endtask
+
+    // Manual frames across the codes against the equations, the search from the code in force, and
+    // manual, code_in and lp switched mid-frame
+    task automatic manual_cases();
+        int at_rest;
+        int codes [8];
+
+        where = "manual frames from reset";
+        reset_loop();
+        lp = 1'b0;
+        set_brightest(2, 1.0);
+        manual = 1'b1;
+        codes = '{1, 16, 8, 4, 13, 2, 10, 15};
+        for (int k = 0; k < 8; k++) begin
+            lp = k % 2;
+            code_in = codes[k] - 1;
+            where = $sformatf("manual frame at code %0d%s", codes[k], mode_note(lp, 1'b0));
+            frame();
+        end
+        lp = 1'b0;
+
+        where = "search after a manual frame at code 16";
+        code_in = 4'd15;
+        frame();
+        manual = 1'b0;
+        settle(at_rest);
+        where = "search after a manual frame at code 1";
+        manual = 1'b1;
+        code_in = 4'd0;
+        frame();
+        manual = 1'b0;
+        settle(at_rest);
+
+        where = "manual rising during a search frame";
+        switch_at(125 * expected_code / 2, 1'b0, 1'b1, 5);
+        frame();
+        where = "code_in and lp changed during the second look of a manual frame";
+        switch_at(125 * 5 + 120, 1'b1, 1'b1, 12);
+        frame();
+        where = "manual falling as cmp_en rises in a low-power manual frame";
+        switch_at(125 * 12 - 100, 1'b1, 1'b0, 3);
+        frame();
+        where = "low-power search from the code in force";
+        frame();
+        where = "manual rising on the last tick of the second look";
+        switch_at(125 * expected_code + 140, 1'b0, 1'b1, 16);
+        frame();
+        where = "manual falling early in a manual frame";
+        switch_at(60, 1'b0, 1'b0, 1);
+        frame();
+        where = "search after the manual switches";
+        settle(at_rest);
+        code_in = 4'd0;
+    endtask
+
+    // A mismatched die in low-power and manual frames, and switched between them mid-run
+    task automatic die_modes();
+        int at_rest;
+        int manual_code;
+        real current_na;
+
+        current_na = 0.3 * $pow(20.0, unit_random(DIE + 600, 0));
+        where = $sformatf("die, low power, %0.3f nA", current_na);
+        reset_loop();
+        lp = 1'b1;
+        manual = 1'b0;
+        set_scene((DIE + 2) % CHANNELS, current_na, DIE + 600);
+        settle(at_rest);
+
+        manual_code = 2 + $rtoi(14.0 * unit_random(DIE + 600, 1));
+        where = $sformatf("die, manual frames at codes 1, 16 and %0d", manual_code);
+        manual = 1'b1;
+        code_in = 4'd0;
+        frame();
+        code_in = 4'd15;
+        frame();
+        code_in = manual_code - 1;
+        frame();
+        where = "die, manual falling mid-frame";
+        switch_at(125 * manual_code / 2, 1'b1, 1'b0, 1);
+        frame();
+        where = "die, search after the manual frames";
+        settle(at_rest);
+
+        where = "die, lp falling as cmp_en rises";
+        switch_at(125 * expected_code - 100, 1'b0, 1'b0, 1);
+        frame();
+        settle(at_rest);
+
+        current_na = r1_band_light(0.3);
+        where = $sformatf("die, R1 band at %0.3f nA, low power", current_na);
+        lp = 1'b1;
+        set_scene((DIE + 11) % CHANNELS, current_na, DIE + 700);
+        settle(at_rest);
+        lp = 1'b0;
+        code_in = 4'd0;
     endtask
 
     // Records
