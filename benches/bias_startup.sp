@@ -9,7 +9,7 @@ rhalf_top vdd vref_half 270k
 rhalf_bottom vref_half 0 730k
 
 xbias vbn vbp vcn vcp vdd 0 bias_gen
-xreference vref vref_half 0 vcmp vbn vdd 0 ref_buffer
+xreference vref vref_half 0 vdd vcmp vbn vdd 0 ref_buffer
 
 * the 16 channels' bias loads: followers with their hold nodes reset to the supply, comparators on vcmp
 xfollower_0 vdd out_0 vbn vdd 0 sf_buffer
@@ -28,22 +28,22 @@ xfollower_12 vdd out_12 vbn vdd 0 sf_buffer
 xfollower_13 vdd out_13 vbn vdd 0 sf_buffer
 xfollower_14 vdd out_14 vbn vdd 0 sf_buffer
 xfollower_15 vdd out_15 vbn vdd 0 sf_buffer
-xcomparator_0 vcmp out_0 sat_0 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_1 vcmp out_1 sat_1 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_2 vcmp out_2 sat_2 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_3 vcmp out_3 sat_3 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_4 vcmp out_4 sat_4 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_5 vcmp out_5 sat_5 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_6 vcmp out_6 sat_6 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_7 vcmp out_7 sat_7 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_8 vcmp out_8 sat_8 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_9 vcmp out_9 sat_9 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_10 vcmp out_10 sat_10 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_11 vcmp out_11 sat_11 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_12 vcmp out_12 sat_12 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_13 vcmp out_13 sat_13 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_14 vcmp out_14 sat_14 vbn vbp vcn vcp vdd 0 comparator
-xcomparator_15 vcmp out_15 sat_15 vbn vbp vcn vcp vdd 0 comparator
+xcomparator_0 vcmp out_0 sat_0 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_1 vcmp out_1 sat_1 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_2 vcmp out_2 sat_2 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_3 vcmp out_3 sat_3 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_4 vcmp out_4 sat_4 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_5 vcmp out_5 sat_5 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_6 vcmp out_6 sat_6 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_7 vcmp out_7 sat_7 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_8 vcmp out_8 sat_8 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_9 vcmp out_9 sat_9 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_10 vcmp out_10 sat_10 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_11 vcmp out_11 sat_11 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_12 vcmp out_12 sat_12 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_13 vcmp out_13 sat_13 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_14 vcmp out_14 sat_14 vdd vbn vbp vcn vcp vdd 0 comparator
+xcomparator_15 vcmp out_15 sat_15 vdd vbn vbp vcn vcp vdd 0 comparator
 
 * bias and vcmp wiring across the array, 100 um a channel at 0.2 fF/um
 cwire_vbn vbn 0 320f

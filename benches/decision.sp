@@ -13,7 +13,7 @@ vref_half_source vref_half_source 0 {vdd - 0.48}
 rref vref_source vref 10k
 rref_half vref_half_source vref_half 10k
 vselect ref_sel 0 0
-xreference vref vref_half ref_sel vcmp vbn vdd vss ref_buffer
+xreference vref vref_half ref_sel vdd vcmp vbn vdd vss ref_buffer
 
 * held value
 * The swept source stands for the held value. It reaches the hold node through 10 kohm onto the
@@ -25,7 +25,7 @@ chold hold vss 2p
 * one channel's decision path
 xfollower hold out vbn vdd vss sf_buffer
 xstimulator out vdd vss stimulator
-xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 xload sat vss vss vdd vdd load_out sky130_fd_sc_hd__inv_1
 
 * estimated wiring, as in the channel

@@ -59,7 +59,7 @@ xpd_reset pd rst_pd_b vdd pd_reset
 xcore pd hold sample vdd vss sample_core
 xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
-xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 cwire_pd pd vss 20f
 cwire_out out vss 40f
 cwire_vcmp vcmp vss 20f

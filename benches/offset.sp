@@ -16,7 +16,7 @@ rthreshold threshold inn {rsource}
 cinp inp 0 20f
 cinn inn 0 20f
 
-xdut inp inn out vbn vbp vcn vcp vdd 0 comparator
+xdut inp inn out vdd vbn vbp vcn vcp vdd 0 comparator
 
 * one standard-cell input as the load
 xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
@@ -26,7 +26,7 @@ xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
 * the whole-circuit benches. It sets the common mode only where half_span is 1.
 vref_half_source vref_half_source 0 {vdd - 0.48}
 rref_half vref_half_source vref_half 10k
-xreplica 0 vref_half vdd replica vbn vdd 0 ref_buffer
+xreplica 0 vref_half vdd vdd replica vbn vdd 0 ref_buffer
 
 .control
 save v(sweep) v(threshold) v(inp) v(inn) v(out) v(vdd) v(replica)

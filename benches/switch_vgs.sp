@@ -80,7 +80,7 @@ xhold_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_reset hold vdd rst_hold vdd vss boot_switch
 xfollower hold out vbn vdd vss sf_buffer
-xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 
 * estimated wiring of the channel, on hold that of the drawn core with its shield
 cwire_pd pd vss 20f

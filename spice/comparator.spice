@@ -1,9 +1,9 @@
-* Saturation comparator: folded-cascode preamplifier, common-source stage and inverter
-.subckt comparator inp inn out vbn vbp vcn vcp vdd vss
+* Saturation comparator: folded-cascode preamplifier, common-source stage and inverter, with enable
+.subckt comparator inp inn out en vbn vbp vcn vcp vdd vss
 
 * tail, 1.1 uA
 * 1.1 vbp units, moderate inversion, so it saturates at about 0.1 V and the inputs reach 1.0 V at 1.62 V
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xtail tail_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18
 
 * input pair, own n-well on the tail
 * 60 um2 each for 2 mV of offset sigma, W/L = 60 for weak inversion
@@ -14,8 +14,8 @@ xinn fold_right inn tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17
 * Each sink is a 3/4 copy of the degenerated device of the bias cell (twelve 4/4 units over four
 * resistor units), so it tracks the reference. A plain mirror at the vbn density sits in moderate
 * inversion with more gm than the pair, so we degenerate it to hold its gm below half the pair's.
-xsink_left fold_left vbn sink_left vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xsink_right fold_right vbn sink_right vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink_left drain_left vbn sink_left vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink_right drain_right vbn sink_right vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xdeg_left_1 sink_left deg_left_1 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
 xdeg_left_2 deg_left_1 deg_left_2 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
 xdeg_left_3 deg_left_2 deg_left_3 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
@@ -41,10 +41,37 @@ xload_right top_right mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.5
 * common-source stage, 0.5 uA
 * the load density at 2.5 times the width, against one half vbn unit
 xcs second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcs_sink second vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs_sink cs_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverter
 * L = 1 um to limit the crowbar current while second slews
 xinv_n out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_p out second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* enable
+* With en low every current path is open: the tail, both folding sinks and the common-source
+* sink. The devices come last, so that the offset bench's mismatch samples draw the same values
+* for the signed-off devices as before.
+
+* enable complement
+* minimum inverter, it drives the tail switch alone
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tail switch
+* Below the tail rather than above it, so the tail keeps its source at vdd and its current. 2 um
+* drops 3 to 5 mV with the inputs at 1.0 V; at low inputs it drops more but the tail has headroom.
+xtail_switch tail en_b tail_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink switches
+* On the drains, where the degenerated sinks fix the current, so their resistance moves neither
+* current nor offset. 1 um drops under 1 mV of the folding sinks' 0.13 V.
+xsink_switch_left fold_left en drain_left vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_switch_right fold_right en drain_right vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcs_switch second en cs_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output rest
+* Pulls second to vdd while off, so out rests low and the receiving cell's input never floats.
+* Minimum size, it carries no current once second is up.
+xsecond_pull second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -11,8 +11,8 @@ vselect select vss 0
 xfollower input out vbn vdd vss sf_buffer
 xload out vdd vss stimulator
 cwire_out out vss 40f
-xreplica input input select vcmp vbn vdd vss ref_buffer
-xcomparator vcmp out sat vbn vbp vcn vcp vdd vss comparator
+xreplica input input select vdd vcmp vbn vdd vss ref_buffer
+xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 
 * photodiode with every device on it off
