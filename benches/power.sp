@@ -93,13 +93,17 @@ xdrive_ref_sel ref_sel_in vss vss vdd vdd ref_sel sky130_fd_sc_hd__buf_2
 xdrive_cmp_en cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 .control
-* channel 0 sinks, the follower's and the comparator's four, which carry all its supply current
+* channel 0 sinks, the follower's and the comparator's five, which carry all its supply current,
+* and the reference buffer's two replica sinks
 save i(vsupply) vdd
 save @m.xarray.xchannel0.xfollower.xsink.msky130_fd_pr__nfet_01v8[id]
 save @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr__nfet_01v8[id]
 save @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
 save @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
 save @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xchannel0.xcomparator.xen_n.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xreference.xsink_1.msky130_fd_pr__nfet_01v8[id]
+save @m.xarray.xreference.xsink_2.msky130_fd_pr__nfet_01v8[id]
 save xarray.xchannel0.hold xarray.xchannel6.hold xarray.xchannel13.hold
 let stop_time = finish + 1m
 tran 10u $&stop_time 0 50u
@@ -116,11 +120,17 @@ let comparator_sinks = @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr_
 + + @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
 + + @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
 + + @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
++ + @m.xarray.xchannel0.xcomparator.xen_n.msky130_fd_pr__nfet_01v8[id]
 meas tran comparator_current avg comparator_sinks from=$&start to=$&finish
+let reference_sinks = @m.xarray.xreference.xsink_1.msky130_fd_pr__nfet_01v8[id]
++ + @m.xarray.xreference.xsink_2.msky130_fd_pr__nfet_01v8[id]
+meas tran reference_current avg reference_sinks from=$&start to=$&finish
 let follower_ua = 1e6 * follower_current
 let comparator_ua = 1e6 * comparator_current
+let reference_ua = 1e6 * reference_current
 echo "follower_ua = $&follower_ua"
 echo "comparator_ua = $&comparator_ua"
+echo "reference_ua = $&reference_ua"
 
 * held values of the brightest and the dimmest channel as the measured frame starts
 meas tran hold_bright_v find v(xarray.xchannel6.hold) at=$&start
