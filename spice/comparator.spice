@@ -3,7 +3,7 @@
 
 * tail, 1.1 uA
 * 1.1 vbp units, moderate inversion, so it saturates at about 0.1 V and the inputs reach 1.0 V at 1.62 V
-xtail tail_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18
 
 * input pair, own n-well on the tail
 * 60 um2 each for 2 mV of offset sigma, W/L = 60 for weak inversion
@@ -14,8 +14,8 @@ xinn fold_right inn tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17
 * Each sink is a 3/4 copy of the degenerated device of the bias cell (twelve 4/4 units over four
 * resistor units), so it tracks the reference. A plain mirror at the vbn density sits in moderate
 * inversion with more gm than the pair, so we degenerate it to hold its gm below half the pair's.
-xsink_left drain_left vbn sink_left vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xsink_right drain_right vbn sink_right vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink_left drain_left sink_gate sink_left vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink_right drain_right sink_gate sink_right vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xdeg_left_1 sink_left deg_left_1 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
 xdeg_left_2 deg_left_1 deg_left_2 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
 xdeg_left_3 deg_left_2 deg_left_3 vss sky130_fd_pr__res_high_po w=0.35 l=35.5
@@ -41,7 +41,7 @@ xload_right top_right mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.5
 * common-source stage, 0.5 uA
 * the load density at 2.5 times the width, against one half vbn unit
 xcs second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcs_sink cs_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs_sink cs_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverter
 * L = 1 um to limit the crowbar current while second slews
@@ -52,6 +52,14 @@ xinv_p out second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436
 * With en low every current path is open: the tail, both folding sinks and the common-source
 * sink. The devices come last, so that the offset bench's mismatch samples draw the same values
 * for the signed-off devices as before.
+
+* bias switches
+* While off, the sinks' and the tail's gates float on their own charge. Their channels change as
+* the drains open and close, and with the gates cut off that charge moves the floating gates
+* instead of vbn and vbp, which the channel followers share and whose outputs move several times
+* as far as vbn. Minimum size, they carry no current.
+xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail_gate_switch vbp en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable complement
 * minimum inverter, it drives the tail switch alone

@@ -28,12 +28,17 @@ xshift_1_1 source_1 shift_1_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_1_2 shift_1_1 shift_1_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_1_3 shift_1_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
 xswitch_1 vcmp en drain_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_1 drain_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink_1 drain_1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 xfollower_2 vdd selected source_2 vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xshift_2_1 source_2 shift_2_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_2_2 shift_2_1 shift_2_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_2_3 shift_2_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
 xswitch_2 vcmp en drain_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_2 drain_2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink_2 drain_2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* bias switch
+* While off, the sinks' gates float on their own charge, so the sinks' channels, which change as
+* their drains open and close, leave vbn alone. Minimum size, it carries no current.
+xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
