@@ -34,14 +34,12 @@ rref_half vref_half_source vref_half 10k
 .param wake={idle_start + 50m - 241*tick}
 .param strobe_delay={100*tick + 0.97m}
 .param stop={wake + 200*tick}
-.csparam idle_start={idle_start}
-.csparam wake={wake}
 .csparam strobe_delay={strobe_delay}
 .csparam stop={stop}
 
 * controls through standard-cell buffers
-* cmp_en reaches the comparators and the reference buffer from two buffers on one drive, so that
-* the wake-up runs can keep the reference on. The comparators' line crosses every channel.
+* cmp_en reaches the comparators and the reference buffer through two buffers driven alike, so
+* that the wake-up runs can keep the reference on. The comparators' line crosses every channel.
 vref_sel_drive ref_sel_drive 0 pwl(0 0 {second_look} 0 {second_look + edge} {vdd}
 + {idle_start} {vdd} {idle_start + edge} 0)
 ven_drive en_drive 0 pwl(0 {vdd} {idle_start} {vdd} {idle_start + edge} 0

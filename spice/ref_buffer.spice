@@ -19,22 +19,22 @@ xhalf_p vref_half sel_b selected vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 * Two copies of the channel's follower, string and sink, so the shift matches the channels.
 * We repeat the devices rather than draw them twice as wide because the native model changes bin
 * at 0.7 um and the sink's threshold depends on width, either of which leaves a shift error.
-* Each sink's enable switch sits on its drain, below vcmp, where the sink fixes the current: 1 um
-* drops about 3 mV of the sink's 0.15 V of headroom and moves the shift by microvolts. With en low
+* Each sink's enable switch sits on its drain, below vcmp, where the sink fixes the current. 4 um
+* drops under 1 mV, which the sink's output conductance turns into about 0.1 mV of shift. With en low
 * nothing pulls vcmp down, so it floats from the level of the last look and the followers'
 * subthreshold current lifts it slowly.
 xfollower_1 vdd selected source_1 vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xshift_1_1 source_1 shift_1_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_1_2 shift_1_1 shift_1_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_1_3 shift_1_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
-xswitch_1 vcmp en drain_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch_1 vcmp en drain_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink_1 drain_1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 xfollower_2 vdd selected source_2 vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xshift_2_1 source_2 shift_2_1 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_2_2 shift_2_1 shift_2_2 vss sky130_fd_pr__res_high_po w=1.41 l=143
 xshift_2_3 shift_2_2 vcmp vss sky130_fd_pr__res_high_po w=1.41 l=143
-xswitch_2 vcmp en drain_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch_2 vcmp en drain_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink_2 drain_2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bias switch
