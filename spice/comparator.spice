@@ -57,9 +57,10 @@ xinv_p out second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436
 * While off, the sinks' and the tail's gates float on their own charge. Their channels change as
 * the drains open and close, and with the gates cut off that charge moves the floating gates
 * instead of vbn and vbp, which the channel followers share and whose outputs move several times
-* as far as vbn. Minimum size, they carry no current.
-xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtail_gate_switch vbp en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as far as vbn. Minimum size, they carry no current. They are lvt because a standard device that
+* passes vbn at 1.62 V and 0 C is barely on, which left some offset sweeps on stray DC solutions.
+xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail_gate_switch vbp en tail_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable complement
 * minimum inverter, it drives the tail switch alone

@@ -39,6 +39,7 @@ xsink_2 drain_2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.
 
 * bias switch
 * While off, the sinks' gates float on their own charge, so the sinks' channels, which change as
-* their drains open and close, leave vbn alone. Minimum size, it carries no current.
-xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* their drains open and close, leave vbn alone. Minimum size, it carries no current, and lvt to be
+* well on while it passes vbn at 1.62 V and 0 C, as in the comparator.
+xsink_gate_switch vbn en sink_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
