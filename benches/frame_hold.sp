@@ -78,7 +78,7 @@ xbuffer_sample sample_drive vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 vthreshold threshold vss 0.25
 rthreshold threshold vcmp 10k
 
-xchannel pd out sat rst_pd_b rst_hold sample vcmp vbn vbp vcn vcp vdd vss channel
+xchannel pd out sat rst_pd_b rst_hold sample vdd vcmp vbn vbp vcn vcp vdd vss channel
 
 * loads
 xload out vdd vss stimulator

@@ -337,8 +337,8 @@ Review of the plan for the frame, power-up and modes
 
 The plan for the work after sign-off (the frame, power-up and the modes) was read by one fresh
 reviewer against the specification, the design as it stands, its waveforms and the sign-off tool's
-manual. R32 to R36 are the faults shown. R33 and R34 belong to the low-power mode, which is not
-built yet.
+manual. R32 to R36 are the faults shown. R33 and R34 belong to the low-power mode, and the rows
+that cover them are met in the run that the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -362,15 +362,15 @@ built yet.
        that switches off only the tail saves nothing and draws 8.0 uW against its 6 uW budget.
      - budget can't hold
      - The enable cuts every current path (tail, both folding sinks and the common-source sink).
-     - planned rows ``lp_channel_power``, ``comparator_wakeup``, with the offset and decision
-       rows run again with the enable devices; not built yet
+     - rows ``lp_channel_power`` and ``comparator_wakeup``, the offset and decision rows with the
+       enable devices in place, and the planted fault of an enable that cuts only the tail
    * - R34
      - With the replica sinks off, nothing pulls vcmp down from the half-span level after the
        second look, and at ss_cold the replica needs 0.75 to 0.95 ms to bring it back, against
        0.99 ms from the sample to the first strobe.
      - breaks the loop in low-power mode
      - cmp_en rises 100 ticks before the sample.
-     - planned row ``vcmp_settle`` and the system bench in low-power mode; not built yet
+     - row ``vcmp_settle`` and the system bench in low-power mode at every corner
    * - R35
      - Whole 50 ms holds at 13 levels with leakage fitted on three holds would take the model
        bench to about 35 minutes a corner, and the planted hold-reset fault runs it again at
