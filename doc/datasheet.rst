@@ -1,14 +1,17 @@
 Grisel datasheet
 ================
 
-Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY130 (sky130A).
-Each channel resets its photodiode to the supply, lets it integrate, and shares its charge with a
-2 pF MIM hold capacitor through a bootstrapped switch. The held value is a linear share of the
-photodiode voltage, with a gain near 0.8 over the 0.35 to 1.55 V span, and it stays within 0.1 mV
-of a straight line at every corner. Over a whole 50 ms frame at 70 C it moves by less than 8 mV. A native source follower with a resistor level shift drives
-each held value to one stimulator input. A comparator on every channel tells the controller when
-the brightest photodiode has left its linear span, and the controller steps the integration time
-by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to bring it back.
+Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY130 (sky130A). Each
+channel resets its photodiode to the supply, lets it integrate, and shares its charge with a 2 pF
+MIM hold capacitor through a bootstrapped switch. The held value is a linear share of the photodiode
+voltage, with a gain near 0.8 over the 0.35 to 1.55 V span, and it stays within 0.1 mV of a straight
+line at every corner. Over a whole 50 ms frame at 70 C it moves by less than 8 mV. A native source
+follower with a resistor level shift drives each held value to one stimulator input. A comparator on
+every channel tells the controller when the brightest photodiode has left its linear span, and the
+controller steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to bring it
+back. In low-power mode the comparators and the reference buffer's replica followers run only around
+the two decisions of each frame, which brings a channel from 8.4 to 5.2 uW at tt. In manual mode the
+integration code is set from outside the chip and the search stands still.
 
 Characteristics
 ---------------
@@ -18,7 +21,7 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on a clean clone of commit 2761d01, read from
+Every figure comes from one run of the project's CI on a clean clone of commit b8609ce, read from
 the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
 from. "Extracted core" means that the sample core (the bootstrapped switch with its boost and hold
 capacitors) is simulated from its extracted layout and every other block from its schematic. Note
@@ -42,8 +45,8 @@ below).
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
      - 0.0156
-     - 0.0179
-     - 0.0984
+     - 0.0186
+     - 0.0946
      - extracted core
    * - Charge-sharing gain of the model, from charge steps
      - 0.762 to 0.828
@@ -61,20 +64,20 @@ below).
      - at most 20
      - 0.076
      - 0.047
-     - 0.154
+     - 0.155
      - extracted core
    * - Change of the held value over a whole 50 ms frame at 70 C, next integration saturated (mV)
      - at most 20
-     - 3.798
+     - 3.797
      - 2.378
      - 7.741
      - extracted core
    * - Lowest hold from power-up until the first sample, above vref_half, rst_n released at
        50 us and at 150 us of a 100 us supply ramp (mV)
      - at least 0
-     - 435.8, 437.1
-     - 447.2, 446.2
-     - 435.6, 436.2
+     - 436.9, 437.1
+     - 446.0, 446.8
+     - 437.6, 437.7
      - extracted core
    * - Hold reset level below the supply (mV)
      - 0 to 10
@@ -98,7 +101,7 @@ below).
      - at most 5
      - 1.792
      - 1.812
-     - 1.774
+     - 1.773
      - schematic
    * - Comparator offset sigma at the vref_half common mode (mV)
      - at most 5
@@ -108,33 +111,53 @@ below).
      - schematic
    * - Decision-path sigma at vref, channel and replica followers with the comparator (mV)
      - at most 5
-     - 4.062
-     - 4.137
-     - 3.983
+     - 2.899
+     - 3.136
+     - 2.833
      - schematic
    * - Decision-path sigma at vref_half, channel and replica followers with the comparator (mV)
      - at most 5
-     - 4.095
-     - 4.182
-     - 4.008
+     - 2.929
+     - 2.964
+     - 2.856
      - schematic
    * - Replica shift, replica less channel follower at the same input (mV)
      - -5 to 5
-     - -1.6e-08
-     - -2.4e-08
-     - -1.7e-07
+     - 0.089
+     - 0.130
+     - 0.057
      - schematic
    * - Channel power, with its share of the bias and reference (uW)
      - at most 15
-     - 8.454
+     - 8.422
      - 
      - 
      - extracted core
+   * - Channel power in low-power mode over a 50 ms frame, with its share of the bias and
+       reference (uW)
+     - at most 6
+     - 5.235
+     - 
+     - 
+     - extracted core
+   * - Comparator decision after cmp_en rises, 5 mV of overdrive either way at both thresholds
+       (ms)
+     - at most 1
+     - 0.0028
+     - 0.0064
+     - 0.0030
+     - schematic
+   * - vcmp at the first strobe in low-power mode, distance from its settled value (mV)
+     - at most 1
+     - 0.011
+     - 0.001
+     - 0.001
+     - schematic
    * - Bias start-up after a 10 us supply ramp (us)
      - at most 100
-     - 21.13
-     - 36.17
-     - 20.23
+     - 21.84
+     - 37.42
+     - 19.50
      - schematic
    * - Bias reference current (uA)
      - 0.5 to 1.5
@@ -142,13 +165,13 @@ below).
      - 0.847
      - 1.250
      - schematic
-   * - Window position of the brightest channel, light step (``system_tt``)
+   * - Window position of the brightest channel, light step, lp low (``system_tt``)
      - 0 to 1
-     - 0.776
+     - 0.774
      - 
      - 
      - extracted core
-   * - Window position of the brightest channel from reset (``system``)
+   * - Window position of the brightest channel from reset, low-power mode (``system``)
      - 0 to 1
      - 0.594
      - 0.521
@@ -156,21 +179,21 @@ below).
      - extracted core
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
-     - 0.868
-     - 0.860
-     - 0.874
+     - 0.869
+     - 0.861
+     - 0.873
      - extracted core
    * - Real-number model against the transistors, largest held-value difference, after the
        sample and after a whole hold (mV)
      - at most 1
      - 0.125
      - 0.205
-     - 0.208
+     - 0.209
      - model against extracted core
    * - Real-number model's output against the transistors' out over the held span (mV)
      - at most 1
      - 0.076
-     - 0.093
+     - 0.094
      - 0.165
      - model against extracted core
    * - Logic bench around sixteen channel models, failed checks
@@ -193,22 +216,22 @@ below).
      - routed layout
    * - Routed controller, worst setup slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 3.493
+     - 3.465
      - 
      - 
      - routed layout
    * - Routed controller, worst hold slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 0.101
+     - 0.156
      - 
      - 
      - routed layout
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). A value inside 0 to 1 means that the
-controller has settled on a code that keeps the brightest photodiode in its linear span. Channel
-power and ``system_tt`` are judged at the typical corner only, and the logic and flow rows run
-once.
+controller has settled on a code that keeps the brightest photodiode in its linear span. Both
+channel power rows and ``system_tt`` are judged at the typical corner only, and the logic and flow
+rows run once. The system bench runs in low-power mode and ``system_tt`` with lp low.
 
 Droop and gmin
 ~~~~~~~~~~~~~~
@@ -234,7 +257,7 @@ was simulated with.
      - 0.073
      - 0.046
      - 0.150
-     - 2761d01
+     - b8609ce
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-12 S
      - 2.279
@@ -243,16 +266,16 @@ was simulated with.
      - a0a9a28
    * - Over a 50 ms frame, next integration saturated (mV)
      - 1e-15 S
-     - 3.798
+     - 3.797
      - 2.378
      - 7.741
-     - 2761d01
+     - b8609ce
    * - Mean rate over the 50 ms frame (mV/ms)
      - 1e-15 S
      - 0.076
      - 0.048
      - 0.155
-     - 2761d01
+     - b8609ce
 
 The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
 frame it changes by at most 7.7 mV at ff_hot, against the specification's droop limit of 20 mV.
@@ -291,8 +314,9 @@ Operating conditions
 
 The benches feed vref and vref_half through 10 kohm and load each output with one stimulator
 input (a pfet_01v8 gate of 40 by 1 um with 0.15 pF of wiring) and each comparator output with one
-standard-cell input. The four channel controls are driven through sky130_fd_sc_hd__buf_2 cells,
-and each of rst_pd_b, rst_hold and sample carries about 0.32 pF of wiring across the array.
+standard-cell input. The five channel controls are driven through sky130_fd_sc_hd__buf_2 cells,
+and each of rst_pd_b, rst_hold, sample and cmp_en carries about 0.32 pF of wiring across the
+array.
 
 Thresholds
 ----------
@@ -364,6 +388,10 @@ reference.
    * - ref_sel
      - digital in
      - Comparator threshold, vref while low and vref_half while high.
+   * - cmp_en
+     - digital in
+     - Comparators and replica followers on while high. While low they draw no current, every
+       sat output rests low, and vcmp keeps its charge.
    * - vref
      - analog in
      - Saturation threshold, the held level of a photodiode at 0.35 V (0.8 x 0.35 V + 0.2 x vdd,
@@ -375,7 +403,7 @@ reference.
      - supply
      - 1.8 V supply and ground.
 
-The controller, alr_ctrl, runs the frame and the integration-time search. Its four controls
+The controller, alr_ctrl, runs the frame and the integration-time search. Its five controls
 connect to the array pins of the same names, and sat[15:0] to the sixteen comparator outputs.
 
 .. list-table::
@@ -395,15 +423,27 @@ connect to the array pins of the same names, and sat[15:0] to the sixteen compar
        supply, two ticks in every ten.
    * - frame_sync
      - in
-     - A rising edge starts a frame. An edge that arrives before the previous frame has ended is
-       ignored.
+     - A rising edge starts a frame, two to three ticks later. It passes a two-flop synchroniser,
+       so it may come from any clock domain, and must stay high for at least two ticks. An edge
+       that arrives before the previous frame has ended is ignored.
    * - sat[15:0]
      - in
      - Comparator outputs of the array, combined in one OR and synchronised through two
        flip-flops.
-   * - rst_pd_b, rst_hold, sample, ref_sel
+   * - lp
+     - in
+     - Low-power mode, taken at each frame's start.
+   * - manual
+     - in
+     - Manual mode, taken at each frame's start. The frame runs at code_in and the code does not
+       step. saturated and low_swing are still reported.
+   * - code_in[3:0]
+     - in
+     - Code of a manual frame, taken at the frame's start, so the integration time is
+       1.25 ms x (code_in[3:0] + 1). Ignored while manual is low.
+   * - rst_pd_b, rst_hold, sample, ref_sel, cmp_en
      - out
-     - Array controls, registered.
+     - Array controls, registered. cmp_en is high during reset.
    * - code[3:0]
      - out
      - Integration code less one, so the integration time is 1.25 ms x (code[3:0] + 1).
@@ -417,7 +457,9 @@ connect to the array pins of the same names, and sat[15:0] to the sixteen compar
 Frame timing
 ------------
 
-A frame starts on the first clock edge that sees frame_sync high. With N = 125 x (code[3:0] + 1),
+A frame starts on the clock edge at which the synchronised frame_sync is first seen high, the
+third rising edge after frame_sync rises, or the fourth where the first flip-flop resolves low.
+With N = 125 x (code[3:0] + 1),
 the photodiode integrates for exactly N ticks from the rising edge of rst_pd_b to the start of the
 sample, which lasts one tick (10 us). The phases are:
 
@@ -482,7 +524,68 @@ sample, which lasts one tick (10 us). The phases are:
 
 A frame therefore lasts N + 141 ticks, from 2.66 ms at code 1 to 21.41 ms at code 16, and
 frame_sync must not come sooner. The held value is valid from the end of the sample until the
-hold reset of the next frame, and the stimulator reads it in that time.
+hold reset of the next frame, and the stimulator reads it in that time. Note that the outputs move
+for a short time when vcmp steps up at the start of the second look (tick N + 101, by about
+0.12 V for 10 us at tt) and, in low-power mode, when cmp_en rises (tick N - 100, by 0.12 to 0.31 V
+over the corners, for about 1 us). The stimulator should not sample out in the 20 us after either
+edge.
+
+Modes
+~~~~~
+
+lp, manual and code_in are taken at each frame's start, so a change during a frame takes effect
+at the next one. They must be steady from the rise of frame_sync until four ticks after it, and
+may change at any other time.
+
+In low-power mode cmp_en is low from the frame's start, rises 100 ticks before the sample so that
+the comparators and vcmp have settled before the first strobe, and falls with ref_sel at the end of
+the second look. With lp low it stays high, and the circuit runs as in the tables above. The first
+strobe reads sat 0.97 ms after the sample opens, so the comparators have 1.97 ms from cmp_en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Ticks of the frame
+     - cmp_en, frame taken with lp low
+     - cmp_en, frame taken with lp high
+   * - 0 to N - 101
+     - 1
+     - 0
+   * - N - 100 to N + 140
+     - 1
+     - 1
+   * - from N + 141 until the next frame's start
+     - 1
+     - 0
+
+The channel's power in each mode comes from the power bench at tt, a frame at code 16 with every
+hold in the held span, from the same run as the table above. The currents are those of channel 0's
+follower and comparator and of the shared reference buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Mode
+     - Channel (uW)
+     - Follower (uA)
+     - Comparator (uA)
+     - Reference buffer (uA)
+   * - lp low, 21.41 ms frame
+     - 8.422
+     - 2.656
+     - 1.539
+     - 5.158
+   * - lp high, 50 ms frame
+     - 5.235
+     - 2.655
+     - 0.075
+     - 0.250
+
+A shorter frame in low-power mode draws more, since cmp_en is high for 241 ticks of every frame.
+In manual mode the frame integrates for 125 x (code_in + 1) ticks, and the code register shows
+code_in from the frame's start. When manual falls, the search goes on from that code.
 
 Power-up
 ~~~~~~~~
@@ -496,8 +599,8 @@ also while the supply is still ramping up. The start-up resets never run into th
 hold reset, so rst_hold is never high for more than two ticks in a row, and the usual idle tick
 before the sample is kept.
 
-frame_sync and the release of rst_n must come from logic clocked by clk, because the controller
-samples frame_sync directly and its flow constrains both as launched by clk. Below about 0.26 nA
+The release of rst_n must come from logic clocked by clk, because the flow constrains it as
+launched by clk. Below about 0.26 nA
 the swing stays under half the span even at 20 ms, so the loop rests at code 16 with the brightest
 channel above vref_half.
 
@@ -599,12 +702,12 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 2761d01.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit b8609ce.
 
 .. figure:: datasheet_linearity.png
 
    Held value against the photodiode voltage at the sample (linearity bench), and its deviation
-   from the same best-fit line that the linearity row uses. The largest deviation is 0.098 mV at
+   from the same best-fit line that the linearity row uses. The largest deviation is 0.095 mV at
    ff_hot.
 
 .. figure:: datasheet_droop.png
@@ -620,7 +723,7 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
    2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The left panel also
    gives the brightest channel's held value as each frame ends, near 0.12 V while its photodiode
    saturates. The right panel shows the sixteen held values at the end of the run, with the
-   brightest channel at 1.168 V.
+   brightest channel at 1.166 V.
 
 .. figure:: datasheet_offset.png
 

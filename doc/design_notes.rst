@@ -578,3 +578,97 @@ Small move of system_tt
    way, to 0.596 against 0.597 and to 0.869 against 0.870 after the light drops, with codes 1 and
    3 as before. This is taken as the solver's spread at ``reltol=1e-4`` and was not isolated
    further.
+
+Low-power and manual modes
+--------------------------
+
+In low-power mode the controller raises cmp_en only from 100 ticks before the sample to the end of
+the second look, and the comparators and the reference buffer's replica sinks are off for the
+rest of the frame. In manual mode the frame integrates for code_in and the search stands still.
+The figures below come from single-bench runs with ``signoff sim`` unless a run is named.
+
+Switching the tail alone saves nothing
+   In a folded cascode the supply current is the folding sinks' current. With only the tail off,
+   the mirror loads carry the sinks' current instead, and the channel still draws about 8 uW
+   against the 6 uW of ``lp_channel_power``. The enable therefore opens the tail, both folding
+   sinks and the common-source sink, and pulls ``second`` high so that sat rests low. The planted
+   fault tests/faults/comparator_enable_tail_only.patch leaves the three sink switches on, and
+   ``lp_channel_power`` read 8.525 uW at tt on a patched copy.
+
+Enable edges kicked the shared bias lines
+   With switches on the sinks' drains alone, each cmp_en edge moved vbn by up to 130 mV, because
+   the large sinks change their channel charge as their drains open and close, and that charge
+   came from vbn. The channel followers share vbn, so every output moved by 0.73, 0.84 and 0.95 V
+   at ss_cold, tt and ff_hot for about 20 us. Minimum switches now cut the sinks' and the tail's
+   gates from vbn and vbp while off, so the gates keep their own charge. Pulling the folding nodes
+   low while off only moved the kick to the turn-off edge, and reconnecting the gates 5 to 10 us
+   late gained nothing, so neither was kept.
+
+Outputs still move at each enable edge
+   With the gate switches the outputs still move by 0.12, 0.22 and 0.31 V at ss_cold, tt and
+   ff_hot, and by more than 0.1 V for about 1 us, at the rise of cmp_en after a whole idle
+   (``out_disturbance_mv`` of the wake-up bench, which no row judges). During the idle the sinks'
+   floating gates drift from 0.62 to about 0.48 V at tt, and at the rise the reconnection and the
+   comparator inputs' own coupling move vbn by about 16 mV, which each follower multiplies. The
+   start of the second look moves the outputs too, by about 0.12 V for 10 us at tt in either mode,
+   through the comparator inputs when vcmp steps up. A separate bias line for the followers would
+   remove the part that reaches them through vbn. It is not built, and the datasheet states the
+   outputs' quiet windows.
+
+Tail gate switch type
+   A PMOS switch cannot pass vbp at ss_cold, where it sits at 0.44 V, so the tail's gate switch
+   is an NMOS like the sinks'.
+
+Gate switches barely on at ss_cold
+   With standard nfet_01v8 gate switches, which are only just on at 1.62 V and 0 C, 4 of the 60
+   offset samples at ss_cold landed on false DC points and the sigma read 1.846 mV instead of
+   1.814 mV. The gate switches are now nfet_01v8_lvt, and every sample is back on its old value.
+
+Replica shift from its enable switches
+   With 1 um switches under the replica sinks, ``model_replica_shift`` read 0.30 mV at tt, because
+   their 3 mV drop changes the sink current a little. The switches are now 4 um, and the shift
+   reads 0.06 to 0.13 mV.
+
+vcmp rises during the idle
+   With the replica sinks off, the replica followers keep charging vcmp through their
+   subthreshold current, and at tt it reaches 1.31 V by the end of a 47.6 ms idle, above the
+   half-span level of 0.92 V where the second look left it. At the rise of cmp_en the sinks start
+   with their gates on vbn and pull it down within about 20 us, so the 0.75 to 0.95 ms that the
+   design review (R34) expected does not appear. ``vcmp_settle`` reads at most 0.011 mV at the
+   first strobe.
+
+Fresh mismatch draws in the decision deck
+   The reference buffer's new devices come before the follower and the comparator in the decision
+   deck, so its 30 samples are new draws of the same distribution. The decision-path rows read
+   2.8 to 3.1 mV against 4.0 to 4.2 mV before, which is the spread of a 30-sample sigma and not an
+   improvement. In the comparator the enable devices come last, so the offset rows keep their draws
+   and moved by at most 0.01 mV.
+
+Two ticks of frame_sync latency
+   frame_sync now passes two flip-flops before the edge detector, so a frame starts two ticks
+   later than before. The co-simulated controller's frame timer raises frame_sync two ticks
+   earlier and holds it for its two-tick minimum, so every whole-circuit bench keeps its frame
+   timing. An Icarus run of the old and the new controller inside that frame timer gave the same
+   control edges to the nanosecond over the first 40 ms.
+
+Faults on one core each
+   signoff gives each planted fault an equal share of the cores, so with five faults on an
+   eight-core machine each fault gets one. The narrow-follower fault, aimed at
+   ``decision_sigma_saturation``, would then run its 90 decision samples one at a time, about
+   22 minutes. It now aims at ``model_replica_shift``, which the same slip fails by 98 to 108 mV
+   (a run on a patched copy). The faults check took 209 s in the CI run on b8609ce, against
+   694 s for the four faults before.
+
+Slower DC sweeps with the enable devices
+   In the CI run on b8609ce the offset and decision samples took 2068 and 3359 s of CPU time in
+   all, against 862 and 1799 s before the enable (a run of fa8083d on this machine), and the spec
+   check took 1300 s against 774 s. The devices add nodes to every comparator and replica, and
+   each DC point still falls back to gmin stepping. The whole CI run took 25.4 minutes, since the
+   faults check gained more than the spec check lost, so the sweeps were left as they are.
+
+System bench in low-power mode
+   With lp high the system bench gave window positions of 0.594, 0.521 and 0.641, and 0.869,
+   0.861 and 0.873 after the light drops, the same codes in every frame as with lp low and
+   positions within 0.001 of the run on 2761d01. The comparators wake 100 ticks before each
+   sample after an idle of about 1.25 ms at code 1, a shorter idle than on the chip, which the
+   wake-up bench covers with a whole 47.6 ms idle.

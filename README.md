@@ -12,14 +12,18 @@ drives the held value to the stimulator, and a comparator on every channel tells
 SystemVerilog controller when the brightest photodiode has left its linear span. The controller
 steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. From
 the release of reset until the first sample the controller keeps every hold at the supply, so every
-output is dark after power-up. A real-number SystemVerilog model of the channel, fitted to the
-transistors at each corner, carries the controller's own bench and the long records, and the
-controller goes through the kit's stock OpenROAD flow.
+output is dark after power-up. In low-power mode (pin lp) the comparators and the reference buffer's
+replica followers run only from 1 ms before the sample to the end of the decisions, which takes a
+channel from 8.4 to 5.2 uW. In manual mode (pins manual and code_in) the code is set from outside
+and the search stands still. frame_sync passes a synchroniser, so it may come from any clock domain.
+A real-number SystemVerilog model of the channel, fitted to the transistors at each corner, carries
+the controller's own bench and the long records, and the controller goes through the kit's stock
+OpenROAD flow.
 
 ```
       vdd                          vdd              vref    vref_half
        |                            |                  \     /
-  [pd_reset] <- rst_pd_b    [boot_switch] <- rst_hold  [ref_buffer] <- ref_sel
+  [pd_reset] <- rst_pd_b    [boot_switch] <- rst_hold  [ref_buffer] <- ref_sel, cmp_en
        |                            |                      |  (two replica followers)
        pd ---[sample_core: boot_switch + 4 x 0.5 pF MIM]--- hold
        |            ^ sample         (drawn, extracted)     |    |
@@ -27,71 +31,81 @@ controller goes through the kit's stock OpenROAD flow.
   0.1-6 nA, 8 pF                  native 16/0.9 + 100 kohm |    |
                                                      out --+----+--> stimulator input
                                                       |    |
-                                                   [comparator] --> sat[i]
+                                         cmp_en -> [comparator] --> sat[i]
 
   [bias_gen] --> vbn vbp vcn vcp (every channel and the reference buffer)
-  sat[15:0] --> [alr_ctrl: OR16, synchroniser, frame sequencer, code register]
-            --> rst_pd_b rst_hold sample ref_sel code[3:0]
+  sat[15:0], frame_sync, lp, manual, code_in[3:0]
+            --> [alr_ctrl: OR16, synchronisers, frame sequencer, code register]
+            --> rst_pd_b rst_hold sample ref_sel cmp_en code[3:0]
 ```
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2761d01
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b8609ce
 (2026-12-23), which ran `signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are
 read from the files `build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv`
 that it writes. signoff/core.toml ended SIGNOFF PASS and signoff/grisel.toml SIGNOFF PASS.
 
 A bench that holds the sample core simulates it from its extracted layout, with the other blocks
-from their schematics. These are linearity, droop (with hold_leakage_saturated), frame_hold, power,
-model, system, system_tt and powerup. The netlist column says which. signoff's own table for
-grisel.toml words every met row "met on the schematic", although its run notes list sample_core as
-extracted in those benches, and the core's own run labels its figure "layout". switch_vgs holds the
-switch's schematic (boot_switch and the four hold units), as the specification puts that row on the
-schematic. The model rows compare the real-number model with the same transistor netlists.
+from their schematics. These are linearity, droop (with hold_leakage_saturated), frame_hold, power
+(with lp_channel_power), model, system, system_tt and powerup. The wake-up bench holds the
+followers, comparators and reference buffer alone, from their schematics. The netlist column says
+which. signoff's own table for grisel.toml words every met row "met on the schematic", although its
+run notes list sample_core as extracted in those benches, and the core's own run labels its figure
+"layout". switch_vgs holds the switch's schematic (boot_switch and the four hold units), as the
+specification puts that row on the schematic. The model rows compare the real-number model with the
+same transistor netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0156 | 0.0179 | 0.0984 | extracted core | met |
-| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0156 | 0.0191 | 0.0954 | extracted core | met |
+| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0156 | 0.0186 | 0.0946 | extracted core | met |
+| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0156 | 0.0198 | 0.0981 | extracted core | met |
 | Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.073 | 0.046 | 0.150 | extracted core | met |
 | Sample switch gate-source voltage (V) | at most 1.98 | 1.673 | 1.500 | 1.829 | schematic | met |
-| Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.774 | schematic | met |
-| Channel power (uW) | at most 15 | 8.454 |  |  | extracted core | met |
-| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.125 | 0.205 | 0.208 | model and extracted core | met |
-| Whole circuit, light step, window position (`system_tt`) | 0 to 1 | 0.776 |  |  | extracted core | met |
-| Whole circuit from reset, window position (`system`) | 0 to 1 | 0.594 | 0.521 | 0.641 | extracted core | met |
-| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.13 | 36.17 | 20.23 | schematic | met |
+| Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.773 | schematic | met |
+| Channel power, lp low (uW) | at most 15 | 8.422 |  |  | extracted core | met |
+| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.125 | 0.205 | 0.209 | model and extracted core | met |
+| Whole circuit, light step, lp low, window position (`system_tt`) | 0 to 1 | 0.774 |  |  | extracted core | met |
+| Whole circuit from reset in low-power mode, window position (`system`) | 0 to 1 | 0.594 | 0.521 | 0.641 | extracted core | met |
+| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.84 | 37.42 | 19.50 | schematic | met |
 | Logic bench on the model, failed checks | 0 | 0 |  |  | model and RTL | met |
 | Outputs unknown during and after reset, Icarus | 0 | 0 |  |  | RTL | met |
 | Routed controller, router, antenna and DRC violations | 0 | 0 |  |  | routed layout | met |
-| Routed controller, worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.493 |  |  | routed layout | met |
-| Routed controller, worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.101 |  |  | routed layout | met |
+| Routed controller, worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.465 |  |  | routed layout | met |
+| Routed controller, worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.156 |  |  | routed layout | met |
 
 The core's own configuration, signoff/core.toml, passes KLayout's and Magic's DRC with no error,
 matches LVS (29 devices and 5 ports), extracts 269 fF of wiring on 2495 um2, and its LEF view
 (5 pins, every other piece of metal under an obstruction) passes signoff's lef check.
 
 The project adds rows of its own in signoff/grisel.toml. They all come from the same run. The
-power-up row gives the release of rst_n halfway up the supply ramp, then after it.
+power-up row gives the release of rst_n halfway up the supply ramp, then after it. The system bench
+and its recovery row run the whole circuit in low-power mode at every corner, and `system_tt` runs
+it with lp low, so the circuit is shown working in both modes. In low-power mode a channel draws
+5.235 uW at tt, of which the follower takes 2.655 uA, the comparator 0.075 uA on average and the
+shared reference buffer 0.250 uA in all (8.422 uW, 2.656, 1.539 and 5.158 uA with lp low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 435.8, 437.1 | 447.2, 446.2 | 435.6, 436.2 | extracted core | met |
-| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 3.798 | 2.378 | 7.741 | extracted core | met |
-| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.076 | 0.047 | 0.154 | extracted core | met |
-| Model's output against the transistors' out over the held span (`model_output_agreement`, mV) | at most 1 | 0.076 | 0.093 | 0.165 | model and extracted core | met |
-| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 4.062 | 4.137 | 3.983 | schematic | met |
-| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 4.095 | 4.182 | 4.008 | schematic | met |
+| Channel power in low-power mode over a whole 50 ms frame (`lp_channel_power`, uW) | at most 6 | 5.235 |  |  | extracted core | met |
+| Comparator decision after cmp_en rises, 5 mV of overdrive (`comparator_wakeup`, ms) | at most 1 | 0.0028 | 0.0064 | 0.0030 | schematic | met |
+| vcmp at the first strobe in low-power mode, from its settled value (`vcmp_settle`, mV) | at most 1 | 0.011 | 0.001 | 0.001 | schematic | met |
+| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 436.9, 437.1 | 446.0, 446.8 | 437.6, 437.7 | extracted core | met |
+| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 3.797 | 2.378 | 7.741 | extracted core | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.076 | 0.047 | 0.155 | extracted core | met |
+| Model's output against the transistors' out over the held span (`model_output_agreement`, mV) | at most 1 | 0.076 | 0.094 | 0.165 | model and extracted core | met |
+| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 2.899 | 3.136 | 2.833 | schematic | met |
+| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 2.929 | 2.964 | 2.856 | schematic | met |
 | Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.794 | 1.814 | 1.783 | schematic | met |
 | Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | schematic | met, no 1.8 V device left |
 | Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.604 | 3.272 | 3.879 | schematic | met |
-| Window position after the light drops to 1.5 nA (`system_recovery`) | 0 to 1 | 0.868 | 0.860 | 0.874 | extracted core | met |
+| Window position after the light drops to 1.5 nA, low-power mode (`system_recovery`) | 0 to 1 | 0.869 | 0.861 | 0.873 | extracted core | met |
 | Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic | met |
 | Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
 | Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
 | Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.772 | 0.809 | schematic and extracted core | met |
 | Model's hold reset level below the supply (mV) | 0 to 10 | 3.430 | 2.489 | 4.359 | schematic and extracted core | met |
-| Model's replica shift, replica less channel follower (mV) | -5 to 5 | -1.6e-08 | -2.4e-08 | -1.7e-07 | schematic | met |
+| Model's replica shift, replica less channel follower (mV) | -5 to 5 | 0.089 | 0.130 | 0.057 | schematic | met |
 
 The hold benches set ngspice's gmin to 1e-15 S, because its default of 1e-12 S across each junction
 on the hold leaks far more than the devices do. With the default, the same droop bench read 2.279,
@@ -103,20 +117,24 @@ the held span, and charge steps on the photodiode and the hold), never from the 
 compares. It is compared with the transistors just after each of sixteen samples, at the end of
 three whole 50 ms holds across the span, and at its output wherever the follower has settled. The
 three parameter rows bound what the design's equations allow, so a slip that the fit would simply
-follow still fails a row. These runs carry no mismatch, so the replica shift is only a few nV
-here; the decision-path rows hold the mismatch of the two followers and the comparator.
+follow still fails a row. These runs carry no mismatch, so the replica shift of about 0.1 mV is
+the drop across the replica sinks' enable switches; the decision-path rows hold the mismatch of
+the two followers and the comparator.
 
-Five planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
-wide instead of 16 um fails the decision-path row, the hold reset switch's precharge device with
-its gate on the supply fails the model's agreement, a code register that wraps from 16 to 1 fails
-the logic bench, and a controller whose start-up flag resets low, so that it gives no start-up hold
-reset, fails powerup_dark. In core.toml, a hold unit left off the top-plate strap fails LVS.
+Six planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
+wide instead of 16 um fails the replica-shift row (it fails the decision-path row too, but that
+row's 90 runs would take CI past its half hour on the one core that each fault gets), the hold
+reset switch's precharge device with its gate on the supply fails the model's agreement, a
+comparator enable that opens only the tail fails the low-power channel power, a code register that
+wraps from 16 to 1 fails the logic bench, and a controller whose start-up flag resets low, so that
+it gives no start-up hold reset, fails powerup_dark. In core.toml, a hold unit left off the
+top-plate strap fails LVS.
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). In `system_tt` the light steps from 5 nA
-to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.168 V. In
+to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.166 V. In
 `system` the code walks from 8 down to 1 in bright light (6 nA), then climbs back to 3 when the
-light drops to 1.5 nA.
+light drops to 1.5 nA, with the comparators woken 1 ms before each sample.
 
 Records too long for CI are make targets, and their results are kept in doc/. On the model, the
 held value over the whole span in 1 mV steps stays within 0.19 mV of its line (Held value over the
@@ -124,7 +142,9 @@ span on the model), every code from 1 to 16 rests somewhere in a light sweep fro
 no limit cycle (Light sweep on the model), and 59 of 60 random scenes on dies with three times the
 project's offset sigma settle inside the window within 10 frames (Random scenes on mismatched dies,
 which lists the one miss). Each block's shortest bench was also run at the corners that the
-specification's ranges allow beyond these three (Crossing corners). The figures, pins and timing
+specification's ranges allow beyond these three (Crossing corners), before the comparator and the
+reference buffer gained their enable. The crossings have not been run again since, and the
+wake-up bench has not been run there. The figures, pins and timing
 for a designer who integrates Grisel are in the Grisel datasheet.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
