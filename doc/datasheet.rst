@@ -614,14 +614,15 @@ Real-number model
 
 model/channel.sv models one channel in SystemVerilog with real ports (i_pd in amperes, vref and
 vref_half, and the outputs v_pd, v_hold, v_out and v_cmp in volts) and the channel's logic controls,
-and it gives sat as the comparator does. It is evaluated on events and needs no analog solver, so
-a controller bench of sixteen channels runs in Icarus in seconds. Its equations are those of the
-circuit. The photodiode loses charge from its reset level to the photocurrent and to a leakage
-linear in the level, on a capacitance C_PD + C_PD_SLOPE (v - 1 V), and stops at the junction's
-clamp -n Vt ln(I / I0). The sample shares the photodiode's charge with the hold and leaves a
-pedestal quadratic in the photodiode level, and the hold then leaks along a line in its level. The
-followers are cubic about 1 V, fitted over the held span, and OFFSET_V gives each channel's
-decision-path offset, so mismatched dies can be run.
+and it gives sat as the comparator does, low while cmp_en is low and for WAKE_NS (1 ms, the wake-up
+budget) after it rises. It is evaluated on events and needs no analog solver, so a controller bench
+of sixteen channels runs in Icarus in seconds. Its equations are those of the circuit. The
+photodiode loses charge from its reset level to the photocurrent and to a leakage linear in the
+level, on a capacitance C_PD + C_PD_SLOPE (v - 1 V), and stops at the junction's clamp -n Vt ln(I /
+I0). The sample shares the photodiode's charge with the hold and leaves a pedestal quadratic in the
+photodiode level, and the hold then leaks along a line in its level. The followers are cubic about 1
+V, fitted over the held span, and OFFSET_V gives each channel's decision-path offset, so mismatched
+dies can be run.
 
 The model bench fits every parameter at each corner from block runs (DC sweeps of the followers and
 the clamp, DC points of the hold's leakage from 0.55 V to the supply with the hold forced, and five
