@@ -651,6 +651,17 @@ Two ticks of frame_sync latency
    timing. An Icarus run of the old and the new controller inside that frame timer gave the same
    control edges to the nanosecond over the first 40 ms.
 
+Decks left on the channel's old ports
+   The first whole run after the enable failed droop, hold_leakage_saturated and frame_hold with
+   "too few parameters for subcircuit channel", because those two decks place the channel
+   directly and still had its ports from before cmp_en. They now tie cmp_en to vdd, so their
+   comparator runs as before, and the droop and frame-hold figures came back to within 1 uV.
+
+Mode pins left open in the co-simulation
+   With the new controller and the old co-simulation wrapper, manual floated in Icarus, the
+   frame counter went unknown and no frame ended. The wrapper now takes lp from the deck and
+   ties manual and code_in low, since the whole-circuit benches run the search.
+
 Faults on one core each
    signoff gives each planted fault an equal share of the cores, so with five faults on an
    eight-core machine each fault gets one. The narrow-follower fault, aimed at

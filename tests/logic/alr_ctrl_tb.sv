@@ -328,6 +328,14 @@ module alr_ctrl_tb;
     endtask
 
     // Releases rst_n from a three-tick reset on a falling edge, with the code reset to 7
+    // A one-tick frame_sync, then the given number of ticks into the frame
+    task automatic start_frame(input int ticks);
+        frame_sync = 1'b1;
+        next_tick();
+        frame_sync = 1'b0;
+        repeat (ticks) next_tick();
+    endtask
+
     task automatic release_reset();
         #(TICK_NS / 4) rst_n = 1'b0;
         repeat (3) next_tick();
@@ -484,10 +492,7 @@ module alr_ctrl_tb;
         stimulus.sat_second = 16'hffff;
         stimulus.early_sync_tick = -1;
         run_frame(stimulus, "before reset");
-        frame_sync = 1'b1;
-        next_tick();
-        frame_sync = 1'b0;
-        repeat (100) next_tick();
+        start_frame(100);
         check(rst_pd_b === 1'b1, "no frame running before the mid-frame reset");
         #(TICK_NS / 4) rst_n = 1'b0;
         #1;
@@ -599,10 +604,7 @@ module alr_ctrl_tb;
         // frame's start
         lp = 1'b1;
         run_frame(plain_stimulus('0, 16'h0002), "low-power frame before reset");
-        frame_sync = 1'b1;
-        next_tick();
-        frame_sync = 1'b0;
-        repeat (200) next_tick();
+        start_frame(200);
         check(rst_pd_b === 1'b1 && cmp_en === 1'b0, "no low-power frame running before the reset");
         #(TICK_NS / 4) rst_n = 1'b0;
         #1;
