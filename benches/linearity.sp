@@ -57,7 +57,7 @@ rthreshold threshold vcmp 10k
 * photodiode pad and the stimulator.
 xpd_reset pd rst_pd_b vdd pd_reset
 xcore pd hold sample vdd vss sample_core
-xhold_reset hold vdd rst_hold vdd vss boot_switch
+xhold_reset hold rst_hold vdd vss hold_reset
 xfollower hold out vbn vdd vss sf_buffer
 xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 cwire_pd pd vss 20f

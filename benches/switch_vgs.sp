@@ -1,4 +1,4 @@
-* Sample switch gate-source voltage and device stress of both bootstrapped switches
+* Sample switch gate-source voltage and device stress of the sample switch and the hold reset
 
 .option reltol=1e-5
 
@@ -78,7 +78,7 @@ xhold_1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xhold_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xhold_reset hold vdd rst_hold vdd vss boot_switch
+xhold_reset hold rst_hold vdd vss hold_reset
 xfollower hold out vbn vdd vss sf_buffer
 xcomparator vcmp out sat vdd vbn vbp vcn vcp vdd vss comparator
 
@@ -98,12 +98,11 @@ cstimulator out vss 0.15p
 xsat_load sat vss vss vdd vdd sat_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xswitch.bottom)
+save v(pd) v(rst_pd_b) v(rst_hold) v(sample) v(vdd) v(vss) v(hold) v(xswitch.bottom)
 save v(xswitch.gate) v(xswitch.onb) v(xswitch.ond)
 save v(xswitch.select) v(xswitch.select_mid) v(xswitch.top) v(xswitch.middle)
-save v(xhold_reset.bottom) v(xhold_reset.gate) v(xhold_reset.onb)
-save v(xhold_reset.ond) v(xhold_reset.select) v(xhold_reset.select_mid)
-save v(xhold_reset.top) v(xhold_reset.middle)
+save v(xhold_reset.onb) v(xhold_reset.bottom) v(xhold_reset.top) v(xhold_reset.gate)
+save v(xhold_reset.pull) v(xhold_reset.pull_mid)
 tran 100n $&stop_time 0 5u
 
 let pd_min_v = vecmin(v(pd))
@@ -112,11 +111,10 @@ echo "pd_min_v = $&pd_min_v"
 * waveforms for the gate-source voltage and the terminal stress of every device
 set wr_singlescale
 set wr_vecnames
-wrdata switch_vgs.txt v(pd) v(rst_hold) v(sample) v(vdd) v(vss) v(hold)
+wrdata switch_vgs.txt v(pd) v(rst_pd_b) v(rst_hold) v(sample) v(vdd) v(vss) v(hold)
 + v(xswitch.bottom) v(xswitch.gate) v(xswitch.onb)
 + v(xswitch.ond) v(xswitch.select) v(xswitch.select_mid)
-+ v(xswitch.top) v(xswitch.middle) v(xhold_reset.bottom) v(xhold_reset.gate)
-+ v(xhold_reset.onb) v(xhold_reset.ond) v(xhold_reset.select)
-+ v(xhold_reset.select_mid) v(xhold_reset.top) v(xhold_reset.middle)
++ v(xswitch.top) v(xswitch.middle) v(xhold_reset.onb) v(xhold_reset.bottom)
++ v(xhold_reset.top) v(xhold_reset.gate) v(xhold_reset.pull) v(xhold_reset.pull_mid)
 .endc
 .end

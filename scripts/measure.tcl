@@ -296,6 +296,43 @@ proc measure::terminal_stress {drain gate source bulk} {
     return $worst
 }
 
+# Inner nets of a subcircuit that are n-type in the p-substrate: the drains and sources of its
+# NMOS and the bodies of its PMOS. Ports are left out, because the nets outside drive them.
+proc measure::n_type_nets {ports devices} {
+    set nets {}
+    foreach device $devices {
+        lassign $device name drain gate source bulk model
+        if {[string match *nfet* $model]} {
+            set candidates [list $drain $source]
+        } else {
+            set candidates [list $bulk]
+        }
+        foreach net $candidates {
+            if {[lsearch -exact $ports $net] < 0 && [lsearch -exact $nets $net] < 0} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Lowest of the values at the samples where the flag is above half the reference
+proc measure::lowest_while {values flags references} {
+    if {[llength $values] != [llength $flags] || [llength $values] != [llength $references]} {
+        error "lowest_while: waveforms of unequal length"
+    }
+    set kept {}
+    foreach value $values flag $flags reference $references {
+        if {$flag > $reference / 2.0} {
+            lappend kept $value
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "lowest_while: the flag is never high"
+    }
+    return [lowest $kept]
+}
+
 # Largest gate voltage above the lower of the switch's two terminals
 proc measure::switch_vgs {gate side_a side_b} {
     if {[llength $gate] == 0 || [llength $gate] != [llength $side_a] || [llength $gate] != [llength $side_b]} {

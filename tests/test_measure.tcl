@@ -136,6 +136,16 @@ check vgs_lower_second [near [measure::switch_vgs {3.4 3.6} {0.3 1.8} {1.8 0.2}]
 check vgs_negative [near [measure::switch_vgs {0 0} {1.8 1.8} {1.0 0.9}] -0.9 1e-12]
 check vgs_unequal [fails {measure::switch_vgs {1 2} {1} {1 2}}]
 
+# n-type inner nets, and the lowest value while a flag is high
+set nets [measure::n_type_nets $ports $devices]
+check n_type_nets [expr {$nets eq {mid}}] $nets
+set nets [measure::n_type_nets {in vss} {{xn a g b vss nfet} {xm b g c vss nfet} {xp c g in well pfet}}]
+check n_type_nets_well [expr {$nets eq {a b c well}}] $nets
+check lowest_while_flag [near [measure::lowest_while {-0.1 -0.4 -0.2} {1.8 0 1.8} {1.8 1.8 1.8}] -0.2 1e-12]
+check lowest_while_reversed [near [measure::lowest_while {-0.2 -0.4 -0.1} {1.8 0 1.8} {1.8 1.8 1.8}] -0.2 1e-12]
+check lowest_while_never [fails {measure::lowest_while {-0.1 -0.2} {0 0} {1.8 1.8}}]
+check lowest_while_unequal [fails {measure::lowest_while {-0.1 -0.2} {1.8} {1.8 1.8}}]
+
 # tables that must fail
 check table_missing [fails {measure::table [file join $cases nothing_here.txt]}]
 check table_empty [fails {measure::table [file join $cases empty.txt]}]
@@ -210,8 +220,16 @@ check post_switch_guard [near [dict get $figures stress_sample_guard_v] 1.8 1e-9
 check post_switch_thin [near [dict get $figures stress_thin_max_v] 0.0 1e-9] $figures
 check post_switch_thick [near [dict get $figures stress_thick_max_v] 3.4 1e-9] $figures
 check post_switch_headroom [near [dict get $figures thin_headroom_v] 1.8 1e-9] $figures
+check post_switch_n_min [near [dict get $figures hold_reset_n_min_v] -0.05 1e-9] $figures
 check post_switch_neither [fails {post switch_vgs.tcl switch_vgs_neither}]
 check post_switch_missing [fails {post switch_vgs.tcl droop_both}]
+
+set figures [post hold_reset_leakage.tcl hold_reset_leakage_known]
+check post_hold_reset_leakage [near [dict get $figures hold_reset_leakage_mv] 3.0 1e-9] $figures
+set figures [post hold_reset_leakage.tcl hold_reset_leakage_reversed]
+check post_hold_reset_leakage_reversed [near [dict get $figures hold_reset_leakage_mv] 3.0 1e-9] $figures
+check post_hold_reset_leakage_one [fails {post hold_reset_leakage.tcl hold_reset_leakage_one}]
+check post_hold_reset_leakage_missing [fails {post hold_reset_leakage.tcl droop_both}]
 
 set figures [post bias_startup.tcl startup_known]
 check post_startup_fast [near [dict get $figures start_us] 20.0 1e-6] $figures
