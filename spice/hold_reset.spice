@@ -3,7 +3,7 @@
 
 * Every device is a g5v0d10v5, since the boosted gate and top plate reach twice the supply.
 
-* control phases
+* control phases, minimum devices
 * pull drives both the gate pull-down and the top-plate switch, so the gate is never left floating
 * between them. It falls with rst_hold, ahead of the bottom plate, and rises only once the bottom
 * plate is low, so the pull-down never drains the boosted top plate.
@@ -17,18 +17,20 @@ xpull_bottom_p pull bottom pull_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.
 * edge loads, 3 um units
 * The control edges from the standard-cell buffer take 0.1 ns. Loaded only by gates, onb and pull
 * would pass that edge on to the boost capacitor and the gate, whose few fF to ground let them
-* overshoot below vss. About 20 fF on each slows their edges to about 1 ns.
+* overshoot to 0.37 V below vss. About 20 fF on each slows their edges to about 1 ns.
 xonb_cap onb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xpull_cap pull vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* bottom-plate driver
+* bottom-plate driver, minimum devices
 * The bottom plate swings between the rails from this inverter, so it is never left floating and
-* the top plate's charge sharing at turn-on cannot pull it below vss.
+* the top plate's charge sharing at turn-on cannot pull it below vss. The capacitor pair has only a
+* few fF to ground, and a wider driver kicks it further below vss through its own overlap.
 xbottom_n bottom onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbottom_p bottom onb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * boost capacitor, one 6 um unit
-* About 80 fF against a few fF on the gate, so the gate reaches about 1.9 times the supply.
+* About 80 fF against about 10 fF on the gate and top with wiring, so the gate reaches about 1.8
+* times the supply and the hold settles within 1 mV of the supply in 0.6 us at ss_cold.
 xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * precharge and top-plate switch, n-wells on top
