@@ -7,7 +7,7 @@ load hold_reset
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# outline: the tap ring and the top of the boost capacitor
+# tap ring edges, which are the cell's edges but for the capacitors above
 set left -3.35
 set right 24.05
 set bottom -3.1
