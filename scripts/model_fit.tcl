@@ -273,3 +273,261 @@ proc fit::read_figures {path names} {
     }
     return $found
 }
+
+# Weighted least squares on basis rows: minimises the sum of w (row . a - y)^2 over the points.
+# Returns the coefficients a.
+proc fit::least_squares {rows ys weights} {
+    set count [llength $rows]
+    if {$count != [llength $ys] || $count != [llength $weights]} {
+        error "least_squares: $count rows against [llength $ys] values and [llength $weights] weights"
+    }
+    if {$count == 0} {
+        error "least_squares: no points"
+    }
+    set size [llength [lindex $rows 0]]
+    if {$count < $size} {
+        error "least_squares: $size coefficients from $count points"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum($i,$j) 0.0
+        }
+    }
+    foreach row $rows y $ys weight $weights {
+        if {[llength $row] != $size} {
+            error "least_squares: a row of [llength $row] terms among rows of $size"
+        }
+        fit::number $y "least_squares value"
+        fit::number $weight "least_squares weight"
+        for {set i 0} {$i < $size} {incr i} {
+            set term [expr {$weight * [lindex $row $i]}]
+            for {set j $i} {$j < $size} {incr j} {
+                set sum($i,$j) [expr {$sum($i,$j) + $term * [lindex $row $j]}]
+            }
+            set sum($i,$size) [expr {$sum($i,$size) + $term * $y}]
+        }
+    }
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j < $size} {incr j} {
+            lappend line [expr {$j >= $i ? $sum($i,$j) : $sum($j,$i)}]
+        }
+        lappend line $sum($i,$size)
+        lappend matrix $line
+    }
+    return [fit::solve $matrix]
+}
+
+# Depth of a level below the follower's knee, smoothed over the knee's width:
+# width ln(1 + exp((knee - level) / width)). It tends to knee - level well below the knee and
+# vanishes exponentially above it. The model's knee_depth is the same function.
+proc fit::knee_depth {level knee width} {
+    set argument [expr {($knee - $level) / $width}]
+    if {$argument > 30.0} {
+        return [expr {$knee - $level}]
+    }
+    return [expr {$width * log(1.0 + exp($argument))}]
+}
+
+# Follower law about center: a cubic in (v - center) that holds while the sink is saturated, plus
+# a knee term k1 d + k2 d^2 in the depth d below the sink's knee. The knee's level and width are
+# searched on a grid that is then narrowed, the six coefficients are a weighted least-squares fit
+# at each, and the points from span_low up count span_weight times. Returns {a0 a1 a2 a3 knee
+# width k1 k2}.
+proc fit::follower {inputs outputs center span_low span_weight} {
+    set count [llength $inputs]
+    if {$count != [llength $outputs]} {
+        error "follower: $count inputs against [llength $outputs] outputs"
+    }
+    fit::number $span_low "follower span_low"
+    fit::number $span_weight "follower span_weight"
+    set below 0
+    set above 0
+    set weights {}
+    foreach input $inputs output $outputs {
+        fit::number $input "follower input"
+        fit::number $output "follower output"
+        if {$input < $span_low} {
+            incr below
+            lappend weights 1.0
+        } else {
+            incr above
+            lappend weights $span_weight
+        }
+    }
+    if {$below < 8 || $above < 8} {
+        error "follower: $below points below $span_low V and $above in the span, needs 8 of each"
+    }
+    set lowest [tcl::mathfunc::min {*}$inputs]
+
+    # coarse grid, then three narrowings around the best
+    set best [list Inf]
+    set knee_step [expr {($span_low - $lowest) / 20.0}]
+    set width_step 0.01
+    set knees {}
+    for {set index 1} {$index < 20} {incr index} {
+        lappend knees [expr {$lowest + $index * $knee_step}]
+    }
+    set widths {}
+    for {set index 1} {$index <= 10} {incr index} {
+        lappend widths [expr {$index * $width_step}]
+    }
+    for {set round 0} {$round < 4} {incr round} {
+        foreach knee $knees {
+            foreach width $widths {
+                if {$width <= 0} {
+                    continue
+                }
+                set trial [fit::follower_trial $inputs $outputs $weights $center $knee $width]
+                if {[lindex $trial 0] < [lindex $best 0]} {
+                    set best $trial
+                }
+            }
+        }
+        lassign $best - coefficients knee width
+        set knee_step [expr {$knee_step / 4.0}]
+        set width_step [expr {$width_step / 4.0}]
+        set knees [lmap index {-2 -1 0 1 2} {expr {$knee + $index * $knee_step}}]
+        set widths [lmap index {-2 -1 0 1 2} {expr {$width + $index * $width_step}}]
+    }
+    lassign $coefficients a0 a1 a2 a3 k1 k2
+    return [list $a0 $a1 $a2 $a3 $knee $width $k1 $k2]
+}
+
+# One knee level and width: {weighted sum of squares, coefficients, knee, width}
+proc fit::follower_trial {inputs outputs weights center knee width} {
+    set rows {}
+    foreach input $inputs {
+        set u [expr {$input - $center}]
+        set depth [fit::knee_depth $input $knee $width]
+        lappend rows [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] $depth [expr {$depth * $depth}]]
+    }
+    set coefficients [fit::least_squares $rows $outputs $weights]
+    set sum 0.0
+    foreach row $rows output $outputs weight $weights {
+        set value 0.0
+        foreach term $row coefficient $coefficients {
+            set value [expr {$value + $term * $coefficient}]
+        }
+        set sum [expr {$sum + $weight * ($value - $output) ** 2}]
+    }
+    return [list $sum $coefficients $knee $width]
+}
+
+# Value of the follower law from fit::follower
+proc fit::follower_value {law center input} {
+    lassign $law a0 a1 a2 a3 knee width k1 k2
+    set depth [fit::knee_depth $input $knee $width]
+    return [expr {[fit::evaluate [list $a0 $a1 $a2 $a3] $center $input] + $depth * ($k1 + $k2 * $depth)}]
+}
+
+# Largest distance of the points from the follower law, over the inputs from low to high
+proc fit::follower_residual {law center inputs outputs low high} {
+    set largest 0.0
+    foreach input $inputs output $outputs {
+        if {$input >= $low && $input <= $high} {
+            set distance [expr {abs([fit::follower_value $law $center $input] - $output)}]
+            set largest [expr {max($largest, $distance)}]
+        }
+    }
+    return $largest
+}
+
+# Charging current below the span, reverse exp(-v / fold), from points where it outweighs the
+# leakage line. The excess is the leakage less its line, negative where the hold is charged.
+# Returns {reverse fold}.
+proc fit::reversal {levels excess} {
+    if {[llength $levels] != [llength $excess]} {
+        error "reversal: [llength $levels] levels against [llength $excess] currents"
+    }
+    if {[llength $levels] < 3} {
+        error "reversal: needs at least 3 points, got [llength $levels]"
+    }
+    set logs {}
+    foreach level $levels current $excess {
+        fit::number $level "reversal level"
+        fit::number $current "reversal current"
+        if {$current >= 0} {
+            error "reversal: the excess at $level V is $current A, not a charging current"
+        }
+        lappend logs [expr {log(-$current)}]
+    }
+    lassign [measure::fit_line $levels $logs] slope intercept
+    if {$slope >= 0} {
+        error "reversal: the charging current does not grow towards ground (slope $slope per V)"
+    }
+    return [list [expr {exp($intercept)}] [expr {-1.0 / $slope}]]
+}
+
+# Hold leakage over every level, as the line of fit::hold_leakage less a charging current that
+# grows towards ground. The line is fitted from span_low up and the charging current from the
+# points below it where it is at least three times the line, and the two are refitted in turn
+# until they settle. Returns {leakage at center, slope, reverse, fold, largest
+# residual in the span in A, largest relative residual where the charging current counts}.
+proc fit::hold_leakage_law {levels currents center span_low} {
+    if {[llength $levels] != [llength $currents]} {
+        error "hold_leakage_law: [llength $levels] levels against [llength $currents] currents"
+    }
+    fit::number $span_low "hold_leakage_law span_low"
+    set leakages {}
+    foreach level $levels current $currents {
+        fit::number $level "hold_leakage_law level"
+        lappend leakages [expr {-[fit::number $current "hold_leakage_law current"]}]
+    }
+    set reverse 0.0
+    set fold 1.0
+    set chosen {}
+    set settled 0
+    for {set round 0} {$round < 30 && !$settled} {incr round} {
+        set previous [list $reverse $fold]
+        set span_levels {}
+        set span_currents {}
+        foreach level $levels leakage $leakages {
+            if {$level >= $span_low} {
+                lappend span_levels $level
+                lappend span_currents [expr {-($leakage + $reverse * exp(-$level / $fold))}]
+            }
+        }
+        lassign [fit::hold_leakage $span_levels $span_currents $center] at_center slope
+
+        set low_levels {}
+        set low_excess {}
+        foreach level $levels leakage $leakages {
+            set line [expr {$at_center + $slope * ($level - $center)}]
+            set excess [expr {$leakage - $line}]
+            if {$level < $span_low && $excess < 0 && -$excess >= 3.0 * abs($line)} {
+                lappend low_levels $level
+                lappend low_excess $excess
+            }
+        }
+        if {[llength $low_levels] < 3} {
+            error "hold_leakage_law: [llength $low_levels] points below $span_low V where the leakage reverses"
+        }
+        lassign [fit::reversal $low_levels $low_excess] reverse fold
+        set settled [expr {$low_levels eq $chosen && abs($reverse - [lindex $previous 0]) <= 1e-9 * $reverse
+            && abs($fold - [lindex $previous 1]) <= 1e-9 * $fold}]
+        set chosen $low_levels
+    }
+    if {!$settled} {
+        error "hold_leakage_law: the line and the charging current did not settle in $round rounds"
+    }
+
+    set span_residual 0.0
+    set low_residual 0.0
+    foreach level $levels leakage $leakages {
+        set law [fit::hold_leakage_value [list $at_center $slope $reverse $fold] $center $level]
+        if {$level >= $span_low} {
+            set span_residual [expr {max($span_residual, abs($law - $leakage))}]
+        } elseif {$level in $chosen} {
+            set low_residual [expr {max($low_residual, abs($law - $leakage) / abs($leakage))}]
+        }
+    }
+    return [list $at_center $slope $reverse $fold $span_residual $low_residual]
+}
+
+# Leakage of the hold at a level, from the first four values of fit::hold_leakage_law
+proc fit::hold_leakage_value {law center level} {
+    lassign $law at_center slope reverse fold
+    return [expr {$at_center + $slope * ($level - $center) - $reverse * exp(-$level / $fold)}]
+}

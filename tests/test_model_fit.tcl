@@ -109,6 +109,95 @@ check leak_table [expr {[near $leak 0.29e-12 1e-19] && [near $slope 7e-15 1e-19]
 check leak_table_column [fails {measure::column $sweep i(vhold)}]
 check leak_table_garbled [fails {measure::table [file join $cases model_leakage_garbled.txt]}]
 
+# weighted least squares: y = 2 - 3 x, a far point that counts for nothing
+set rows [lmap x {0.0 1.0 2.0 3.0} {list 1.0 $x}]
+lassign [fit::least_squares $rows {2.0 -1.0 -4.0 100.0} {1.0 1.0 1.0 0.0}] intercept slope
+check least_squares_known [expr {[near $intercept 2.0 1e-12] && [near $slope -3.0 1e-12]}] "$intercept $slope"
+lassign [fit::least_squares $rows {2.0 -1.0 -4.0 100.0} {1.0 1.0 1.0 1.0}] - slope_weighted
+check least_squares_weights [expr {$slope_weighted > 0}] $slope_weighted
+check least_squares_lengths [fails {fit::least_squares $rows {2.0 -1.0 -4.0} {1.0 1.0 1.0 1.0}}]
+check least_squares_row [fails {fit::least_squares {{1.0 0.0} {1.0} {1.0 2.0}} {1.0 2.0 3.0} {1.0 1.0 1.0}}]
+check least_squares_garbled [fails {fit::least_squares $rows {2.0 x -4.0 1.0} {1.0 1.0 1.0 1.0}}]
+check least_squares_short [fails {fit::least_squares {{1.0 0.0}} {1.0} {1.0}}]
+
+# knee depth: 40 mV wide about 0.3 V
+check knee_depth_at_knee [near [fit::knee_depth 0.3 0.3 0.04] [expr {0.04 * log(2.0)}] 1e-12]
+check knee_depth_below [near [fit::knee_depth -1.0 0.3 0.04] 1.3 1e-12]
+check knee_depth_above [near [fit::knee_depth 0.5 0.3 0.04] [expr {0.04 * log(1.0 + exp(-5.0))}] 1e-12]
+check knee_depth_sign [expr {[fit::knee_depth 0.1 0.3 0.04] > 0.19}]
+
+# follower law: a cubic about 1 V with a knee at 0.33 V, 42 mV wide, as the bench sweeps it
+set truth {0.65 0.84 0.0035 -0.0104 0.33 0.042 0.52 0.21}
+set inputs {}
+set outputs {}
+for {set index 0} {$index <= 190} {incr index} {
+    set input [expr {$index * 0.01}]
+    lappend inputs $input
+    lappend outputs [fit::follower_value $truth 1.0 $input]
+}
+set law [fit::follower $inputs $outputs 1.0 0.55 16.0]
+set known 1
+foreach value $law expected $truth tolerance {1e-5 1e-5 1e-4 1e-4 1e-3 1e-3 5e-3 2e-2} {
+    set known [expr {$known && [near $value $expected $tolerance]}]
+}
+check follower_known $known $law
+check follower_residual [expr {[fit::follower_residual $law 1.0 $inputs $outputs 0.0 1.9] < 1e-5}]
+set reversed [fit::follower [lreverse $inputs] [lreverse $outputs] 1.0 0.55 16.0]
+check follower_order [expr {[near [lindex $reversed 4] 0.33 1e-3] && [near [lindex $reversed 6] 0.52 5e-3]}] $reversed
+check follower_value_knee [near [fit::follower_value $truth 1.0 0.1] \
+    [expr {0.65 - 0.84 * 0.9 + 0.0035 * 0.81 + 0.0104 * 0.729 + [fit::knee_depth 0.1 0.33 0.042] * (0.52 + 0.21 * [fit::knee_depth 0.1 0.33 0.042])}] 1e-12]
+set cubic_only [fit::follower_residual {0.65 0.84 0.0035 -0.0104 0.33 0.042 0.0 0.0} 1.0 $inputs $outputs 0.0 0.3]
+check follower_knee_counts [expr {$cubic_only > 0.05}] $cubic_only
+check follower_lengths [fails {fit::follower $inputs [lrange $outputs 1 end] 1.0 0.55 16.0}]
+check follower_no_knee_points [fails {fit::follower [lrange $inputs 55 end] [lrange $outputs 55 end] 1.0 0.55 16.0}]
+check follower_garbled [fails {fit::follower [lreplace $inputs 10 10 zero] $outputs 1.0 0.55 16.0}]
+
+# charging current: 160 pA at ground with a 47 mV e-fold, from 0.05 to 0.25 V
+set levels {0.05 0.1 0.15 0.2 0.25}
+set excess [lmap v $levels {expr {-160e-12 * exp(-$v / 0.047)}}]
+lassign [fit::reversal $levels $excess] reverse fold
+check reversal_known [expr {[near $reverse 160e-12 1e-18] && [near $fold 0.047 1e-9]}] "$reverse $fold"
+lassign [fit::reversal [lreverse $levels] [lreverse $excess]] reverse_reversed fold_reversed
+check reversal_order [expr {[near $reverse_reversed 160e-12 1e-18] && [near $fold_reversed 0.047 1e-9]}]
+check reversal_discharging [fails {fit::reversal $levels [lmap i $excess {expr {-$i}}]}]
+check reversal_growing_up [fails {fit::reversal $levels [lreverse $excess]}]
+check reversal_short [fails {fit::reversal {0.05 0.1} {-1e-12 -0.5e-12}}]
+check reversal_garbled [fails {fit::reversal {0.05 0.1 0.15} {-1e-12 x -0.2e-12}}]
+
+# hold leakage over every level: 0.29 pA at 1 V rising 7 fA/V, less 160 pA exp(-v / 47 mV), as the
+# source's current from 0.05 V to 1.8 V
+set law_truth {0.29e-12 7e-15 160e-12 0.047}
+set levels {}
+for {set index 0} {$index <= 70} {incr index} {
+    lappend levels [expr {0.05 + $index * 0.025}]
+}
+set currents [lmap v $levels {expr {-[fit::hold_leakage_value $law_truth 1.0 $v]}}]
+lassign [fit::hold_leakage_law $levels $currents 1.0 0.55] leak slope reverse fold span_residual low_residual
+check leak_law_known [expr {[near $leak 0.29e-12 1e-17] && [near $slope 7e-15 1e-18] && [near $reverse 160e-12 1e-15] \
+    && [near $fold 0.047 1e-6]}] "$leak $slope $reverse $fold"
+check leak_law_residuals [expr {$span_residual < 1e-18 && $low_residual < 1e-5}] "$span_residual $low_residual"
+check leak_law_value_sign [expr {[fit::hold_leakage_value $law_truth 1.0 0.05] < 0 && [fit::hold_leakage_value $law_truth 1.0 1.0] > 0}]
+lassign [fit::hold_leakage_law [lreverse $levels] [lreverse $currents] 1.0 0.55] leak_reversed - reverse_reversed
+check leak_law_order [expr {[near $leak_reversed 0.29e-12 1e-17] && [near $reverse_reversed 160e-12 1e-15]}]
+
+# a line that charges the hold in the span too
+set charging [lmap v $levels {expr {-[fit::hold_leakage_value {-0.2e-12 -5e-15 50e-12 0.035} 1.0 $v]}}]
+lassign [fit::hold_leakage_law $levels $charging 1.0 0.55] leak_charging slope_charging reverse_charging fold_charging
+check leak_law_charging_line [expr {[near $leak_charging -0.2e-12 1e-17] && [near $slope_charging -5e-15 1e-18] \
+    && [near $reverse_charging 50e-12 1e-15] && [near $fold_charging 0.035 1e-6]}] \
+    "$leak_charging $slope_charging $reverse_charging $fold_charging"
+check leak_law_no_reversal [fails {fit::hold_leakage_law $levels [lmap v $levels {expr {-(0.29e-12 + 7e-15 * ($v - 1.0))}}] 1.0 0.55}]
+check leak_law_lengths [fails {fit::hold_leakage_law $levels [lrange $currents 1 end] 1.0 0.55}]
+check leak_law_garbled [fails {fit::hold_leakage_law $levels [lreplace $currents 3 3 nan] 1.0 0.55}]
+
+# the same from a DC sweep table from 0.05 V, as the bench writes it
+set sweep [measure::table [file join $cases model_leakage_low.txt]]
+lassign [fit::hold_leakage_law [measure::column $sweep v-sweep] [measure::column $sweep i(vforce)] 1.0 0.55] \
+    leak slope reverse fold
+check leak_law_table [expr {[near $leak 0.29e-12 1e-18] && [near $slope 7e-15 1e-18] && [near $reverse 160e-12 1e-13] \
+    && [near $fold 0.047 1e-5]}] "$leak $slope $reverse $fold"
+check leak_law_table_short [fails {fit::hold_leakage_law {*}[lmap column {v-sweep i(vforce)} {lrange [measure::column $sweep $column] 20 end}] 1.0 0.55}]
+
 # largest difference, the worst first and last
 lassign [fit::largest_difference {1.0 2.0 3.0} {1.0005 2.0001 3.0}] largest index
 check largest_first [expr {[near $largest 0.0005 1e-12] && $index == 0}] "$largest $index"
