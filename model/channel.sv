@@ -26,12 +26,19 @@ module channel #(
     parameter real PEDESTAL_CURVE = 0.0,
     parameter real HOLD_LEAK_A = 0.0,
     parameter real HOLD_LEAK_SLOPE = 0.0,
+    // charging current below the span, extrapolated to ground, and its e-fold
+    parameter real HOLD_REVERSE_A = 0.0,
+    parameter real HOLD_REVERSE_FOLD_V = 0.05,
 
-    // follower, about its value at 1 V
+    // follower, about its value at 1 V, and its sink's knee
     parameter real FOLLOWER_AT_1V = 0.7,
     parameter real FOLLOWER_GAIN = 1.0,
     parameter real FOLLOWER_CURVE = 0.0,
     parameter real FOLLOWER_CUBIC = 0.0,
+    parameter real FOLLOWER_KNEE_V = 0.4,
+    parameter real FOLLOWER_KNEE_WIDTH = 0.04,
+    parameter real FOLLOWER_KNEE_GAIN = 0.0,
+    parameter real FOLLOWER_KNEE_CURVE = 0.0,
 
     // decision path
     parameter real REPLICA_SHIFT_V = 0.0,
@@ -106,10 +113,34 @@ module channel #(
         return PEDESTAL_V + PEDESTAL_SLOPE * x + PEDESTAL_CURVE * x * x;
     endfunction
 
+    // Depth of a level below the follower's knee, smoothed over the knee's width. It tends to
+    // FOLLOWER_KNEE_V - v well below the knee and vanishes exponentially above it.
+    function automatic real knee_depth(input real level);
+        real argument;
+        argument = (FOLLOWER_KNEE_V - level) / FOLLOWER_KNEE_WIDTH;
+        if (argument > 30.0)
+            return FOLLOWER_KNEE_V - level;
+        return FOLLOWER_KNEE_WIDTH * $ln(1.0 + $exp(argument));
+    endfunction
+
+    // Below the knee the sink leaves saturation and the output falls more slowly than the cubic
     function automatic real follower(input real level);
         real x;
+        real depth;
         x = level - CENTER_V;
-        return FOLLOWER_AT_1V + x * (FOLLOWER_GAIN + x * (FOLLOWER_CURVE + x * FOLLOWER_CUBIC));
+        depth = knee_depth(level);
+        return FOLLOWER_AT_1V + x * (FOLLOWER_GAIN + x * (FOLLOWER_CURVE + x * FOLLOWER_CUBIC))
+            + depth * (FOLLOWER_KNEE_GAIN + depth * FOLLOWER_KNEE_CURVE);
+    endfunction
+
+    // Hold leakage, positive when it discharges the hold: a line over the span, less a charging
+    // current that grows towards ground
+    function automatic real hold_leakage(input real level);
+        return HOLD_LEAK_A + HOLD_LEAK_SLOPE * (level - CENTER_V) - HOLD_REVERSE_A * $exp(-level / HOLD_REVERSE_FOLD_V);
+    endfunction
+
+    function automatic real hold_leakage_slope(input real level);
+        return HOLD_LEAK_SLOPE + HOLD_REVERSE_A / HOLD_REVERSE_FOLD_V * $exp(-level / HOLD_REVERSE_FOLD_V);
     endfunction
 
     // Photodiode level that holds a charge, taken from the level at 1 V, on its junction's
@@ -153,16 +184,17 @@ module channel #(
         return level;
     endfunction
 
-    // Hold droop on its leakage HOLD_LEAK_A + HOLD_LEAK_SLOPE (v - 1 V), the same relaxation as
-    // the photodiode's ramp
+    // Hold droop on its leakage taken as a line about the level it started from, the same
+    // relaxation as the photodiode's ramp. That is exact on the span's line, and below the span
+    // the refresh restarts it often enough to follow the charging current's curve.
     function automatic real droop();
         real elapsed;
         real rate;
         real decay;
         elapsed = seconds() - hold_time;
-        rate = HOLD_LEAK_SLOPE * elapsed / C_HOLD;
+        rate = hold_leakage_slope(hold_level) * elapsed / C_HOLD;
         decay = relaxation(rate);
-        return hold_level - (HOLD_LEAK_A + HOLD_LEAK_SLOPE * (hold_level - CENTER_V)) * elapsed / C_HOLD * decay;
+        return hold_level - hold_leakage(hold_level) * elapsed / C_HOLD * decay;
     endfunction
 
     // (1 - exp(-rate)) / rate, which tends to 1 as the rate vanishes
@@ -251,11 +283,16 @@ module channel #(
             update();
         end
 
-    // Slow changes (the ramp, the droop) reach the outputs at this interval
+    // Slow changes (the ramp, the droop) reach the outputs at this interval, and a floating hold
+    // restarts its droop from where it has come
     initial begin
         update();
         forever begin
             #(REFRESH_NS);
+            if (!sample) begin
+                hold_level = droop();
+                hold_time = seconds();
+            end
             update();
         end
     end
