@@ -183,7 +183,7 @@ proc pacing {windows step} {
 # Follower, replica and clamp at DC
 
 set clamp_currents {0.5e-9 1e-9 2e-9 8e-9}
-set body ".control\ndc vinput 0.1 [format %.3f [expr {$vdd + 0.1}]] 0.01\n"
+set body ".control\ndc vinput 0.0 [format %.3f [expr {$vdd + 0.1}]] 0.01\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir transfer.txt] v(input) v(out) v(vcmp)\n"
 set index 0
 foreach current $clamp_currents {
@@ -198,24 +198,27 @@ set inputs [measure::column $transfer v(input)]
 set outputs [measure::column $transfer v(out)]
 set references [measure::column $transfer v(vcmp)]
 
-# Follower over the held span, and the replica's shift at the two thresholds' range. Below about
-# 0.5 V the follower's sink leaves saturation, which bends the law and is never held.
+# Follower over every held value, with the knee where its sink leaves saturation (about 0.4 V),
+# and the replica's shift at the two thresholds' range. The points in the span count sixteen times
+# in the fit, so the knee's shape below it does not cost accuracy in the span.
 set span_low 0.55
-set span_in {}
-set span_out {}
+set follower_in {}
+set follower_out {}
 set shifts {}
 foreach input $inputs output $outputs reference $references {
-    if {$input >= $span_low && $input <= $vdd} {
-        lappend span_in $input
-        lappend span_out $output
+    if {$input <= $vdd} {
+        lappend follower_in $input
+        lappend follower_out $output
     }
     if {$input >= 0.55 && $input <= $vdd - 0.3} {
         lappend shifts [expr {$reference - $output}]
     }
 }
-set follower [fit::polynomial $span_in $span_out 1.0 3]
-lassign $follower follower_at_1v follower_gain follower_curve follower_cubic
-set follower_residual [fit::residual $follower 1.0 $span_in $span_out]
+set follower [fit::follower $follower_in $follower_out 1.0 $span_low 16.0]
+lassign $follower follower_at_1v follower_gain follower_curve follower_cubic follower_knee_v follower_knee_width \
+    follower_knee_gain follower_knee_curve
+set follower_residual [fit::follower_residual $follower 1.0 $follower_in $follower_out $span_low $vdd]
+set follower_knee_residual [fit::follower_residual $follower 1.0 $follower_in $follower_out 0.0 $span_low]
 set replica_shift [expr {[::tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
 
 set names {}
@@ -229,22 +232,25 @@ foreach name $names {
 }
 lassign [fit::clamp $clamp_currents $clamp_levels $thermal_v] clamp_ground_a clamp_n
 
-# Hold leakage at DC over the held span
+# Hold leakage at DC over every level that the hold can take
 # The hold is forced by a source with every control static: sample and hold reset off, and the
-# photodiode in reset as it is for most of a hold.
-set leak_step [expr {($vdd - $span_low) / 20.0}]
+# photodiode in reset as it is for most of a hold. Below about 0.3 V the leakage reverses and
+# charges the hold, growing steeply towards ground.
+set leak_low 0.05
+set leak_step [expr {($vdd - $leak_low) / 70.0}]
 set body "ipd pd vss 0\nvrst_pd_b rst_pd_b_drive 0 0\nvrst_hold rst_hold_drive 0 0\nvsample sample_drive 0 0\n"
 append body "vforce hold vss 1\n.option reltol=1e-5\n.control\n"
-append body [format "dc vforce %.6f %.6f %.6f\n" $span_low [expr {$vdd + $leak_step / 2.0}] $leak_step]
+append body [format "dc vforce %.9g %.9g %.9g\n" $leak_low [expr {$vdd + $leak_step / 2.0}] $leak_step]
 append body "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir leakage.txt] i(vforce)\n.endc"
 simulate leakage channel.spice $body
 set leakage [measure::table [file join $dir leakage.txt]]
 set leak_levels [measure::column $leakage v-sweep]
-if {[llength $leak_levels] < 20 || abs([lindex $leak_levels end] - $vdd) > 1e-6} {
-    error "the leakage sweep stopped at [lindex $leak_levels end] V after [llength $leak_levels] points"
+if {[llength $leak_levels] < 70 || abs([lindex $leak_levels 0] - $leak_low) > 1e-6
+        || abs([lindex $leak_levels end] - $vdd) > 1e-6} {
+    error "the leakage sweep ran from [lindex $leak_levels 0] to [lindex $leak_levels end] V in [llength $leak_levels] points"
 }
-lassign [fit::hold_leakage $leak_levels [measure::column $leakage i(vforce)] 1.0] hold_leak hold_leak_slope \
-    hold_leak_residual
+lassign [fit::hold_leakage_law $leak_levels [measure::column $leakage i(vforce)] 1.0 $span_low] hold_leak \
+    hold_leak_slope hold_reverse hold_reverse_fold hold_leak_residual hold_reverse_residual
 
 # Charge steps, pedestal and leakage
 # Five frames of 3 ms: dark, lit to about 0.6 V and then dark for its last 0.8 ms, lit to about
@@ -351,11 +357,12 @@ puts "# pedestal, level:mV [lmap x $closes y $pedestals {format {%.3f:%.3f} $x [
 
 # Comparison frames
 # Thirteen levels across the span at 2.5 ms, alternating ends, then two levels and a saturated
-# frame at 6.25 ms. Then three frames of the datasheet's 50 ms period at the bottom, middle and top
-# of the span, each holding until the next frame's hold reset while that frame integrates, and a
-# last frame that ends the third hold. The held value is compared 0.3 ms after each sample opens and
-# at the end of each whole hold. The output is compared once the follower has slewed, 1 ms after
-# each sample inside the span, and along each whole hold.
+# frame at 6.25 ms. Then four frames of the datasheet's 50 ms period, at the bottom, middle and top
+# of the span and saturated by 6 nA, each holding until the next frame's hold reset while that frame
+# integrates, and a last frame that ends the fourth hold. The saturated hold starts below the span,
+# where the leakage charges it and the follower's sink has left saturation. The held value is
+# compared 0.3 ms after each sample opens and at the end of each whole hold. The output is compared
+# once the follower has slewed, 1 ms after each sample inside the span, and along each whole hold.
 set compare_gap 0.33e-3
 set compared_after 0.3e-3
 set settled_after 1e-3
@@ -375,13 +382,14 @@ lappend frames [list 4e-9 6.25e-3 $compare_gap]
 lappend in_span 0
 set whole_gap [expr {$frame_period - $whole_integration - 2 * $tick}]
 set whole_frames {}
-foreach level {0.40 0.95 1.50 1.20} gap [list $whole_gap $whole_gap $whole_gap $settled_after] {
-    if {$gap == $whole_gap} {
-        lappend whole_frames [llength $frames]
-    }
-    lappend frames [list [expr {$nominal_c * ($vdd - $level) / $whole_integration}] $whole_integration $gap]
-    lappend in_span 1
+set whole_currents [lmap level {0.40 0.95 1.50} {expr {$nominal_c * ($vdd - $level) / $whole_integration}}]
+foreach current [list {*}$whole_currents 6e-9] {
+    lappend whole_frames [llength $frames]
+    lappend frames [list $current $whole_integration $whole_gap]
+    lappend in_span [expr {$current < 5e-9}]
 }
+lappend frames [list [expr {$nominal_c * ($vdd - 1.20) / $whole_integration}] $whole_integration $settled_after]
+lappend in_span 1
 set events [frame_events $frames]
 
 set probes {}
@@ -426,8 +434,10 @@ set handle [open [file join $dir model_params.svh] w]
 foreach {name value} [list TEMP_C $temp C_PD $c_pd C_PD_SLOPE $c_pd_slope PD_RESET_V $pd_reset_v PD_LEAK_A $pd_leak \
         PD_LEAK_SLOPE $pd_leak_slope CLAMP_GROUND_A $clamp_ground_a CLAMP_N $clamp_n C_HOLD $c_hold HOLD_RESET_V $hold_reset_v \
         PEDESTAL_V $pedestal_v PEDESTAL_SLOPE $pedestal_slope PEDESTAL_CURVE $pedestal_curve HOLD_LEAK_A $hold_leak HOLD_LEAK_SLOPE $hold_leak_slope \
+        HOLD_REVERSE_A $hold_reverse HOLD_REVERSE_FOLD_V $hold_reverse_fold \
         FOLLOWER_AT_1V $follower_at_1v FOLLOWER_GAIN $follower_gain FOLLOWER_CURVE $follower_curve \
-        FOLLOWER_CUBIC $follower_cubic REPLICA_SHIFT_V $replica_shift] {
+        FOLLOWER_CUBIC $follower_cubic FOLLOWER_KNEE_V $follower_knee_v FOLLOWER_KNEE_WIDTH $follower_knee_width \
+        FOLLOWER_KNEE_GAIN $follower_knee_gain FOLLOWER_KNEE_CURVE $follower_knee_curve REPLICA_SHIFT_V $replica_shift] {
     puts $handle [format "localparam real %s = %.12g;" $name $value]
 }
 close $handle
@@ -487,6 +497,19 @@ lassign [fit::largest_difference $model_kept $transistor_kept] hold_error worst_
 lassign [fit::largest_difference $model_out $transistor_out] output_error worst_output
 lassign [fit::largest_difference $model_pd $transistor_pd] pd_error
 
+# the saturated whole hold on its own
+set saturated [lindex $whole_frames end]
+set saturated_out {}
+foreach frame $out_frames model_value $model_out transistor_value $transistor_out {
+    if {$frame == $saturated} {
+        lappend saturated_out [list $model_value $transistor_value]
+    }
+}
+lassign [fit::largest_difference [list [dict get $model kept_$saturated]] [list [dict get $transistors kept_$saturated]]] \
+    saturated_hold_error
+lassign [fit::largest_difference [lmap pair $saturated_out {lindex $pair 0}] [lmap pair $saturated_out {lindex $pair 1}]] \
+    saturated_output_error
+
 # figures
 measure::report error_mv [expr {max($sample_error, $hold_error) * 1e3}]
 measure::report error_sample_mv [expr {$sample_error * 1e3}]
@@ -496,6 +519,8 @@ measure::report worst_hold_frame [lindex $whole_frames $worst_hold]
 measure::report output_error_mv [expr {$output_error * 1e3}]
 measure::report worst_output_frame [lindex $out_frames $worst_output]
 measure::report pd_error_mv [expr {$pd_error * 1e3}]
+measure::report saturated_hold_error_mv [expr {$saturated_hold_error * 1e3}]
+measure::report saturated_output_error_mv [expr {$saturated_output_error * 1e3}]
 measure::report gain [expr {$c_pd / ($c_pd + $c_hold)}]
 measure::report hold_reset_drop_mv [expr {($vdd - $hold_reset_v) * 1e3}]
 measure::report pedestal_mv [expr {$pedestal_v * 1e3}]
@@ -509,6 +534,11 @@ measure::report pd_leak_slope_pa [expr {$pd_leak_slope * 1e12}]
 measure::report hold_leak_pa [expr {$hold_leak * 1e12}]
 measure::report hold_leak_slope_pa [expr {$hold_leak_slope * 1e12}]
 measure::report hold_leak_residual_fa [expr {$hold_leak_residual * 1e15}]
+measure::report hold_reverse_pa [expr {$hold_reverse * 1e12}]
+measure::report hold_reverse_fold_mv [expr {$hold_reverse_fold * 1e3}]
+measure::report hold_reverse_residual_pct [expr {$hold_reverse_residual * 1e2}]
 measure::report clamp_n $clamp_n
 measure::report follower_gain $follower_gain
 measure::report follower_residual_mv [expr {$follower_residual * 1e3}]
+measure::report follower_knee_mv [expr {$follower_knee_v * 1e3}]
+measure::report follower_knee_residual_mv [expr {$follower_knee_residual * 1e3}]
