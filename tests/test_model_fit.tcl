@@ -148,6 +148,11 @@ check follower_value_knee [near [fit::follower_value $truth 1.0 0.1] \
     [expr {0.65 - 0.84 * 0.9 + 0.0035 * 0.81 + 0.0104 * 0.729 + [fit::knee_depth 0.1 0.33 0.042] * (0.52 + 0.21 * [fit::knee_depth 0.1 0.33 0.042])}] 1e-12]
 set cubic_only [fit::follower_residual {0.65 0.84 0.0035 -0.0104 0.33 0.042 0.0 0.0} 1.0 $inputs $outputs 0.0 0.3]
 check follower_knee_counts [expr {$cubic_only > 0.05}] $cubic_only
+# a ripple below the span that the law cannot follow: the span's weight keeps it out of the span
+set rippled [lmap input $inputs output $outputs {expr {$input < 0.55 ? $output + 2e-3 * sin(40.0 * $input) : $output}}]
+set heavy [fit::follower_residual [fit::follower $inputs $rippled 1.0 0.55 1e4] 1.0 $inputs $rippled 0.55 1.9]
+set even [fit::follower_residual [fit::follower $inputs $rippled 1.0 0.55 1.0] 1.0 $inputs $rippled 0.55 1.9]
+check follower_span_weight [expr {$heavy < $even / 3.0}] "$heavy $even"
 check follower_lengths [fails {fit::follower $inputs [lrange $outputs 1 end] 1.0 0.55 16.0}]
 check follower_no_knee_points [fails {fit::follower [lrange $inputs 55 end] [lrange $outputs 55 end] 1.0 0.55 16.0}]
 check follower_garbled [fails {fit::follower [lreplace $inputs 10 10 zero] $outputs 1.0 0.55 16.0}]
