@@ -185,8 +185,9 @@ module channel #(
     endfunction
 
     // Hold droop on its leakage taken as a line about the level it started from, the same
-    // relaxation as the photodiode's ramp. That is exact on the span's line, and below the span
-    // the refresh restarts it often enough to follow the charging current's curve.
+    // relaxation as the photodiode's ramp. That is exact in the span. Below it the charging
+    // current curves, so each refresh restarts the droop: at the default 50 us, a ten times finer
+    // refresh moves the end of a saturated whole hold by nanovolts.
     function automatic real droop();
         real elapsed;
         real rate;
