@@ -3,6 +3,10 @@
 .include spice/array.spice
 .include benches/fixture.spice
 
+* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold by about 1.4
+* per second of its own voltage, far more than its devices leak, and the held values would show it.
+.option gmin=1e-15
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -39,10 +43,31 @@ rref_half vref_half_source vref_half 10k
 vlight light 0 pwl(0 {light_first} {start - 10*tick} {light_first} {start - 10*tick + 1u} {light_frame})
 xscene pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 light vss scene
 
-xarray pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
-+ sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
-+ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vdd vss array
+* Array
+* Channel 0's blocks stand here at the top level, each on a supply of its own through a 0 V
+* source, so that their currents are read at their ports. Device probes would not survive the
+* drawn blocks' extraction, which is flat and renumbered. The rest of the array is the one that
+* every other bench holds, with the bias and the reference on supply pins of their own.
+vprobe_pd_reset vdd vdd_pd_reset 0
+vprobe_core vdd vdd_core 0
+vprobe_hold_reset vdd vdd_hold_reset 0
+vprobe_follower vdd vdd_follower 0
+vprobe_comparator vdd vdd_comparator 0
+vprobe_bias vdd vdd_bias 0
+vprobe_reference vdd vdd_reference 0
+
+xpd_reset pd0 rst_pd_b vdd_pd_reset pd_reset
+xcore pd0 hold0 sample vdd_core vss sample_core
+xhold_reset hold0 vdd_hold_reset rst_hold vdd_hold_reset vss boot_switch
+xfollower hold0 out0 vbn vdd_follower vss sf_buffer
+xcomparator vcmp out0 sat0 cmp_en vbn vbp vcn vcp vdd_comparator vss comparator
+xwiring0 pd0 out0 vcmp vbn vbp vcn vcp vss channel_wiring
+
+xrest pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
++ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vcmp vbn vbp vcn vcp
++ vdd vdd_bias vdd_reference vss array_rest
 
 * Stimulator inputs
 xload out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd vss
@@ -93,18 +118,9 @@ xdrive_ref_sel ref_sel_in vss vss vdd vdd ref_sel sky130_fd_sc_hd__buf_2
 xdrive_cmp_en cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 .control
-* channel 0 sinks, the follower's and the comparator's five, which carry all its supply current,
-* and the reference buffer's two replica sinks
-save i(vsupply) vdd
-save @m.xarray.xchannel0.xfollower.xsink.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xchannel0.xcomparator.xen_n.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xreference.xsink_1.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xreference.xsink_2.msky130_fd_pr__nfet_01v8[id]
-save xarray.xchannel0.hold xarray.xchannel6.hold xarray.xchannel13.hold
+save i(vsupply) vdd hold0 xrest.xchannel6.hold xrest.xchannel13.hold
+save i(vprobe_pd_reset) i(vprobe_core) i(vprobe_hold_reset) i(vprobe_follower)
++ i(vprobe_comparator) i(vprobe_bias) i(vprobe_reference)
 let stop_time = finish + 1m
 tran 10u $&stop_time 0 50u
 
@@ -115,26 +131,16 @@ let channel_uw = array_uw / 16
 echo "array_uw = $&array_uw"
 echo "channel_uw = $&channel_uw"
 
-meas tran follower_current avg @m.xarray.xchannel0.xfollower.xsink.msky130_fd_pr__nfet_01v8[id] from=$&start to=$&finish
-let comparator_sinks = @m.xarray.xchannel0.xcomparator.xsink_left.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xarray.xchannel0.xcomparator.xsink_right.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xarray.xchannel0.xcomparator.xcs_sink.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xarray.xchannel0.xcomparator.xinv_n.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xarray.xchannel0.xcomparator.xen_n.msky130_fd_pr__nfet_01v8[id]
-meas tran comparator_current avg comparator_sinks from=$&start to=$&finish
-let reference_sinks = @m.xarray.xreference.xsink_1.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xarray.xreference.xsink_2.msky130_fd_pr__nfet_01v8[id]
-meas tran reference_current avg reference_sinks from=$&start to=$&finish
-let follower_ua = 1e6 * follower_current
-let comparator_ua = 1e6 * comparator_current
-let reference_ua = 1e6 * reference_current
-echo "follower_ua = $&follower_ua"
-echo "comparator_ua = $&comparator_ua"
-echo "reference_ua = $&reference_ua"
+* channel 0's blocks, the bias and the reference, each block's supply current
+foreach block pd_reset core hold_reset follower comparator bias reference
+  meas tran {$block}_current avg i(vprobe_{$block}) from=$&start to=$&finish
+  let value = 1e6 * {$block}_current
+  echo "{$block}_ua = $&value"
+end
 
 * held values of the brightest and the dimmest channel as the measured frame starts
-meas tran hold_bright_v find v(xarray.xchannel6.hold) at=$&start
-meas tran hold_dim_v find v(xarray.xchannel13.hold) at=$&start
+meas tran hold_bright_v find v(xrest.xchannel6.hold) at=$&start
+meas tran hold_dim_v find v(xrest.xchannel13.hold) at=$&start
 rusage all
 .endc
 .end

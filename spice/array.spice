@@ -4,12 +4,27 @@
 + sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
 + rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vdd vss
 
+xchannel0 pd0 out0 sat0 rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss channel
+xrest pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
++ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vcmp vbn vbp vcn vcp vdd vdd vdd vss array_rest
+.ends
+
+* The array less channel 0
+* The power bench places channel 0's blocks itself and feeds the bias and the reference through
+* supply pins of their own, which the array ties to vdd.
+.subckt array_rest pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11 sat12 sat13 sat14 sat15
++ rst_pd_b rst_hold sample ref_sel cmp_en vref vref_half vcmp vbn vbp vcn vcp
++ vdd vdd_bias vdd_reference vss
+
 * shared bias and comparator reference
-xbias vbn vbp vcn vcp vdd vss bias_gen
-xreference vref vref_half ref_sel cmp_en vcmp vbn vdd vss ref_buffer
+xbias vbn vbp vcn vcp vdd_bias vss bias_gen
+xreference vref vref_half ref_sel cmp_en vcmp vbn vdd_reference vss ref_buffer
 
 * channels
-xchannel0 pd0 out0 sat0 rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss channel
 xchannel1 pd1 out1 sat1 rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss channel
 xchannel2 pd2 out2 sat2 rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss channel
 xchannel3 pd3 out3 sat3 rst_pd_b rst_hold sample cmp_en vcmp vbn vbp vcn vcp vdd vss channel
