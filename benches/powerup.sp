@@ -3,6 +3,10 @@
 .include spice/array.spice
 .include benches/fixture.spice
 
+* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold by about 1.4
+* per second of its own voltage, far more than its devices leak, and the held values would show it.
+.option gmin=1e-15
+
 * Supply and thresholds ramp from 0 in 100 us
 * The thresholds reach the array through the same 10 kohm source resistance as in the system decks.
 vsupply vdd 0 pwl(0 0 100u {vdd})
@@ -44,10 +48,12 @@ vwindow window_open 0 {max(release, 100u) + 100u}
 
 .control
 save vdd rst_n sample vref_half window_open
-+ xarray.xchannel0.hold xarray.xchannel1.hold xarray.xchannel2.hold xarray.xchannel3.hold
-+ xarray.xchannel4.hold xarray.xchannel5.hold xarray.xchannel6.hold xarray.xchannel7.hold
-+ xarray.xchannel8.hold xarray.xchannel9.hold xarray.xchannel10.hold xarray.xchannel11.hold
-+ xarray.xchannel12.hold xarray.xchannel13.hold xarray.xchannel14.hold xarray.xchannel15.hold
++ xarray.xchannel0.hold xarray.xrest.xchannel1.hold xarray.xrest.xchannel2.hold
++ xarray.xrest.xchannel3.hold xarray.xrest.xchannel4.hold xarray.xrest.xchannel5.hold
++ xarray.xrest.xchannel6.hold xarray.xrest.xchannel7.hold xarray.xrest.xchannel8.hold
++ xarray.xrest.xchannel9.hold xarray.xrest.xchannel10.hold xarray.xrest.xchannel11.hold
++ xarray.xrest.xchannel12.hold xarray.xrest.xchannel13.hold xarray.xrest.xchannel14.hold
++ xarray.xrest.xchannel15.hold
 * The first sample comes 10.08 ms after the release.
 tran 9u 10.3m 0 9u
 
@@ -60,7 +66,12 @@ echo "sample_ms = $&sample_ms"
 let lowest = 10
 let lowest_channel = -1
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran low_$channel min v(xarray.xchannel{$channel}.hold) from=$&window_start to=$&sample_at
+  * channel 0 stands in the array itself, the others in xrest
+  set hold = xarray.xrest.xchannel{$channel}.hold
+  if $channel = 0
+    set hold = xarray.xchannel0.hold
+  end
+  meas tran low_$channel min v($hold) from=$&window_start to=$&sample_at
   if low_$channel lt lowest
     let lowest = low_$channel
     let lowest_channel = $channel

@@ -3,6 +3,10 @@
 .include spice/array.spice
 .include benches/fixture.spice
 
+* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold by about 1.4
+* per second of its own voltage, far more than its devices leak, and the held values would show it.
+.option gmin=1e-15
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -44,10 +48,12 @@ vlp lp vss {vdd}
 
 .control
 save vref vref_half code3 code2 code1 code0
-+ xarray.xchannel0.hold xarray.xchannel1.hold xarray.xchannel2.hold xarray.xchannel3.hold
-+ xarray.xchannel4.hold xarray.xchannel5.hold xarray.xchannel6.hold xarray.xchannel7.hold
-+ xarray.xchannel8.hold xarray.xchannel9.hold xarray.xchannel10.hold xarray.xchannel11.hold
-+ xarray.xchannel12.hold xarray.xchannel13.hold xarray.xchannel14.hold xarray.xchannel15.hold
++ xarray.xchannel0.hold xarray.xrest.xchannel1.hold xarray.xrest.xchannel2.hold
++ xarray.xrest.xchannel3.hold xarray.xrest.xchannel4.hold xarray.xrest.xchannel5.hold
++ xarray.xrest.xchannel6.hold xarray.xrest.xchannel7.hold xarray.xrest.xchannel8.hold
++ xarray.xrest.xchannel9.hold xarray.xrest.xchannel10.hold xarray.xrest.xchannel11.hold
++ xarray.xrest.xchannel12.hold xarray.xrest.xchannel13.hold xarray.xrest.xchannel14.hold
++ xarray.xrest.xchannel15.hold
 tran 9u 82.3m 0 9u
 set run_plot = $curplot
 
@@ -55,8 +61,13 @@ set run_plot = $curplot
 let vheld = vector(16)
 let vheld_dim = vector(16)
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran bright_$channel find v(xarray.xchannel{$channel}.hold) at=67.5m
-  meas tran dim_$channel find v(xarray.xchannel{$channel}.hold) at=82.3m
+  * channel 0 stands in the array itself, the others in xrest
+  set hold = xarray.xrest.xchannel{$channel}.hold
+  if $channel = 0
+    set hold = xarray.xchannel0.hold
+  end
+  meas tran bright_$channel find v($hold) at=67.5m
+  meas tran dim_$channel find v($hold) at=82.3m
   let vheld[$channel] = bright_$channel
   let vheld_dim[$channel] = dim_$channel
   let held_now = bright_$channel

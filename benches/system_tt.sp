@@ -3,6 +3,10 @@
 .include spice/array.spice
 .include benches/fixture.spice
 
+* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold by about 1.4
+* per second of its own voltage, far more than its devices leak, and the held values would show it.
+.option gmin=1e-15
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -45,10 +49,12 @@ vlp lp vss 0
 
 .control
 save vref vref_half code3 code2 code1 code0
-+ xarray.xchannel0.hold xarray.xchannel1.hold xarray.xchannel2.hold xarray.xchannel3.hold
-+ xarray.xchannel4.hold xarray.xchannel5.hold xarray.xchannel6.hold xarray.xchannel7.hold
-+ xarray.xchannel8.hold xarray.xchannel9.hold xarray.xchannel10.hold xarray.xchannel11.hold
-+ xarray.xchannel12.hold xarray.xchannel13.hold xarray.xchannel14.hold xarray.xchannel15.hold
++ xarray.xchannel0.hold xarray.xrest.xchannel1.hold xarray.xrest.xchannel2.hold
++ xarray.xrest.xchannel3.hold xarray.xrest.xchannel4.hold xarray.xrest.xchannel5.hold
++ xarray.xrest.xchannel6.hold xarray.xrest.xchannel7.hold xarray.xrest.xchannel8.hold
++ xarray.xrest.xchannel9.hold xarray.xrest.xchannel10.hold xarray.xrest.xchannel11.hold
++ xarray.xrest.xchannel12.hold xarray.xrest.xchannel13.hold xarray.xrest.xchannel14.hold
++ xarray.xrest.xchannel15.hold
 * Frame 11 ends at 80.52 ms, and its held values stand until the next integration ends.
 tran 9u 81m 0 9u
 set run_plot = $curplot
@@ -56,7 +62,12 @@ set run_plot = $curplot
 * Held values at the end
 let vheld = vector(16)
 foreach channel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran held_$channel find v(xarray.xchannel{$channel}.hold) at=81m
+  * channel 0 stands in the array itself, the others in xrest
+  set hold = xarray.xrest.xchannel{$channel}.hold
+  if $channel = 0
+    set hold = xarray.xchannel0.hold
+  end
+  meas tran held_$channel find v($hold) at=81m
   let vheld[$channel] = held_$channel
   let held_now = held_$channel
   echo "held channel $channel = $&held_now V"
@@ -77,7 +88,7 @@ rusage all
 * brightest channel (6) over the whole run, for the datasheet
 set wr_singlescale
 set wr_vecnames
-let brightest = v(xarray.xchannel6.hold)
+let brightest = v(xarray.xrest.xchannel6.hold)
 wrdata system_tt_hold.txt brightest
 
 setplot new
