@@ -3,8 +3,8 @@
 .include spice/array.spice
 .include benches/fixture.spice
 
-* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold by about 1.4
-* per second of its own voltage, far more than its devices leak, and the held values would show it.
+* gmin at 1e-15 S. The default 1e-12 S across every junction drains a floating hold at about 1.4
+* times its own voltage a second (2.4 mV/ms at 1.7 V), far more than its devices leak.
 .option gmin=1e-15
 
 vsupply vdd 0 {vdd}
