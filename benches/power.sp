@@ -58,7 +58,7 @@ vprobe_reference vdd vdd_reference 0
 
 xpd_reset pd0 rst_pd_b vdd_pd_reset pd_reset
 xcore pd0 hold0 sample vdd_core vss sample_core
-xhold_reset hold0 vdd_hold_reset rst_hold vdd_hold_reset vss boot_switch
+xhold_reset hold0 rst_hold vdd_hold_reset vss hold_reset
 xfollower hold0 out0 vbn vdd_follower vss sf_buffer
 xcomparator vcmp out0 sat0 cmp_en vbn vbp vcn vcp vdd_comparator vss comparator
 xwiring0 pd0 out0 vcmp vbn vbp vcn vcp vss channel_wiring
