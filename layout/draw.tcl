@@ -108,3 +108,11 @@ proc pin {name layer x y use} {
     port use $use
     port class bidirectional
 }
+
+# GDS and the LEF view, with every shape but the pins hidden under obstructions
+proc write_views {cell} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    lef write build/layout/$cell.lef -hide
+}

@@ -128,8 +128,5 @@ probe gate metal2 19.3 2.3
 probe top metal2 19.3 10.3
 
 
-select top cell
-file mkdir build/layout
-gds write build/layout/hold_reset.gds
-lef write build/layout/hold_reset.lef -hide
+write_views hold_reset
 quit -noprompt

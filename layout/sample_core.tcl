@@ -198,8 +198,5 @@ probe xswitch_select_mid metal2 8.5 4.4
 probe xswitch_middle metal2 28.3 4.4
 
 
-select top cell
-file mkdir build/layout
-gds write build/layout/sample_core.gds
-lef write build/layout/sample_core.lef -hide
+write_views sample_core
 quit -noprompt
