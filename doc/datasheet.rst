@@ -620,17 +620,21 @@ of sixteen channels runs in Icarus in seconds. Its equations are those of the ci
 photodiode loses charge from its reset level to the photocurrent and to a leakage linear in the
 level, on a capacitance C_PD + C_PD_SLOPE (v - 1 V), and stops at the junction's clamp -n Vt ln(I /
 I0). The sample shares the photodiode's charge with the hold and leaves a pedestal quadratic in the
-photodiode level, and the hold then leaks along a line in its level. The followers are cubic about 1
-V, fitted over the held span, and OFFSET_V gives each channel's decision-path offset, so mismatched
-dies can be run.
+photodiode level. The hold then leaks along a line in its level, less a charging current
+HOLD_REVERSE_A exp(-v / HOLD_REVERSE_FOLD_V) that takes over below about 0.3 V, so a saturated hold
+rises slowly towards the dark level as it does on the transistors. The followers are cubic about
+1 V, with a smoothed knee term below FOLLOWER_KNEE_V, where the follower's sink leaves saturation
+and the output falls more slowly. OFFSET_V gives each channel's decision-path offset, so
+mismatched dies can be run.
 
-The model bench fits every parameter at each corner from block runs (DC sweeps of the followers and
-the clamp, DC points of the hold's leakage from 0.55 V to the supply with the hold forced, and five
-3 ms frames with charge steps on both nodes). It then compares the model with the transistors over
-sixteen other frames, thirteen levels at 2.5 ms, two at 6.25 ms and one saturated frame, just after
-each sample, and over three whole 50 ms holds at the bottom, middle and top of the span at their
-ends. The output v_out is compared with the transistors' out wherever the follower has settled.
-The fitted values of the CI run are:
+The model bench fits every parameter at each corner from block runs (DC sweeps of the followers
+from 0 V and of the clamp, DC points of the hold's leakage from 0.05 V to the supply with the hold
+forced, and five 3 ms frames with charge steps on both nodes). It then compares the model with the
+transistors over sixteen other frames, thirteen levels at 2.5 ms, two at 6.25 ms and one saturated
+frame, just after each sample. It also compares four whole 50 ms holds at their ends, three at the
+bottom, middle and top of the span and one saturated at 6 nA, which starts below the span. The
+output v_out is compared with the transistors' out wherever the follower has settled and along
+each whole hold. The fitted values of the CI run are:
 
 .. list-table::
    :header-rows: 1
@@ -734,15 +738,78 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
 Layout
 ------
 
-The sample core is drawn in Magic and signed off from its extracted layout. It covers 2495 um2
-(73.23 by 33.8 um), matches its schematic with 29 devices and 5 ports, and adds 269 fF of
-extracted wiring. A vss sheet of met5 covers the hold array, and a met5 cover on the boost
-capacitor's bottom plate covers the boost array, so no line routed above the core can couple into
-the held value or be kicked by the boosted net. The core's LEF view (``make layout`` writes
-build/layout/sample_core.lef) has the five ports as pins and the rest of the cell, met5 included,
-as obstruction. The pins pd, hold, sample and vdd lie inside the obstruction, so the channel's
-floorplan must bring them out to the cell's edge.
+Two blocks are drawn in Magic from the kit's device generators and signed off from their
+extracted layouts, the sample core and the hold reset. Each has a LEF view (``make layout`` writes
+both under build/layout/) in which every port is a pin on a stub that reaches the cell's edge and
+the rest of the cell, met5 included, is obstruction. Pin positions below are measured from the
+cell's lower left corner.
+
+The sample core covers 2495 um2 (73.23 by 33.8 um), matches its schematic with 29 devices and 5
+ports, and adds 269 fF of extracted wiring. A vss sheet of met5 covers the hold array, and a met5
+cover on the boost capacitor's bottom plate covers the boost array, so no line routed above the
+core can couple into the held value or be kicked by the boosted net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - pd
+     - met2
+     - bottom
+     - x 27.15 to 27.45
+   * - hold
+     - met4
+     - bottom
+     - x 35.6 to 36.1
+   * - sample
+     - met2
+     - left
+     - y 6.45 to 6.75
+   * - vdd
+     - met2
+     - left
+     - y 13.05 to 13.35
+   * - vss
+     - met3
+     - bottom
+     - x 34.45 to 54.46
 
 .. figure:: sample_core_layout.png
 
    The drawn sample core (``make layout-png``).
+
+The hold reset covers 599 um2 (27.9 by 21.3 um) and adds 44 fF of extracted wiring. Its three
+capacitors sit above a substrate ring around the transistors, and hold leaves the cell at the
+lower right, away from the gate, the boost capacitor and its bottom plate. The extracted cell
+couples 43 aF from its gate and 6 aF from its top plate into hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - hold
+     - met2
+     - right
+     - y 0.95 to 1.25
+   * - rst_hold
+     - met2
+     - left
+     - y 5.25 to 5.55
+   * - vdd
+     - met2
+     - left
+     - y 12.55 to 12.85
+   * - vss
+     - met2
+     - bottom
+     - x 2.55 to 4.65
+
+.. figure:: hold_reset_layout.png
+
+   The drawn hold reset (``make layout-png``).

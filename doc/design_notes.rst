@@ -683,3 +683,89 @@ System bench in low-power mode
    positions within 0.001 of the run on 2761d01. The comparators wake 100 ticks before each
    sample after an idle of about 1.25 ms at code 1, a shorter idle than on the chip, which the
    wake-up bench covers with a whole 47.6 ms idle.
+
+Hold reset cell, the model below the span and the port-read power
+-----------------------------------------------------------------
+
+The hold reset is now a cell of its own (spice/hold_reset.spice, drawn by layout/hold_reset.tcl
+in 599 um2). One minimum g5v0d10v5 NMOS runs from vdd to hold, and a 6 um MIM boosts its gate to
+about 1.8 times the supply. An inverter drives the capacitor's bottom plate between the rails, and
+``pull``, the NOR of rst_hold and the bottom plate, drives both the gate pull-down and the
+top-plate switch. Off, the switch sits at Vgs = -hold, below -0.6 V over the held span. The
+entries above on the hold reset's ``xinput`` and its bottom plate describe the earlier cell, a
+second ``boot_switch``. The figures below come from single-bench runs with ``signoff sim``
+unless a run is named.
+
+Gate and bottom plate below vss in the plain cell
+   In the first form one inverter gated both the top-plate switch and the pull-down, and a second
+   drove the bottom plate. At turn-on at tt the gate went to -0.27 V and the bottom plate to
+   -0.22 V, because the pull-down let go and the top-plate switch opened on the same 0.1 ns edge
+   while the bottom-plate driver was between states. Cross-coupled NORs for non-overlapping
+   phases then left ``pull`` floating at turn-off, and it went to -0.44 V.
+
+Control edges kicked the capacitor pair
+   With ``pull`` as the NOR of rst_hold and the bottom plate every node was driven, but the bottom
+   plate still reached -0.25 V at turn-on and ``pull`` -0.37 V at turn-off. The capacitor pair has
+   only a few fF to ground, so the 0.1 ns edges of the standard-cell buffer kicked it through the
+   devices' overlap. A narrower bottom-plate driver made it worse (-0.31 V), and a long first
+   inverter let the rst_hold edge kick ``onb`` itself to -0.72 V. About 20 fF of MIM on ``onb`` and
+   on ``pull`` slows their edges to about 1 ns. The lowest n-type node is then -0.05 V at tt on
+   the schematic and -0.09 to -0.11 V on the extraction (``switch_vgs``).
+
+Injected charge from the drawn cell (R29 again)
+   On the extraction the lowest node dips to -109 mV for 1.9 ns at ss_cold, -93 mV for 1.2 ns at
+   tt and -89 mV for 0.7 ns at ff_hot, each at turn-on on the bottom plate or the gate, which
+   carry one minimum drain each (0.1218 um2, 1.42 um). With the kit's junction law that is 7e-11,
+   1.3e-9 and 1.3e-7 fC a turn-on, against the 0.125 fC bound, so the cell needs no deep n-well
+   and hold_reset_wells has left signoff/pending.
+
+Leakage at the sf crossing
+   The new cell leaks about 0.02 pA from hold at 70 C, mostly through the switch's source
+   junction. The hold_reset_leakage bench reads 0.41 to 0.52 mV over 50 ms at the three corners
+   on the extraction, and 0.46 mV at sf and fs with 1.62 and 1.98 V on the schematic (one run of
+   a configuration written for it and not kept). A single run of the whole-frame hold at sf,
+   1.62 V, 70 C fell from 18.53 mV to 1.21 mV on the extracted cell.
+
+Planted fault that gave no value
+   The first layout slip took the precharge device's gate to the vdd track. Its top plate then
+   floated at DC, the model bench's leakage sweep at ss_cold gave currents of up to 1 uA at some
+   points, the leakage fit stopped, and the bench gave no figure there (``signoff run --only
+   faults`` on 5fa33e2). The slip now takes the precharge gate to the tap ring. The top plate
+   stays at the supply, the switch is never boosted, and ``model_hold_reset`` reads 643, 667 and
+   595 mV at tt, ss_cold and ff_hot on a patched copy, with a figure at every corner.
+
+The old model missed a saturated whole hold
+   Below about 0.3 V the hold's leakage reverses and grows towards ground with an e-fold of 37 to
+   48 mV. The leakage line fitted from 0.55 V still discharged a saturated hold, and the cubic
+   follower law went negative below the sink's knee. With a whole 50 ms frame at 6 nA added to the
+   comparison, the old model missed by 5.8, 0.9 and 34.5 mV at the hold and 121, 192 and 62 mV at
+   the output at tt, ss_cold and ff_hot. The leakage is now fitted from 0.05 V as a line less a
+   charging current ``HOLD_REVERSE_A`` exp(-v / ``HOLD_REVERSE_FOLD_V``), and the follower as the
+   cubic plus a smoothed knee term, with the span's points weighted 16 times so that the knee
+   costs nothing in the span. The saturated whole hold is then within 0.12 mV at the hold and
+   0.13 mV at the output.
+
+Reversal below the span is not the hold reset's
+   Swapping the second ``boot_switch`` for the new cell changed the charging current below the
+   span by only 3 to 9% (5.0, 0.21 and 154 pA at ground at tt, ss_cold and ff_hot), so nearly
+   all of it comes through the sample core's switch and other devices on hold, not through the
+   hold reset.
+
+Leakage sweep short of the supply
+   The first sweep from 0.05 V stopped about 30 uV short of the supply at ss_cold and ff_hot,
+   because its step was printed with six decimals and the rounding added up over 70 steps. The
+   bench's end-point check caught it, and the step is now printed with nine significant digits.
+
+Channels moved down a level by the power deck's split
+   To read channel 0's blocks at their supply ports, the power deck places them at its top level
+   beside ``array_rest``, a subcircuit of the bias, the reference and channels 1 to 15 that
+   ``array`` also uses. The array is the same circuit, but channels 1 to 15 sit one level lower,
+   at ``xarray.xrest.xchannelN``, so the whole-circuit decks' hold probes had to follow. The
+   comparator's figure is now its supply current, 0.0742 uA with lp high against 0.0753 uA as the
+   sum of its five sinks.
+
+Whole-circuit decks on gmin 1e-15
+   Under the default gmin a floating hold falls by about 2.4 mV/ms at 1.7 V, which is the
+   simulator and not the devices. The system, system_tt, power-up and power decks now run
+   ``gmin=1e-15`` like the hold benches. Each converged, the held values rose by 2 to 5 mV, every
+   code stayed the same, and the iteration counts moved by -7 to +2%.

@@ -292,7 +292,7 @@ R25 to R31 are the faults shown there.
      - unverified injection
      - Estimated below. At ff_hot the charge reaches twice the 0.125 fC bound, so the hold-reset
        cell's bottom-plate devices go into a deep n-well on vdd when the cell is drawn.
-     - this estimate; open in signoff/pending as ``hold_reset_wells`` until the cell is drawn
+     - this estimate, then the drawn cell's own (R45), which closed ``hold_reset_wells``
    * - R30
      - The hold and boost arrays were top metal (m4) with nothing above. A 1.8 V line routed in m5
        over the hold array couples about 10 fF and moves the held value by about 8 mV.
@@ -390,3 +390,105 @@ that cover them are met in the run that the README quotes.
        after the later of the release and the ramp's end, in two cases, release mid-ramp and
        after the ramp.
      - ``powerup_dark`` in both cases at every corner
+
+Review of the landed frame, power-up and core views, and of the plan for the drawn blocks
+-----------------------------------------------------------------------------------------
+
+The landing that judged the held value over the whole frame and from power-up was run again on a
+clean clone, at the crossings and on whole holds that the model bench never compared. R37 to R40
+came out of that. The plan for the drawn hold reset, follower and comparator was then read by one
+fresh reviewer against the specification, the design and the sign-off tool's manual, and R41 to
+R45 are the faults shown. R42 and R43 belong to the follower and the comparator, which are not
+drawn yet, so they stand as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The whole-frame hold at sf, 1.62 V, 70 C read 18.5 mV of its 20 mV, 16.3 mV of it the
+       0.70 pA of ``xinput`` in the hold-reset cell, a ``boot_switch`` with hold on its input at
+       Vgs = 0 for the whole frame.
+     - margin under 10% at a crossing
+     - The hold reset is a cell of its own, one NMOS from vdd to hold at Vgs = -hold, with a
+       0.15 pA budget at 70 C.
+     - ``hold_reset_leakage`` (hold_reset.toml) on the drawn cell; ``frame_hold`` at every
+       corner and at every crossing (doc/crossings.rst)
+   * - R38
+     - The core's LEF pins pd, hold, sample and vdd lay inside its obstruction, where no router
+       or floorplan that trusts the LEF can land.
+     - fails in integration
+     - Every port is a pin on a stub that reaches the cell's edge, in the core and in the hold
+       reset.
+     - the ``lef`` check of core.toml and hold_reset.toml; the pins' positions in the datasheet
+   * - R39
+     - Below about 0.3 V the hold's leakage reverses and charges the hold, while the model's line
+       fitted from 0.55 V still discharged it. After a whole hold the model missed a saturated
+       value by 17.2 mV at ff_hot, and its follower law gave -78 to -174 mV at the output
+       against +18 to +91 mV on the transistors.
+     - model misses its row on a held value that the circuit holds
+     - The leakage is fitted from 0.05 V to the supply with a charging term below the span, and
+       the follower law carries the sink's knee. A saturated whole hold is compared at the hold
+       and at the output.
+     - ``model_agreement`` and ``model_output_agreement`` at every corner
+   * - R40
+     - The whole-circuit decks kept ngspice's default gmin, under which a floating hold falls by
+       about 2.4 mV/ms at 1.7 V.
+     - figures partly of the simulator
+     - Each whole-circuit deck states its gmin and runs 1e-15, on which every one converges.
+     - ``system``, ``system_tt``, ``powerup`` and ``power``
+   * - R41
+     - Every circuit fault of grisel.toml would stop being caught once its block is drawn, since
+       signoff simulates a drawn cell from its extraction and a schematic patch changes nothing
+       simulated.
+     - faults check fails
+     - The follower slip is planted in a replica copy of ``ref_buffer``, which stays a schematic.
+       The hold-reset slip is planted in layout/hold_reset.tcl and rebuilt with ``make layout``.
+     - the faults ``follower_narrow`` (``model_replica_shift``) and ``hold_reset_unboosted``
+       (``model_hold_reset``)
+   * - R42
+     - The offset rows would run on the extracted comparator once it is drawn, while the
+       specification puts the offset row on the schematic.
+     - locked row judged on the wrong netlist
+     - The drawn comparator will hold one instance of a schematic leaf that the offset benches
+       instantiate and that carries no layout key.
+     - planned with the drawn comparator, not built yet
+   * - R43
+     - A follower settling row at 1 ms and a comparator decision at 0.5 ms both pass a channel
+       whose sat settles 1.5 ms after the sample opens, while the first strobe reads sat 0.97 ms
+       after it.
+     - rows that pass a failing channel
+     - ``follower_settle`` at 0.6 ms and ``comparator_decision_time`` at 0.3 ms.
+     - planned with the drawn follower and comparator, not built yet
+   * - R44
+     - The power bench read its block currents through device probes, which vanish from an
+       extracted netlist, so ``channel_power`` and ``lp_channel_power`` would break once the
+       follower or the comparator is drawn.
+     - breaks a locked row
+     - Channel 0's blocks stand at the power deck's top level, each on its own 0 V supply
+       source, beside the rest of the array.
+     - ``channel_power`` and ``lp_channel_power``, which now read no device probe
+   * - R45
+     - A guard ring can't close ``hold_reset_wells``, since it does not change the charge that the
+       junction injects, and no kit model gives a ring's collection.
+     - pending item that can't close honestly
+     - The hold reset's bottom plate is driven between the rails, and the estimate is redone from
+       the drawn cell's extracted dips (below).
+     - the estimate below, from ``switch_vgs`` on the extracted cell
+
+Charge injected by the drawn hold reset (R29 and R45)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new cell's n-type nodes in the substrate are one minimum drain each on the bottom plate, the
+gate and ``onb`` (0.1218 um2, 1.42 um), and two on ``pull`` (0.2436 um2, 2.84 um). The top
+plate's well stays above 1.5 V. On the extraction, in ``switch_vgs``, the lowest of them dips at
+turn-on to -109, -93 and -89 mV at ss_cold, tt and ff_hot, for 1.9, 1.2 and 0.7 ns below -1 mV,
+and at turn-off to -78, -77 and -87 mV. Integrating the same junction law as in R29 over every
+node's simulated dip gives 7e-11, 1.3e-9 and 1.3e-7 fC a turn-on and about as much a turn-off,
+six orders of magnitude below the 0.125 fC bound at ff_hot. The cell therefore needs no deep
+n-well, and ``hold_reset_wells`` has left signoff/pending.
