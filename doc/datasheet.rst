@@ -5,7 +5,7 @@ Grisel is a 16-channel pixel sample-and-hold for a sub-retinal stimulator on SKY
 channel resets its photodiode to the supply, lets it integrate, and shares its charge with a 2 pF
 MIM hold capacitor through a bootstrapped switch. The held value is a linear share of the photodiode
 voltage, with a gain near 0.8 over the 0.35 to 1.55 V span, and it stays within 0.1 mV of a straight
-line at every corner. Over a whole 50 ms frame at 70 C it moves by less than 8 mV. A native source
+line at every corner. Over a whole 50 ms frame at 70 C it moves by less than 1.5 mV. A native source
 follower with a resistor level shift drives each held value to one stimulator input. A comparator on
 every channel tells the controller when the brightest photodiode has left its linear span, and the
 controller steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to bring it
@@ -21,13 +21,14 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on a clean clone of commit b8609ce, read from
+Every figure comes from one run of the project's CI on a clean clone of commit 96af557, read from
 the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
-from. "Extracted core" means that the sample core (the bootstrapped switch with its boost and hold
-capacitors) is simulated from its extracted layout and every other block from its schematic. Note
-that signoff's values file labels these rows schematic, although its run notes list the sample
-core as extracted. The gate-source voltage and the device stress are judged on the switch's
-schematic, where the specification puts them. The model rows compare the real-number model with
+from. "Extracted core and hold reset" means that the two drawn blocks, the sample core (the
+bootstrapped switch with its boost and hold capacitors) and the hold reset, are simulated from
+their extracted layouts and every other block from its schematic. Note that signoff's values file
+labels these rows schematic, although its run notes list both drawn blocks as extracted. The
+gate-source voltage is judged on the sample switch's schematic, where the specification puts it,
+and the device stress on that schematic and on the extracted hold reset. The model rows compare the real-number model with
 those same netlists, and the routed controller's figures come from the stock OpenROAD flow's own
 slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see Droop and gmin
 below).
@@ -44,47 +45,47 @@ below).
      - Netlist
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
-     - 0.0156
-     - 0.0186
-     - 0.0946
-     - extracted core
+     - 0.0183
+     - 0.0194
+     - 0.1037
+     - extracted core and hold reset
    * - Charge-sharing gain of the model, from charge steps
      - 0.762 to 0.828
      - 0.791
      - 0.772
      - 0.809
-     - extracted core
+     - extracted core and hold reset
    * - Droop of the held value over 1 ms at 70 C (mV)
      - at most 20
-     - 0.073
-     - 0.046
-     - 0.150
-     - extracted core
+     - 0.021
+     - 0.021
+     - 0.022
+     - extracted core and hold reset
    * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
      - at most 20
-     - 0.076
-     - 0.047
-     - 0.155
-     - extracted core
+     - 0.024
+     - 0.022
+     - 0.027
+     - extracted core and hold reset
    * - Change of the held value over a whole 50 ms frame at 70 C, next integration saturated (mV)
      - at most 20
-     - 3.797
-     - 2.378
-     - 7.741
-     - extracted core
+     - 1.208
+     - 1.079
+     - 1.360
+     - extracted core and hold reset
    * - Lowest hold from power-up until the first sample, above vref_half, rst_n released at
        50 us and at 150 us of a 100 us supply ramp (mV)
      - at least 0
-     - 436.9, 437.1
-     - 446.0, 446.8
-     - 437.6, 437.7
-     - extracted core
+     - 479.6, 479.6
+     - 479.7, 479.7
+     - 479.6, 479.6
+     - extracted core and hold reset
    * - Hold reset level below the supply (mV)
      - 0 to 10
-     - 3.430
-     - 2.489
-     - 4.359
-     - extracted core
+     - 0.347
+     - 0.267
+     - 0.442
+     - extracted core and hold reset
    * - Sample switch gate-source voltage (V)
      - at most 1.98
      - 1.673
@@ -93,10 +94,10 @@ below).
      - schematic
    * - Worst voltage across a thick-oxide device of either bootstrapped switch (V)
      - at most 5
-     - 3.604
-     - 3.272
-     - 3.879
-     - schematic
+     - 3.424
+     - 3.214
+     - 3.605
+     - schematic switch, extracted hold reset
    * - Comparator offset sigma at vref (mV)
      - at most 5
      - 1.792
@@ -129,17 +130,17 @@ below).
      - schematic
    * - Channel power, with its share of the bias and reference (uW)
      - at most 15
-     - 8.422
+     - 8.424
      - 
      - 
-     - extracted core
+     - extracted core and hold reset
    * - Channel power in low-power mode over a 50 ms frame, with its share of the bias and
        reference (uW)
      - at most 6
-     - 5.235
+     - 5.239
      - 
      - 
-     - extracted core
+     - extracted core and hold reset
    * - Comparator decision after cmp_en rises, 5 mV of overdrive either way at both thresholds
        (ms)
      - at most 1
@@ -167,35 +168,36 @@ below).
      - schematic
    * - Window position of the brightest channel, light step, lp low (``system_tt``)
      - 0 to 1
-     - 0.774
+     - 0.779
      - 
      - 
-     - extracted core
+     - extracted core and hold reset
    * - Window position of the brightest channel from reset, low-power mode (``system``)
      - 0 to 1
-     - 0.594
-     - 0.521
-     - 0.641
-     - extracted core
+     - 0.599
+     - 0.526
+     - 0.646
+     - extracted core and hold reset
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
-     - 0.869
-     - 0.861
-     - 0.873
-     - extracted core
+     - 0.874
+     - 0.867
+     - 0.879
+     - extracted core and hold reset
    * - Real-number model against the transistors, largest held-value difference, after the
        sample and after a whole hold (mV)
      - at most 1
-     - 0.125
-     - 0.205
-     - 0.209
-     - model against extracted core
-   * - Real-number model's output against the transistors' out over the held span (mV)
+     - 0.153
+     - 0.220
+     - 0.202
+     - model against extracted core and hold reset
+   * - Real-number model's output against the transistors' out, settled after each sample and
+       along four whole holds, one of them saturated (mV)
      - at most 1
-     - 0.076
-     - 0.094
-     - 0.165
-     - model against extracted core
+     - 0.063
+     - 0.103
+     - 0.159
+     - model against extracted core and hold reset
    * - Logic bench around sixteen channel models, failed checks
      - 0
      - 0
@@ -238,9 +240,10 @@ Droop and gmin
 
 The droop and frame-hold figures above are simulated with ngspice's gmin at 1e-15 S. Its default
 of 1e-12 S puts about 3 pS across the three junctions on the hold node, which alone droops a 1.6 V
-hold by about 2.4 mV/ms and outweighs the devices' own leakage eight to thirty times at 70 C. The
-table gives the held value's droop per millisecond and over the frame, each with the gmin that it
-was simulated with.
+hold by about 2.4 mV/ms, far more than the devices' own leakage at 70 C. The table gives the held
+value's droop per millisecond and over the frame, each with the gmin and the run that it was
+simulated with. The run at the default gmin had the earlier hold reset, a second bootstrapped
+switch, which leaked more than the present cell.
 
 .. list-table::
    :header-rows: 1
@@ -254,10 +257,10 @@ was simulated with.
      - Run
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-15 S
-     - 0.073
-     - 0.046
-     - 0.150
-     - b8609ce
+     - 0.021
+     - 0.021
+     - 0.022
+     - 96af557
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-12 S
      - 2.279
@@ -266,19 +269,19 @@ was simulated with.
      - a0a9a28
    * - Over a 50 ms frame, next integration saturated (mV)
      - 1e-15 S
-     - 3.797
-     - 2.378
-     - 7.741
-     - b8609ce
+     - 1.208
+     - 1.079
+     - 1.360
+     - 96af557
    * - Mean rate over the 50 ms frame (mV/ms)
      - 1e-15 S
-     - 0.076
-     - 0.048
-     - 0.155
-     - b8609ce
+     - 0.024
+     - 0.022
+     - 0.027
+     - 96af557
 
 The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
-frame it changes by at most 7.7 mV at ff_hot, against the specification's droop limit of 20 mV.
+frame it changes by at most 1.4 mV at ff_hot, against the specification's droop limit of 20 mV.
 
 Operating conditions
 --------------------
@@ -560,8 +563,9 @@ strobe reads sat 0.97 ms after the sample opens, so the comparators have 1.97 ms
      - 0
 
 The channel's power in each mode comes from the power bench at tt, a frame at code 16 with every
-hold in the held span, from the same run as the table above. The currents are those of channel 0's
-follower and comparator and of the shared reference buffer.
+hold in the held span, from the same run as the table above. The currents are the supply
+currents of channel 0's follower and comparator and of the shared reference buffer, each read at
+its own supply port. The channel's other blocks draw under 0.2 nA each.
 
 .. list-table::
    :header-rows: 1
@@ -573,14 +577,14 @@ follower and comparator and of the shared reference buffer.
      - Comparator (uA)
      - Reference buffer (uA)
    * - lp low, 21.41 ms frame
-     - 8.422
-     - 2.656
-     - 1.539
+     - 8.424
+     - 2.658
+     - 1.538
      - 5.158
    * - lp high, 50 ms frame
-     - 5.235
-     - 2.655
-     - 0.075
+     - 5.239
+     - 2.658
+     - 0.074
      - 0.250
 
 A shorter frame in low-power mode draws more, since cmp_en is high for 241 ticks of every frame.
@@ -647,67 +651,89 @@ each whole hold. The fitted values of the CI run are:
    * - Photodiode capacitance at 1 V, C_PD (pF)
      - 8.118
      - 8.131
-     - 8.103
+     - 8.104
    * - Its change with the level, C_PD_SLOPE (fF/V)
-     - -21.73
+     - -21.75
      - -25.26
      - -17.62
    * - Hold capacitance, C_HOLD (pF)
-     - 2.146
-     - 2.398
+     - 2.147
+     - 2.399
      - 1.910
    * - Charge-sharing gain C_PD / (C_PD + C_HOLD)
      - 0.7909
      - 0.7722
-     - 0.8093
+     - 0.8092
    * - Pedestal at a photodiode level of 1 V (mV)
      - 10.24
-     - 10.34
-     - 10.38
+     - 10.32
+     - 10.37
    * - Hold reset level below the supply (mV)
-     - 3.430
-     - 2.489
-     - 4.359
+     - 0.347
+     - 0.267
+     - 0.442
    * - Photodiode leakage at 1 V (pA)
-     - 0.209
+     - 0.210
      - 0.002
      - 15.72
    * - Hold leakage at 1 V (pA)
-     - 0.0062
-     - 0.0031
-     - 0.290
+     - 0.0022
+     - 0.0020
+     - 0.050
+   * - Hold charging current at 0 V, HOLD_REVERSE_A (pA)
+     - 4.97
+     - 0.205
+     - 154.4
+   * - Its e-fold, HOLD_REVERSE_FOLD_V (mV)
+     - 40.8
+     - 36.7
+     - 47.4
    * - Clamp ideality n
      - 1.529
      - 1.487
      - 1.510
    * - Follower gain at 1 V
-     - 0.8423
+     - 0.8424
      - 0.8389
      - 0.8437
+   * - Follower knee, FOLLOWER_KNEE_V (mV)
+     - 334
+     - 376
+     - 296
    * - Largest held-value difference just after the sample, 16 frames (mV)
-     - 0.125
-     - 0.205
-     - 0.208
+     - 0.153
+     - 0.220
+     - 0.202
    * - Largest held-value difference at the end of the whole holds (mV)
-     - 0.040
-     - 0.071
-     - 0.196
-   * - Largest output difference over the held span (mV)
-     - 0.076
-     - 0.093
-     - 0.165
+     - 0.038
+     - 0.139
+     - 0.175
+   * - Same, the saturated whole hold alone (mV)
+     - 0.031
+     - 0.087
+     - 0.065
+   * - Largest output difference, settled after each sample and along the whole holds (mV)
+     - 0.063
+     - 0.103
+     - 0.159
+   * - Same, along the saturated whole hold alone (mV)
+     - 0.022
+     - 0.084
+     - 0.130
 
 On the model, the held value over the span in 1 mV steps stays within 0.19 mV of its best-fit line
 at every corner (Held value over the span on the model). A light sweep from 0.1 to 6 nA finds every
 code from 1 to 16 at rest with no limit cycle (Light sweep on the model), and 59 of 60 random
 scenes on dies with three times the project's decision-path sigma settle inside the window within
-10 frames (Random scenes on mismatched dies, which lists the miss).
+10 frames (Random scenes on mismatched dies, which lists the miss). The light sweep and the scenes
+ran on the model before its leakage and follower laws gained their terms below the span, and they
+have not been run again since.
 
 Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit b8609ce.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 96af557.
 
 .. figure:: datasheet_linearity.png
 

@@ -5,9 +5,11 @@ channel resets its photodiode to the supply, lets it integrate, and shares its c
 MIM hold capacitor through a bootstrapped switch, so the held value is a linear share of the
 photodiode voltage with a gain near 0.8 over the 0.35 to 1.55 V span. The switch is built of
 thick-oxide devices and split in two, with its middle held at the supply while it is off, so a
-saturated photodiode below ground can neither overstress it nor drain the hold. The sample core (the
-switch with its boost and hold capacitors) is drawn in Magic under a met5 cover, has a LEF view, and
-is signed off from its extracted layout. A 16 um native source follower with a resistor level shift
+saturated photodiode below ground can neither overstress it nor drain the hold. The hold reset is a
+cell of its own, one NMOS from the supply to the hold with a bootstrapped gate, off at a negative
+gate-source voltage for the whole frame. The sample core (the switch with its boost and hold
+capacitors, under a met5 cover) and the hold reset are drawn in Magic, have LEF views with their
+pins at the cell's edge, and are signed off from their extracted layouts. A 16 um native source follower with a resistor level shift
 drives the held value to the stimulator, and a comparator on every channel tells a small
 SystemVerilog controller when the brightest photodiode has left its linear span. The controller
 steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. From
@@ -23,8 +25,8 @@ OpenROAD flow.
 ```
       vdd                          vdd              vref    vref_half
        |                            |                  \     /
-  [pd_reset] <- rst_pd_b    [boot_switch] <- rst_hold  [ref_buffer] <- ref_sel, cmp_en
-       |                            |                      |  (two replica followers)
+  [pd_reset] <- rst_pd_b     [hold_reset] <- rst_hold  [ref_buffer] <- ref_sel, cmp_en
+       |                            |  (drawn, extracted)  |  (two replica followers)
        pd ---[sample_core: boot_switch + 4 x 0.5 pF MIM]--- hold
        |            ^ sample         (drawn, extracted)     |    |
   photodiode                                   [sf_buffer] |  vcmp (shared)
@@ -41,32 +43,34 @@ OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b8609ce
-(2026-12-23), which ran `signoff run` on signoff/grisel.toml and signoff/core.toml. The figures are
-read from the files `build/signoff/grisel/spec/values.csv` and `build/signoff/core/spec/values.csv`
-that it writes. signoff/core.toml ended SIGNOFF PASS and signoff/grisel.toml SIGNOFF PASS.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 96af557
+(2026-12-23), which ran `signoff run` on signoff/grisel.toml, signoff/core.toml and
+signoff/hold_reset.toml. The figures are read from the values files
+(`build/signoff/NAME/spec/values.csv`) that it writes. All three configurations ended SIGNOFF PASS.
 
-A bench that holds the sample core simulates it from its extracted layout, with the other blocks
-from their schematics. These are linearity, droop (with hold_leakage_saturated), frame_hold, power
-(with lp_channel_power), model, system, system_tt and powerup. The wake-up bench holds the
-followers, comparators and reference buffer alone, from their schematics. The netlist column says
-which. signoff's own table for grisel.toml words every met row "met on the schematic", although its
-run notes list sample_core as extracted in those benches, and the core's own run labels its figure
-"layout". switch_vgs holds the switch's schematic (boot_switch and the four hold units), as the
-specification puts that row on the schematic. The model rows compare the real-number model with the
-same transistor netlists.
+Two blocks are drawn, the sample core and the hold reset, and a bench that holds either simulates
+it from its extracted layout, with the other blocks from their schematics. The benches that hold
+both are linearity, droop (with hold_leakage_saturated), frame_hold, power (with
+lp_channel_power), model, system, system_tt and powerup. switch_vgs holds the sample switch's
+schematic (boot_switch and the four hold units), as the specification puts that row on the
+schematic, and the extracted hold reset. The wake-up, offset, decision and bias benches hold no
+drawn block. channel_power and lp_channel_power now run on both extracted blocks, whose wiring can
+only add switching charge, and they read each block's supply current at its own port. The netlist
+column says which. signoff's own table for grisel.toml words every met row "met on the schematic",
+although its run notes list the drawn blocks as extracted in those benches. The model rows compare
+the real-number model with the same transistor netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0156 | 0.0186 | 0.0946 | extracted core | met |
-| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0156 | 0.0198 | 0.0981 | extracted core | met |
-| Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.073 | 0.046 | 0.150 | extracted core | met |
+| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0183 | 0.0194 | 0.1037 | extracted core and hold reset | met |
+| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0152 | 0.0190 | 0.1011 | extracted core | met |
+| Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.021 | 0.021 | 0.022 | extracted core and hold reset | met |
 | Sample switch gate-source voltage (V) | at most 1.98 | 1.673 | 1.500 | 1.829 | schematic | met |
 | Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.773 | schematic | met |
-| Channel power, lp low (uW) | at most 15 | 8.422 |  |  | extracted core | met |
-| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.125 | 0.205 | 0.209 | model and extracted core | met |
-| Whole circuit, light step, lp low, window position (`system_tt`) | 0 to 1 | 0.774 |  |  | extracted core | met |
-| Whole circuit from reset in low-power mode, window position (`system`) | 0 to 1 | 0.594 | 0.521 | 0.641 | extracted core | met |
+| Channel power, lp low (uW) | at most 15 | 8.424 |  |  | extracted core and hold reset | met |
+| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.153 | 0.220 | 0.202 | model and extracted core and hold reset | met |
+| Whole circuit, light step, lp low, window position (`system_tt`) | 0 to 1 | 0.779 |  |  | extracted core and hold reset | met |
+| Whole circuit from reset in low-power mode, window position (`system`) | 0 to 1 | 0.599 | 0.526 | 0.646 | extracted core and hold reset | met |
 | Bias start-up, 10 us supply ramp (us) | at most 100 | 21.84 | 37.42 | 19.50 | schematic | met |
 | Logic bench on the model, failed checks | 0 | 0 |  |  | model and RTL | met |
 | Outputs unknown during and after reset, Icarus | 0 | 0 |  |  | RTL | met |
@@ -76,80 +80,93 @@ same transistor netlists.
 
 The core's own configuration, signoff/core.toml, passes KLayout's and Magic's DRC with no error,
 matches LVS (29 devices and 5 ports), extracts 269 fF of wiring on 2495 um2, and its LEF view
-(5 pins, every other piece of metal under an obstruction) passes signoff's lef check.
+(5 pins on stubs that reach the cell's edge, every other piece of metal under an obstruction)
+passes signoff's lef check. The hold reset's, signoff/hold_reset.toml, does the same on 599 um2
+with 44 fF of wiring and 4 pins at its edge, and holds the cell's own row:
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Change of a 2 pF hold at 0.6 V and at 1.6 V over 50 ms at 70 C, hold reset off, gmin 1e-15 S (`hold_reset_leakage`, mV) | at most 4 | 0.457 | 0.405 | 0.520 | extracted hold reset | met |
 
 The project adds rows of its own in signoff/grisel.toml. They all come from the same run. The
 power-up row gives the release of rst_n halfway up the supply ramp, then after it. The system bench
 and its recovery row run the whole circuit in low-power mode at every corner, and `system_tt` runs
 it with lp low, so the circuit is shown working in both modes. In low-power mode a channel draws
-5.235 uW at tt, of which the follower takes 2.655 uA, the comparator 0.075 uA on average and the
-shared reference buffer 0.250 uA in all (8.422 uW, 2.656, 1.539 and 5.158 uA with lp low).
+5.239 uW at tt, of which the follower takes 2.658 uA, the comparator 0.074 uA on average and the
+shared reference buffer 0.250 uA in all (8.424 uW, 2.658, 1.538 and 5.158 uA with lp low). Each is
+its block's supply current, read at its port.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Channel power in low-power mode over a whole 50 ms frame (`lp_channel_power`, uW) | at most 6 | 5.235 |  |  | extracted core | met |
+| Channel power in low-power mode over a whole 50 ms frame (`lp_channel_power`, uW) | at most 6 | 5.239 |  |  | extracted core and hold reset | met |
 | Comparator decision after cmp_en rises, 5 mV of overdrive (`comparator_wakeup`, ms) | at most 1 | 0.0028 | 0.0064 | 0.0030 | schematic | met |
 | vcmp at the first strobe in low-power mode, from its settled value (`vcmp_settle`, mV) | at most 1 | 0.011 | 0.001 | 0.001 | schematic | met |
-| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 436.9, 437.1 | 446.0, 446.8 | 437.6, 437.7 | extracted core | met |
-| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 3.797 | 2.378 | 7.741 | extracted core | met |
-| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.076 | 0.047 | 0.155 | extracted core | met |
-| Model's output against the transistors' out over the held span (`model_output_agreement`, mV) | at most 1 | 0.076 | 0.094 | 0.165 | model and extracted core | met |
+| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 479.6, 479.6 | 479.7, 479.7 | 479.6, 479.6 | extracted core and hold reset | met |
+| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 1.208 | 1.079 | 1.360 | extracted core and hold reset | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.024 | 0.022 | 0.027 | extracted core and hold reset | met |
+| Model's output against the transistors' out, after each sample and along four whole holds, one saturated (`model_output_agreement`, mV) | at most 1 | 0.063 | 0.103 | 0.159 | model and extracted core and hold reset | met |
 | Decision-path sigma at vref, 30 samples (mV) | at most 5 | 2.899 | 3.136 | 2.833 | schematic | met |
 | Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 2.929 | 2.964 | 2.856 | schematic | met |
 | Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.794 | 1.814 | 1.783 | schematic | met |
-| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | schematic | met, no 1.8 V device left |
-| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.604 | 3.272 | 3.879 | schematic | met |
-| Window position after the light drops to 1.5 nA, low-power mode (`system_recovery`) | 0 to 1 | 0.869 | 0.861 | 0.873 | extracted core | met |
+| Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | schematic switch, extracted hold reset | met, no 1.8 V device left |
+| Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.424 | 3.214 | 3.605 | schematic switch, extracted hold reset | met |
+| Window position after the light drops to 1.5 nA, low-power mode (`system_recovery`) | 0 to 1 | 0.874 | 0.867 | 0.879 | extracted core and hold reset | met |
 | Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic | met |
 | Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
 | Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic | met |
-| Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.772 | 0.809 | schematic and extracted core | met |
-| Model's hold reset level below the supply (mV) | 0 to 10 | 3.430 | 2.489 | 4.359 | schematic and extracted core | met |
+| Model's charge-sharing gain, from charge steps | 0.762 to 0.828 | 0.791 | 0.772 | 0.809 | schematic and extracted core and hold reset | met |
+| Model's hold reset level below the supply (mV) | 0 to 10 | 0.347 | 0.267 | 0.442 | schematic and extracted core and hold reset | met |
 | Model's replica shift, replica less channel follower (mV) | -5 to 5 | 0.089 | 0.130 | 0.057 | schematic | met |
 
-The hold benches set ngspice's gmin to 1e-15 S, because its default of 1e-12 S across each junction
-on the hold leaks far more than the devices do. With the default, the same droop bench read 2.279,
-1.970 and 2.684 mV over 1 ms (CI run on a0a9a28). The design notes keep both.
+Every bench that holds a hold node or the whole array sets ngspice's gmin to 1e-15 S, because its
+default of 1e-12 S across each junction on the hold leaks far more than the devices do (about
+2.4 mV/ms at 1.7 V). With the default, and the earlier hold reset, the droop bench read 2.279,
+1.970 and 2.684 mV over 1 ms (CI run on a0a9a28). The whole-circuit decks converge at 1e-15 S too.
 
 The model's parameters are fitted again at each corner from block runs that the model bench makes
-itself (DC sweeps of the followers and the photodiode clamp, DC points of the hold's leakage over
-the held span, and charge steps on the photodiode and the hold), never from the frames that it
-compares. It is compared with the transistors just after each of sixteen samples, at the end of
-three whole 50 ms holds across the span, and at its output wherever the follower has settled. The
-three parameter rows bound what the design's equations allow, so a slip that the fit would simply
-follow still fails a row. These runs carry no mismatch, so the replica shift of about 0.1 mV is
-the drop across the replica sinks' enable switches; the decision-path rows hold the mismatch of
-the two followers and the comparator.
+itself (DC sweeps of the followers and the photodiode clamp, DC points of the hold's leakage from
+0.05 V to the supply, and charge steps on the photodiode and the hold), never from the frames that
+it compares. Below about 0.3 V the hold's leakage reverses and charges the hold, and the follower's
+sink leaves saturation, so the leakage law carries a charging term and the follower law a knee. The
+model is compared with the transistors just after each of sixteen samples, at the end of four whole
+50 ms holds (the bottom, middle and top of the span, and a saturated value below it), and at its
+output wherever the follower has settled and along those holds. The three parameter rows bound what
+the design's equations allow, so a slip that the fit would simply follow still fails a row. These
+runs carry no mismatch, so the replica shift of about 0.1 mV is the drop across the replica sinks'
+enable switches; the decision-path rows hold the mismatch of the two followers and the comparator.
 
-Six planted faults are caught in the same run. In grisel.toml, the channel follower typed 1.6 um
-wide instead of 16 um fails the replica-shift row (it fails the decision-path row too, but that
-row's 90 runs would take CI past its half hour on the one core that each fault gets), the hold
-reset switch's precharge device with its gate on the supply fails the model's agreement, a
-comparator enable that opens only the tail fails the low-power channel power, a code register that
-wraps from 16 to 1 fails the logic bench, and a controller whose start-up flag resets low, so that
-it gives no start-up hold reset, fails powerup_dark. In core.toml, a hold unit left off the
-top-plate strap fails LVS.
+Six planted faults are caught in the same run. In grisel.toml, a replica follower of the reference
+buffer typed 1.6 um wide instead of 16 um fails the replica-shift row, the hold reset's precharge
+device with its gate taken to the tap ring in the layout script, so the cell is never boosted,
+fails the model's hold reset row, a comparator enable that opens only the tail fails the low-power
+channel power, a code register that wraps from 16 to 1 fails the logic bench, and a controller
+whose start-up flag resets low, so that it gives no start-up hold reset, fails powerup_dark. In
+core.toml, a hold unit left off the top-plate strap fails LVS. The two circuit faults sit where
+their blocks are simulated (a schematic that stays a schematic, and a drawn cell's own script).
 
 The window position places the brightest channel's held value between the saturation threshold
 (0 at vref) and the half-span threshold (1 at vref_half). In `system_tt` the light steps from 5 nA
-to 2.5 nA and back, and the code settles at 1 with the brightest channel at 1.166 V. In
-`system` the code walks from 8 down to 1 in bright light (6 nA), then climbs back to 3 when the
-light drops to 1.5 nA, with the comparators woken 1 ms before each sample.
+to 2.5 nA and back, and the code settles at 1. In `system` the code walks from 8 down to 1 in
+bright light (6 nA), then climbs back to 3 when the light drops to 1.5 nA, with the comparators
+woken 1 ms before each sample.
 
 Records too long for CI are make targets, and their results are kept in doc/. On the model, the
 held value over the whole span in 1 mV steps stays within 0.19 mV of its line (Held value over the
 span on the model), every code from 1 to 16 rests somewhere in a light sweep from 0.1 to 6 nA with
 no limit cycle (Light sweep on the model), and 59 of 60 random scenes on dies with three times the
 project's offset sigma settle inside the window within 10 frames (Random scenes on mismatched dies,
-which lists the one miss). Each block's shortest bench was also run at the corners that the
-specification's ranges allow beyond these three (Crossing corners), before the comparator and the
-reference buffer gained their enable. The crossings have not been run again since, and the
-wake-up bench has not been run there. The figures, pins and timing
-for a designer who integrates Grisel are in the Grisel datasheet.
+which lists the one miss). The light sweep and the scenes ran on the model before its laws gained
+their terms below the span, and have not been run again. Each block's shortest bench was also run
+at the corners that the specification's ranges allow beyond these three (Crossing corners),
+with `make crossings` on 96af557. Every row held there, and the whole-frame hold reads at most 1.36
+mV, where it read 18.5 mV at sf, 1.62 V, 70 C with the earlier hold reset. The wake-up bench is not
+in that list and has not been run at the crossings. The figures, pins and timing for a designer who integrates Grisel are in the
+Grisel datasheet.
 
 Everything not met or not built yet is listed with its reason in signoff/pending, which CI prints.
-It holds one item: the hold-reset cell, which is not drawn yet, must put its bottom-plate devices in
-a deep n-well (design review, R29).
+It is empty: every row of the specification and of the project is met, every fault is planted and
+caught, and the item on the hold reset's injected charge has closed with the drawn cell (design
+review, R29 and R45).
 
 ## Getting started
 
@@ -168,7 +185,7 @@ testbench:
 
     make test
 
-One bench at one corner, the full sign-off, the core's layout (GDS under build/layout/) with its
+One bench at one corner, the full sign-off, the drawn blocks' layouts (GDS and LEF under build/layout/) with their
 picture in doc/, the crossing corners, the controller through the stock flow, the datasheet's plots
 from a finished run, and the three records on the model:
 
@@ -188,12 +205,12 @@ from a finished run, and the three records on the model:
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, then channel.spice and array.spice |
-| layout/ | sample_core.tcl, the Magic script that draws the sample core |
+| layout/ | sample_core.tcl and hold_reset.tcl, the Magic scripts that draw the two drawn blocks, and draw.tcl, the procedures they share |
 | rtl/ | the controller, alr_ctrl.sv |
 | model/ | channel.sv, the channel's real-number model |
 | flow/ | the controller's stock OpenROAD flow: configuration, constraints and the script that reads its reports |
 | benches/ | ngspice decks with their Tcl post-processing, the shared fixture, the d_cosim wrapper, the model bench (model.tcl and benches/model/) and the logic benches (benches/logic/) |
 | scripts/ | measure.tcl (fits and extractions used by the benches), model_fit.tcl (the model's parameter fits), the test runner, the datasheet plots, the crossing-corner run, the span record and the layout picture |
 | tests/ | tests of the Tcl measurements with their inputs in tests/cases/, the controller testbench, and the planted faults in tests/faults/ |
-| signoff/ | grisel.toml (every row, on the leaf cells) and core.toml (the drawn core), the locked limits and the pending list |
+| signoff/ | grisel.toml (every row, on the leaf cells), core.toml and hold_reset.toml (the drawn blocks), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes, the records and the plots |
