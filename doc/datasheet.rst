@@ -21,7 +21,7 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on a clean clone of commit 96af557, read from
+Every figure comes from one run of the project's CI on a clean clone of commit ff06aa7, read from
 the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
 from. "Extracted core and hold reset" means that the two drawn blocks, the sample core (the
 bootstrapped switch with its boost and hold capacitors) and the hold reset, are simulated from
@@ -260,7 +260,7 @@ switch, which leaked more than the present cell.
      - 0.021
      - 0.021
      - 0.022
-     - 96af557
+     - ff06aa7
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-12 S
      - 2.279
@@ -272,13 +272,13 @@ switch, which leaked more than the present cell.
      - 1.208
      - 1.079
      - 1.360
-     - 96af557
+     - ff06aa7
    * - Mean rate over the 50 ms frame (mV/ms)
      - 1e-15 S
      - 0.024
      - 0.022
      - 0.027
-     - 96af557
+     - ff06aa7
 
 The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
 frame it changes by at most 1.4 mV at ff_hot, against the specification's droop limit of 20 mV.
@@ -733,12 +733,12 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 96af557.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit ff06aa7.
 
 .. figure:: datasheet_linearity.png
 
    Held value against the photodiode voltage at the sample (linearity bench), and its deviation
-   from the same best-fit line that the linearity row uses. The largest deviation is 0.095 mV at
+   from the same best-fit line that the linearity row uses. The largest deviation is 0.104 mV at
    ff_hot.
 
 .. figure:: datasheet_droop.png
@@ -754,7 +754,7 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
    2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The left panel also
    gives the brightest channel's held value as each frame ends, near 0.12 V while its photodiode
    saturates. The right panel shows the sixteen held values at the end of the run, with the
-   brightest channel at 1.166 V.
+   brightest channel at 1.170 V.
 
 .. figure:: datasheet_offset.png
 

@@ -43,7 +43,7 @@ OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 96af557
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ff06aa7
 (2026-12-23), which ran `signoff run` on signoff/grisel.toml, signoff/core.toml and
 signoff/hold_reset.toml. The figures are read from the values files
 (`build/signoff/NAME/spec/values.csv`) that it writes. All three configurations ended SIGNOFF PASS.
@@ -63,7 +63,7 @@ the real-number model with the same transistor netlists.
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Held-value deviation from the best-fit line (mV) | at most 3 | 0.0183 | 0.0194 | 0.1037 | extracted core and hold reset | met |
-| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0152 | 0.0190 | 0.1011 | extracted core | met |
+| Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0179 | 0.0194 | 0.1065 | extracted core and hold reset | met |
 | Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.021 | 0.021 | 0.022 | extracted core and hold reset | met |
 | Sample switch gate-source voltage (V) | at most 1.98 | 1.673 | 1.500 | 1.829 | schematic | met |
 | Comparator offset sigma, 30 samples (mV) | at most 5 | 1.792 | 1.812 | 1.773 | schematic | met |
