@@ -24,14 +24,14 @@ process and supply. Offset and decision rows are the sigma of 30 fixed-seed mism
 Every figure comes from one run of the project's CI on a clean clone of commit ff06aa7, read from
 the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
 from. "Extracted core and hold reset" means that the two drawn blocks, the sample core (the
-bootstrapped switch with its boost and hold capacitors) and the hold reset, are simulated from
-their extracted layouts and every other block from its schematic. Note that signoff's values file
-labels these rows schematic, although its run notes list both drawn blocks as extracted. The
-gate-source voltage is judged on the sample switch's schematic, where the specification puts it,
-and the device stress on that schematic and on the extracted hold reset. The model rows compare the real-number model with
-those same netlists, and the routed controller's figures come from the stock OpenROAD flow's own
-slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see Droop and gmin
-below).
+bootstrapped switch with its boost and hold capacitors) and the hold reset, are simulated from their
+extracted layouts and every other block from its schematic. Note that signoff's values file labels
+these rows schematic, although its run notes list both drawn blocks as extracted. The gate-source
+voltage is judged on the sample switch's schematic, where the specification puts it, and the device
+stress on that schematic and on the extracted hold reset. The model rows compare the real-number
+model with those same netlists, and the routed controller's figures come from the stock OpenROAD
+flow's own slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see Droop and
+gmin below).
 
 .. list-table::
    :header-rows: 1
@@ -808,9 +808,10 @@ core can couple into the held value or be kicked by the boosted net.
    The drawn sample core (``make layout-png``).
 
 The hold reset covers 599 um2 (27.9 by 21.3 um) and adds 44 fF of extracted wiring. Its three
-capacitors sit above a substrate ring around the transistors, and hold leaves the cell at the
-lower right, away from the gate, the boost capacitor and its bottom plate. The extracted cell
-couples 43 aF from its gate and 6 aF from its top plate into hold.
+capacitors sit above a substrate ring around the transistors, and hold leaves the cell at the lower
+right, away from the gate, the boost capacitor and its bottom plate. The extracted cell couples 43
+aF from its gate and 6 aF from its top plate into hold. It has no met5 cover, so the channel's
+floorplan must keep 1.8 V lines from crossing it above hold and the boost capacitor.
 
 .. list-table::
    :header-rows: 1

@@ -9,18 +9,18 @@ saturated photodiode below ground can neither overstress it nor drain the hold. 
 cell of its own, one NMOS from the supply to the hold with a bootstrapped gate, off at a negative
 gate-source voltage for the whole frame. The sample core (the switch with its boost and hold
 capacitors, under a met5 cover) and the hold reset are drawn in Magic, have LEF views with their
-pins at the cell's edge, and are signed off from their extracted layouts. A 16 um native source follower with a resistor level shift
-drives the held value to the stimulator, and a comparator on every channel tells a small
-SystemVerilog controller when the brightest photodiode has left its linear span. The controller
-steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. From
-the release of reset until the first sample the controller keeps every hold at the supply, so every
-output is dark after power-up. In low-power mode (pin lp) the comparators and the reference buffer's
-replica followers run only from 1 ms before the sample to the end of the decisions, which takes a
-channel from 8.4 to 5.2 uW. In manual mode (pins manual and code_in) the code is set from outside
-and the search stands still. frame_sync passes a synchroniser, so it may come from any clock domain.
-A real-number SystemVerilog model of the channel, fitted to the transistors at each corner, carries
-the controller's own bench and the long records, and the controller goes through the kit's stock
-OpenROAD flow.
+pins at the cell's edge, and are signed off from their extracted layouts. A 16 um native source
+follower with a resistor level shift drives the held value to the stimulator, and a comparator on
+every channel tells a small SystemVerilog controller when the brightest photodiode has left its
+linear span. The controller steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20
+ms) to keep it there. From the release of reset until the first sample the controller keeps every
+hold at the supply, so every output is dark after power-up. In low-power mode (pin lp) the
+comparators and the reference buffer's replica followers run only from 1 ms before the sample to the
+end of the decisions, which takes a channel from 8.4 to 5.2 uW. In manual mode (pins manual and
+code_in) the code is set from outside and the search stands still. frame_sync passes a synchroniser,
+so it may come from any clock domain. A real-number SystemVerilog model of the channel, fitted to
+the transistors at each corner, carries the controller's own bench and the long records, and the
+controller goes through the kit's stock OpenROAD flow.
 
 ```
       vdd                          vdd              vref    vref_half
@@ -118,9 +118,11 @@ its block's supply current, read at its port.
 | Model's hold reset level below the supply (mV) | 0 to 10 | 0.347 | 0.267 | 0.442 | schematic and extracted core and hold reset | met |
 | Model's replica shift, replica less channel follower (mV) | -5 to 5 | 0.089 | 0.130 | 0.057 | schematic | met |
 
-Every bench that holds a hold node or the whole array sets ngspice's gmin to 1e-15 S, because its
+The hold benches (droop, frame_hold, hold_reset_leakage and the model bench) and the whole-circuit
+decks (system, system_tt, powerup, power and wakeup) set ngspice's gmin to 1e-15 S, because its
 default of 1e-12 S across each junction on the hold leaks far more than the devices do (about
-2.4 mV/ms at 1.7 V). With the default, and the earlier hold reset, the droop bench read 2.279,
+2.4 mV/ms at 1.7 V). The linearity and switch_vgs benches, which judge the hold within one sample,
+keep the default. With the default, and the earlier hold reset, the droop bench read 2.279,
 1.970 and 2.684 mV over 1 ms (CI run on a0a9a28). The whole-circuit decks converge at 1e-15 S too.
 
 The model's parameters are fitted again at each corner from block runs that the model bench makes
