@@ -770,3 +770,10 @@ Whole-circuit decks on gmin 1e-15
    simulator and not the devices. The system, system_tt, power-up and power decks now run
    ``gmin=1e-15`` like the hold benches. Each converged, the held values rose by 2 to 5 mV, every
    code stayed the same, and the iteration counts moved by -7 to +2%.
+
+Core configuration without the hold reset
+   The first CI run after the merge (on 96af557) failed core.toml. Its linearity deck places the
+   hold reset, which had been a ``boot_switch`` that the sample core's schematic brings along, and
+   the new ``hold_reset`` cell was not in that configuration, so ngspice met an unknown subcircuit.
+   A hold reset listed with no layout fails the row as "no layout yet", so core.toml now lists the
+   drawn cell, and its DRC, LVS and lef checks run in core.toml as well as in hold_reset.toml.
