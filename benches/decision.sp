@@ -16,9 +16,13 @@ vselect ref_sel 0 0
 xreference vref vref_half ref_sel vdd vcmp vbn vdd vss ref_buffer
 
 * held value
-* The swept source stands for the held value. It reaches the hold node through 10 kohm onto the
-* 2 pF hold capacitor, so only the follower gate's leakage drops across the resistor.
-vheld held 0 {0.8*0.35 + 0.2*vdd}
+* The held value is a centre plus a width times a triangle from -1 to 1 and back, so the control
+* section sets an operating point (no width) or a ramp about any centre by altering two sources.
+* It reaches the hold node through 10 kohm onto the 2 pF hold capacitor.
+vcentre centre 0 {0.8*0.35 + 0.2*vdd}
+vwidth width 0 0
+vshape shape 0 pwl(0 -1 1m -1 21m 1 41m -1)
+bheld held 0 v = v(centre) + v(width) * v(shape)
 rheld held hold 10k
 chold hold vss 2p
 
@@ -47,9 +51,12 @@ set threshold_sat = "$&value"
 let value = v(vref_half_source)
 set threshold_half = "$&value"
 
-* Each threshold: the held value at the threshold, a coarse sweep to place the fine one, and the
-* fine sweep. We sweep in two steps because every DC point of the comparator falls back to gmin
-* stepping, which makes one fine sweep over the whole mismatch range too slow.
+* Each threshold: the held value at the threshold, a triangle over 600 mV (30 mV/ms) to place the
+* slow one, and the slow triangle over 4 mV (0.2 mV/ms), whose rising and falling trips the post
+* script averages.
+* A DC sweep would be the natural bench, but under the HSPICE compatibility mode ngspice solves
+* every DC point from scratch, and at ss_cold about one point in ten then lands on a false state
+* of the comparator. A transient follows the circuit from one step to the next instead.
 foreach name sat half
     strcmp other "$name" "sat"
     if $other = 0
@@ -59,20 +66,25 @@ foreach name sat half
         alter vselect dc = $supply
         set threshold = "$threshold_half"
     end
-    alter vheld dc = $threshold
+    alter vcentre dc = $threshold
+    alter vwidth dc = 0
     op
     let threshold = v(held)
     let common = v(vcmp)
     let output = v(out)
     wrdata decision_{$name}_ref.txt threshold common output
 
-    let start = v(held) - 300m
-    let stop = v(held) + 300m
-    dc vheld $&start $&stop 4m
-    meas dc held_centre find v(held) when v(sat)=$level
-    let low = held_centre - 3m
-    let high = held_centre + 3m
-    dc vheld $&low $&high 20u
+    * fast triangle
+    alter vwidth dc = 300m
+    tran 20u 41m 0 20u
+    meas tran held_rising find v(held) when v(sat)=$level cross=1
+    meas tran held_falling find v(held) when v(sat)=$level cross=2
+    let centre = (held_rising + held_falling) / 2
+    alter vcentre dc = $&centre
+
+    * slow triangle
+    alter vwidth dc = 2m
+    tran 20u 41m 0 20u
     let held = v(held)
     let sat = v(sat)
     let out = v(out)

@@ -369,6 +369,53 @@ proc measure::value_at {xs ys x} {
     error "value_at: $x lies outside the samples"
 }
 
+# Trip of a decision on a triangle, an input that rises to its peak and falls back: the mean of
+# the last trip while it rises and the last while it falls, the compared node there, and the
+# rising less the falling trip, which the decision's delay sets. Taking the last trip of each half
+# skips a decision still settling at the start. Returns {input compared lag}
+proc measure::ramp_trip {inputs decisions compared level} {
+    set count [llength $inputs]
+    if {[llength $decisions] != $count || [llength $compared] != $count || $count < 4} {
+        error "ramp_trip: needs matching inputs, decisions and compared with at least 4 points"
+    }
+    set peak 0
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $inputs $index] > [lindex $inputs $peak]} {
+            set peak $index
+        }
+    }
+    if {$peak == 0 || $peak == $count - 1} {
+        error "ramp_trip: the input does not rise and fall"
+    }
+
+    set trips {}
+    foreach {first last} [list 0 $peak $peak [expr {$count - 1}]] {
+        set found {}
+        for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+            set y0 [expr {[lindex $decisions [expr {$index - 1}]] - $level}]
+            set y1 [expr {[lindex $decisions $index] - $level}]
+            if {$y0 * $y1 < 0 || ($y1 == 0 && $y0 != 0)} {
+                set found [list [expr {$index - 1}] [expr {$y0 / ($y0 - $y1)}]]
+            }
+        }
+        if {$found eq {}} {
+            error "ramp_trip: the decision does not cross $level while the input [expr {$first ? "falls" : "rises"}]"
+        }
+        lassign $found index fraction
+        set point {}
+        foreach values [list $inputs $compared] {
+            set a [lindex $values $index]
+            set b [lindex $values [expr {$index + 1}]]
+            lappend point [expr {$a + $fraction * ($b - $a)}]
+        }
+        lappend trips $point
+    }
+    lassign $trips rising falling
+    return [list [expr {([lindex $rising 0] + [lindex $falling 0]) / 2.0}] \
+        [expr {([lindex $rising 1] + [lindex $falling 1]) / 2.0}] \
+        [expr {[lindex $rising 0] - [lindex $falling 0]}]]
+}
+
 # Trip of a decision on a swept input: the input where the decision crosses level, and the
 # compared node (the comparator input) at that input. Returns {input compared}
 proc measure::trip {inputs decisions compared level} {

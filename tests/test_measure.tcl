@@ -67,6 +67,24 @@ lassign [measure::trip {0.65 0.64 0.63} {0.0 1.8 1.8} {0.35 0.342 0.334} 0.9] in
 check trip_reversed [expr {[near $input 0.645 1e-12] && [near $compared 0.346 1e-12]}] "$input $compared"
 check trip_never [fails {measure::trip {0.63 0.64 0.65} {1.8 1.8 1.8} {0.334 0.342 0.35} 0.9}]
 
+# trip on a triangle: rising trip 1.5, falling trip 0.75
+set inputs {0 1 2 3 2 1 0}
+set compared {0 0.2 0.4 0.6 0.4 0.2 0}
+lassign [measure::ramp_trip $inputs {1.8 1.8 0.0 0.0 0.0 0.6 1.8} $compared 0.9] input node lag
+check ramp_trip_input [near $input 1.125 1e-12] $input
+check ramp_trip_compared [near $node 0.225 1e-12] $node
+check ramp_trip_lag [near $lag 0.75 1e-12] $lag
+lassign [measure::ramp_trip $inputs {0.0 0.0 1.8 1.8 1.8 1.2 0.0} $compared 0.9] input node lag
+check ramp_trip_rising_decision [expr {[near $input 1.125 1e-12] && [near $lag 0.75 1e-12]}] "$input $lag"
+lassign [measure::ramp_trip $inputs {1.8 1.8 0.0 0.0 1.8 1.8 1.8} $compared 0.9] input node lag
+check ramp_trip_lag_sign [expr {[near $input 2.0 1e-12] && [near $lag -1.0 1e-12]}] "$input $lag"
+lassign [measure::ramp_trip {0 0 1 2 3 2 1 0} {0.0 1.8 1.8 0.0 0.0 0.0 0.6 1.8} {0 0 0.2 0.4 0.6 0.4 0.2 0} 0.9] input node lag
+check ramp_trip_settling_skipped [expr {[near $input 1.125 1e-12] && [near $lag 0.75 1e-12]}] "$input $lag"
+check ramp_trip_no_fall [fails {measure::ramp_trip {0 1 2 3} {1.8 0.0 0.0 0.0} {0 1 2 3} 0.9}]
+check ramp_trip_no_falling_trip [fails {measure::ramp_trip $inputs {1.8 1.8 0.0 0.0 0.0 0.0 0.0} $compared 0.9}]
+check ramp_trip_mismatched [fails {measure::ramp_trip $inputs {1.8 0.0} $compared 0.9}]
+check ramp_trip_garbled [fails {measure::ramp_trip $inputs {1.8 1.8 x 0.0 0.0 0.6 1.8} $compared 0.9}]
+
 # settle time against a known exponential: within 5% after ln(20) time constants
 set times {}
 set values {}
