@@ -87,13 +87,14 @@ proc tie {name side toward} {
     mcon [terminal_x $name $side] [guard_y $name $toward]
 }
 
-# Substrate tap ring, li on the tap with m1 only where a lane lands
-proc tap_ring {x1 y1 x2 y2} {
+# Substrate tap ring, li on the tap with m1 only where a lane lands. The thick-oxide cells take
+# the default, and a cell of 1.8 V devices passes psubdiff.
+proc tap_ring {x1 y1 x2 y2 {diffusion mvpsubdiff}} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
-        rect mvpsubdiff $a $b $c $d
+        rect $diffusion $a $b $c $d
         rect locali [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
-        rect mvpsubdiffcont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
+        rect ${diffusion}cont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
     }
 }
 

@@ -2,6 +2,7 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 900
@@ -17,6 +18,15 @@ def draw(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
+
+    # A cell much taller than wide is shown turned a quarter, so it fills the wide picture
+    cellview = view.active_cellview()
+    top = cellview.cell
+    box = top.bbox()
+    if box.height() > 3 * box.width():
+        turned = cellview.layout().create_cell(top.name + "_turned")
+        turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90)))
+        cellview.cell = turned
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
 
     # Layers that the GDS does not hold stay out of the picture, and so do the hidden ones

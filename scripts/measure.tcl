@@ -159,6 +159,39 @@ proc measure::settle_time {ts ys tolerance t_start} {
     return [expr {max(0.0, $settled - $t_start)}]
 }
 
+# Time from t_start after which y stays within band (absolute, in the unit of y) of its final
+# value, the last sample. The exit from the band is interpolated between the samples around it.
+proc measure::settle_band {ts ys band t_start} {
+    if {[llength $ts] != [llength $ys] || [llength $ts] < 2} {
+        error "settle_band: needs matching t and y with at least 2 points"
+    }
+    if {![string is double -strict $band] || $band <= 0.0} {
+        error "settle_band: the band must be positive, got '$band'"
+    }
+    foreach earlier [lrange $ts 0 end-1] later [lrange $ts 1 end] {
+        if {$later < $earlier} {
+            error "settle_band: time runs backwards at $later"
+        }
+    }
+    set final [lindex $ys end]
+    set index [expr {[llength $ys] - 1}]
+    while {$index > 0 && abs([lindex $ys [expr {$index - 1}]] - $final) <= $band} {
+        incr index -1
+    }
+    if {$index == 0} {
+        return [expr {max(0.0, [lindex $ts 0] - $t_start)}]
+    }
+
+    # y leaves the band between sample index - 1 and sample index
+    set t0 [lindex $ts [expr {$index - 1}]]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set t1 [lindex $ts $index]
+    set y1 [lindex $ys $index]
+    set edge [expr {$y0 > $final ? $final + $band : $final - $band}]
+    set settled [expr {$t1 == $t0 ? $t1 : $t0 + ($edge - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
+    return [expr {max(0.0, $settled - $t_start)}]
+}
+
 # Held value as a share of the window between the saturation level (0) and the half-span level (1)
 proc measure::window_position {held saturation half_span} {
     if {$half_span == $saturation} {

@@ -84,6 +84,39 @@ check settle_from_start [near [measure::settle_time $times $values 0.05 1e-6] [e
 check settle_overshoot [near [measure::settle_time {0 1 2 3 4} {0 1.5 0.9 1.02 1.0} 0.05 0] 3 1e-12]
 check settle_zero_final [fails {measure::settle_time {0 1 2} {1 0.5 0} 0.05 0}]
 
+# settling into an absolute band: exponentials falling and rising, ln(1 V / 1 mV) and
+# ln(0.5 V / 1 mV) time constants after the step
+set times {}
+set falling {}
+set rising {}
+for {set step 0} {$step <= 20000} {incr step} {
+    set time [expr {$step * 1e-9}]
+    lappend times $time
+    lappend falling [expr {0.3 + 1.0 * exp(-$time / 1e-6)}]
+    lappend rising [expr {1.2 - 0.5 * exp(-$time / 1e-6)}]
+}
+lappend times 3e-3
+lappend falling 0.3
+lappend rising 1.2
+set settle [measure::settle_band $times $falling 1e-3 0.0]
+check band_falling [near $settle [expr {1e-6 * log(1000.0)}] 2e-9] $settle
+set settle [measure::settle_band $times $rising 1e-3 0.0]
+check band_rising [near $settle [expr {1e-6 * log(500.0)}] 2e-9] $settle
+set settle [measure::settle_band $times $falling 1e-3 1e-6]
+check band_from_start [near $settle [expr {1e-6 * log(1000.0) - 1e-6}] 2e-9] $settle
+
+# band exits interpolated on the side where y leaves
+check band_from_above [near [measure::settle_band {0 1 2 3} {1.0 0.5 0.0 0.0} 1e-3 0.5] 1.498 1e-12]
+check band_from_below [near [measure::settle_band {0 1 2 3} {1.0 -0.004 0.0 0.0} 1e-3 0.0] 1.75 1e-12]
+check band_late_reentry [near [measure::settle_band {0 1 2 3 4 5 6} {1.0 0.0002 0.0001 0.003 0.0 0.0 0.0} 1e-3 0.0] \
+    [expr {11.0 / 3}] 1e-12]
+check band_always_inside [near [measure::settle_band {0 1 2} {0.3004 0.2997 0.3} 1e-3 0.0] 0.0 1e-12]
+check band_mismatched [fails {measure::settle_band {0 1 2} {1 0} 1e-3 0.0}]
+check band_one_point [fails {measure::settle_band {0} {1} 1e-3 0.0}]
+check band_zero [fails {measure::settle_band {0 1 2} {1 0 0} 0.0 0.0}]
+check band_negative [fails {measure::settle_band {0 1 2} {1 0 0} -1e-3 0.0}]
+check band_backwards [fails {measure::settle_band {0 2 1} {1 0 0} 1e-3 0.0}]
+
 # window position and the brightest channel
 check window_saturation [near [measure::window_position 0.64 0.64 1.32] 0.0 1e-12]
 check window_half [near [measure::window_position 1.32 0.64 1.32] 1.0 1e-12]
@@ -230,6 +263,19 @@ set figures [post hold_reset_leakage.tcl hold_reset_leakage_reversed]
 check post_hold_reset_leakage_reversed [near [dict get $figures hold_reset_leakage_mv] 3.0 1e-9] $figures
 check post_hold_reset_leakage_one [fails {post hold_reset_leakage.tcl hold_reset_leakage_one}]
 check post_hold_reset_leakage_missing [fails {post hold_reset_leakage.tcl droop_both}]
+
+# follower settling: the later of the two steps, in either order
+set figures [post follower_settle.tcl follower_settle_known]
+check post_settle_bottom [near [dict get $figures settle_bottom_ms] 0.48 1e-9] $figures
+check post_settle_top [near [dict get $figures settle_top_ms] [expr {0.8 / 3}] 1e-6] $figures
+check post_settle_worst [near [dict get $figures settle_ms] 0.48 1e-9] $figures
+set figures [post follower_settle.tcl follower_settle_reversed]
+check post_settle_reversed_bottom [near [dict get $figures settle_bottom_ms] [expr {0.8 / 3}] 1e-6] $figures
+check post_settle_reversed_top [near [dict get $figures settle_top_ms] 0.48 1e-9] $figures
+check post_settle_reversed_worst [near [dict get $figures settle_ms] 0.48 1e-9] $figures
+check post_settle_garbled [fails {post follower_settle.tcl follower_settle_garbled}]
+check post_settle_missing [fails {post follower_settle.tcl follower_settle_missing}]
+check post_settle_no_opening [fails {post follower_settle.tcl droop_both}]
 
 set figures [post bias_startup.tcl startup_known]
 check post_startup_fast [near [dict get $figures start_us] 20.0 1e-6] $figures
