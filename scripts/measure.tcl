@@ -375,3 +375,42 @@ proc measure::trip {inputs decisions compared level} {
     set input [crossing $inputs $decisions $level]
     return [list $input [value_at $inputs $compared $input]]
 }
+
+# Time from start after which y stays beyond level on one side (above or below) to the last
+# sample, from the crossing interpolated linearly. A signal on the wrong side at the last sample
+# reads the whole run from start.
+proc measure::decision_time {ts ys level side start} {
+    if {[llength $ts] != [llength $ys] || [llength $ts] < 2} {
+        error "decision_time: needs matching t and y with at least 2 points"
+    }
+    if {$side ni {above below}} {
+        error "decision_time: side must be above or below, not '$side'"
+    }
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] {
+        if {$t1 <= $t0} {
+            error "decision_time: time does not rise at $t1"
+        }
+    }
+    if {$start < [lindex $ts 0] || $start > [lindex $ts end]} {
+        error "decision_time: start $start lies outside the samples"
+    }
+    set sign [expr {$side eq "above" ? 1.0 : -1.0}]
+
+    set index [expr {[llength $ys] - 1}]
+    if {$sign * ([lindex $ys $index] - $level) <= 0} {
+        return [expr {[lindex $ts end] - $start}]
+    }
+    while {$index > 0 && $sign * ([lindex $ys [expr {$index - 1}]] - $level) > 0} {
+        incr index -1
+    }
+    if {$index == 0} {
+        return 0.0
+    }
+
+    set t0 [lindex $ts [expr {$index - 1}]]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set t1 [lindex $ts $index]
+    set y1 [lindex $ys $index]
+    set crossing [expr {$t0 + ($level - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
+    return [expr {max(0.0, $crossing - $start)}]
+}

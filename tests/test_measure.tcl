@@ -67,6 +67,23 @@ lassign [measure::trip {0.65 0.64 0.63} {0.0 1.8 1.8} {0.35 0.342 0.334} 0.9] in
 check trip_reversed [expr {[near $input 0.645 1e-12] && [near $compared 0.346 1e-12]}] "$input $compared"
 check trip_never [fails {measure::trip {0.63 0.64 0.65} {1.8 1.8 1.8} {0.334 0.342 0.35} 0.9}]
 
+# decision time: from the step until the signal stays beyond the level
+check decision_rising [near [measure::decision_time {0 1 2 3 4} {0 0 0.6 1.8 1.8} 0.9 above 0] 2.25 1e-12]
+check decision_falling [near [measure::decision_time {0 1 2 3 4} {1.8 1.8 1.5 0.3 0} 0.9 below 0] 2.5 1e-12]
+check decision_from_step [near [measure::decision_time {0 1 2 3 4} {0 0 0.6 1.8 1.8} 0.9 above 1] 1.25 1e-12]
+check decision_back_late [near [measure::decision_time {0 1 2 3 4 5 6} {0 1.8 1.8 0.3 0 1.2 1.8} 0.9 above 0.5] 4.25 1e-12]
+check decision_never [near [measure::decision_time {0 1 2 3} {0 0.2 0.4 0.1} 0.9 above 0.5] 2.5 1e-12]
+check decision_wrong_at_end [near [measure::decision_time {0 1 2 3} {0 1.8 1.8 0.3} 0.9 above 1] 2.0 1e-12]
+check decision_level_at_end [near [measure::decision_time {0 1 2} {0 1.8 0.9} 0.9 above 0] 2.0 1e-12]
+check decision_swapped_side [near [measure::decision_time {0 1 2 3 4} {0 0 0.6 1.8 1.8} 0.9 below 0] 4.0 1e-12]
+check decision_already_right [near [measure::decision_time {0 1 2 3} {0 1.8 1.8 1.8} 0.9 above 2] 0.0 1e-12]
+check decision_mismatched [fails {measure::decision_time {0 1 2} {0 1.8} 0.9 above 0}]
+check decision_one_point [fails {measure::decision_time {0} {1.8} 0.9 above 0}]
+check decision_bad_side [fails {measure::decision_time {0 1 2} {0 1.8 1.8} 0.9 up 0}]
+check decision_start_outside [fails {measure::decision_time {0 1 2} {0 1.8 1.8} 0.9 above 3}]
+check decision_time_turning [fails {measure::decision_time {0 2 1} {0 1.8 1.8} 0.9 above 0}]
+check decision_garbled [fails {measure::decision_time {0 1 2} {0 x 1.8} 0.9 above 0}]
+
 # settle time against a known exponential: within 5% after ln(20) time constants
 set times {}
 set values {}
@@ -199,6 +216,26 @@ check post_decision_cm_sat [near [dict get $figures cm_sat_v] 0.35 1e-9] $figure
 check post_decision_cm_half [near [dict get $figures cm_half_v] 0.92 1e-9] $figures
 check post_decision_missing [fails {post decision.tcl decision_missing}]
 check post_decision_garbled [fails {post decision.tcl decision_garbled}]
+
+# comparator decision: each step, and the worst of them wherever it falls
+set figures [post comparator_decision.tcl comparator_decision_known]
+check post_comparator_sat_high [near [dict get $figures decision_sat_high_ms] 0.0125 1e-9] $figures
+check post_comparator_sat_low [near [dict get $figures decision_sat_low_ms] 0.003 1e-9] $figures
+check post_comparator_half_high [near [dict get $figures decision_half_high_ms] 0.02 1e-9] $figures
+check post_comparator_half_low [near [dict get $figures decision_half_low_ms] 0.0045 1e-9] $figures
+check post_comparator_worst_middle [near [dict get $figures decision_ms] 0.02 1e-9] $figures
+set figures [post comparator_decision.tcl comparator_decision_reversed]
+check post_comparator_worst_first [near [dict get $figures decision_ms] 0.02 1e-9] $figures
+check post_comparator_reversed_half [near [dict get $figures decision_half_high_ms] 0.0125 1e-9] $figures
+set figures [post comparator_decision.tcl comparator_decision_never]
+check post_comparator_never [near [dict get $figures decision_half_low_ms] 1.1 1e-9] $figures
+check post_comparator_worst_last [near [dict get $figures decision_ms] 1.1 1e-9] $figures
+set figures [post comparator_decision.tcl comparator_decision_known 1.62]
+check post_comparator_supply [near [dict get $figures decision_half_high_ms] [expr {1000 * (1.1e-4 + 0.51 / 1.2 * 2e-5 - 1e-4)}] 1e-9] $figures
+check post_comparator_missing [fails {post comparator_decision.tcl comparator_decision_missing}]
+check post_comparator_garbled [fails {post comparator_decision.tcl comparator_decision_garbled}]
+check post_comparator_overdrive [fails {post comparator_decision.tcl comparator_decision_overdrive}]
+check post_comparator_no_vdd [fails {post comparator_decision.tcl comparator_decision_known garbage}]
 
 set figures [post system.tcl system_window]
 check post_system_position [near [dict get $figures window_position] 0.5 1e-6] $figures
