@@ -264,6 +264,8 @@ check post_decision_held_sat [near [dict get $figures held_sat_mv] 2.5 1e-6] $fi
 check post_decision_held_half [near [dict get $figures held_half_mv] -3.0 1e-6] $figures
 check post_decision_cm_sat [near [dict get $figures cm_sat_v] 0.35 1e-9] $figures
 check post_decision_cm_half [near [dict get $figures cm_half_v] 0.92 1e-9] $figures
+check post_decision_lag_sat [near [dict get $figures lag_sat_mv] 10.0 1e-6] $figures
+check post_decision_lag_half [near [dict get $figures lag_half_mv] 0.0 1e-6] $figures
 check post_decision_missing [fails {post decision.tcl decision_missing}]
 check post_decision_garbled [fails {post decision.tcl decision_garbled}]
 
