@@ -9,7 +9,12 @@ vdd vdd 0 {vdd}
 xbias vbn vbp vcn vcp vdd 0 bias_gen
 
 * inputs through the source impedance of the follower outputs
-vsweep sweep 0 {vref}
+* The swept input is a centre plus a width times a triangle from -1 to 1 and back, so the control
+* section sets an operating point (no width) or a ramp about any centre by altering two sources.
+vcentre centre 0 {vref}
+vwidth width 0 0
+vshape shape 0 pwl(0 -1 1m -1 21m 1 41m -1)
+bsweep sweep 0 v = v(centre) + v(width) * v(shape)
 rsweep sweep inp {rsource}
 vthreshold threshold 0 {vref}
 rthreshold threshold inn {rsource}
@@ -32,29 +37,33 @@ xreplica 0 vref_half vdd vdd replica vbn vdd 0 ref_buffer
 save v(sweep) v(threshold) v(inp) v(inn) v(out) v(vdd) v(replica)
 
 op
+let half = v(vdd) / 2
+set half = "$&half"
 
 * the replica's common mode, for the half-span row
 if half_span > 0
     let common = v(replica)
     alter vthreshold dc = $&common
-    alter vsweep dc = $&common
+    alter vcentre dc = $&common
     op
 end
 
-* coarse sweep to place the fine one
-* We sweep in two steps because every DC point of this high-gain chain falls back to gmin
-* stepping under the HSPICE compatibility mode, which makes one fine sweep over the whole
-* mismatch range too slow.
-let start = v(threshold) - 25m
-let stop = v(threshold) + 25m
-dc vsweep $&start $&stop 0.5m
-let half = v(vdd)[0] / 2
-meas dc sweep_centre find v(sweep) when v(out)=$&half
-let low = sweep_centre - 1m
-let high = sweep_centre + 1m
+* Each sweep is a triangle in a transient, and the post script averages the rising and falling
+* trips of the slow one. A DC sweep would be the natural bench, but under the HSPICE compatibility
+* mode ngspice solves every DC point from scratch, and at ss_cold some points then land on a false
+* state of the comparator. A transient follows the circuit from one step to the next instead.
 
-* fine sweep
-dc vsweep $&low $&high 10u
+* fast triangle over 50 mV (2.5 mV/ms) to place the slow one
+alter vwidth dc = 25m
+tran 20u 41m 0 20u
+meas tran sweep_rising find v(sweep) when v(out)=$half cross=1
+meas tran sweep_falling find v(sweep) when v(out)=$half cross=2
+let centre = (sweep_rising + sweep_falling) / 2
+alter vcentre dc = $&centre
+
+* slow triangle over 4 mV (0.2 mV/ms)
+alter vwidth dc = 2m
+tran 20u 41m 0 20u
 let vdiff = v(inp) - v(inn)
 let vout = v(out)
 let vref = v(inn)

@@ -252,9 +252,13 @@ check post_frame_hold_garbled [fails {post frame_hold.tcl frame_hold_garbled}]
 check post_frame_hold_missing [fails {post frame_hold.tcl droop_both}]
 
 set figures [post offset.tcl offset_positive]
-check post_offset_positive [near [dict get $figures offset_mv] 3.0 1e-4] $figures
+check post_offset_positive [near [dict get $figures offset_mv] 2.0 1e-4] $figures
+check post_offset_positive_lag [near [dict get $figures lag_mv] 2.0 1e-4] $figures
 set figures [post offset.tcl offset_negative]
 check post_offset_negative [near [dict get $figures offset_mv] -1.0 1e-4] $figures
+check post_offset_negative_lag [near [dict get $figures lag_mv] 0.0 1e-4] $figures
+check post_offset_garbled [fails {post offset.tcl offset_garbled}]
+check post_offset_missing [fails {post offset.tcl decision_missing}]
 check post_offset_no_vdd [fails {post offset.tcl offset_positive garbage}]
 
 set figures [post decision.tcl decision_known]
