@@ -3,6 +3,7 @@
 .include spice/sample_core.spice
 .include spice/sf_buffer.spice
 .include spice/comparator.spice
+.include spice/comparator_stages.spice
 .include spice/bias_gen.spice
 .include benches/fixture.spice
 

@@ -16,7 +16,7 @@ rthreshold threshold inn {rsource}
 cinp inp 0 20f
 cinn inn 0 20f
 
-xdut inp inn out vdd vbn vbp vcn vcp vdd 0 comparator
+xdut inp inn out vdd vbn vbp vcn vcp vdd 0 comparator_stages
 
 * one standard-cell input as the load
 xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
