@@ -32,7 +32,7 @@ main: deps all
 signoff: deps all
 	signoff run $(CONFIG)
 
-# Sample core and hold reset layouts from the kit's device generators
+# Sample core, hold reset and comparator layouts from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -41,10 +41,13 @@ layout: | deps
 	@test -s build/layout/sample_core.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/hold_reset.tcl </dev/null
 	@test -s build/layout/hold_reset.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl </dev/null
+	@test -s build/layout/comparator.gds
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/sample_core.gds doc/sample_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/hold_reset.gds doc/hold_reset_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/comparator.gds doc/comparator_layout.png
 
 # One bench at one corner: make sim BENCH=linearity CORNER=ss_cold
 sim: deps all

@@ -18,7 +18,8 @@ proc place {name device x y args} {
     lassign [box values] bx by
     move to [expr {$bx + $x + $fx}]um [expr {$by + $y + $fy}]um
     select clear
-    dict set devices $name [dict create x $x y $y {*}$args kind [string range $device 0 3]]
+    dict set devices $name [dict create x $x y $y {*}$args kind [string range $device 0 3] \
+        thick [string match *g5v0d10v5 $device]]
 }
 
 proc device {name key} {
@@ -27,8 +28,14 @@ proc device {name key} {
 }
 
 # Terminal lanes in m1, 0.3 um wide. L and R are the diffusion strips, G the gate pad.
+# On a 1.8 V device the lane sits on the outer edge of its strip, so that it clears the gate pad,
+# which is wider than the gate at l = 0.15, and can leave the device at either end.
 proc terminal_x {name side} {
-    set offset [expr {[device $name l] / 2.0 + 0.35}]
+    if {[device $name thick]} {
+        set offset [expr {[device $name l] / 2.0 + 0.35}]
+    } else {
+        set offset [expr {max([device $name l] / 2.0 - 0.02, 0.145) + 0.295}]
+    }
     switch $side {
         L {return [expr {[device $name x] - $offset}]}
         R {return [expr {[device $name x] + $offset}]}
@@ -41,15 +48,24 @@ proc terminal_y {name side toward} {
     if {$side ne "G"} {
         return $y
     }
-    set reach [expr {[device $name w] / 2.0 + ([device $name kind] eq "nfet" ? 0.2 : 0.25)}]
+    set reach [expr {[device $name w] / 2.0 + [reach $name 0.2 0.25 0.275 0.32]}]
     return [expr {$toward > $y ? $y + $reach : $y - $reach}]
 }
 
 # Centre of the guard ring's li on the side facing y
 proc guard_y {name toward} {
     set y [device $name y]
-    set reach [expr {[device $name w] / 2.0 + ([device $name kind] eq "nfet" ? 0.965 : 1.01)}]
+    set reach [expr {[device $name w] / 2.0 + [reach $name 0.965 1.01 0.785 0.83]}]
     return [expr {$toward > $y ? $y + $reach : $y - $reach}]
+}
+
+# Distance beyond half the width, by oxide and polarity
+proc reach {name thick_n thick_p thin_n thin_p} {
+    set nfet [expr {[device $name kind] eq "nfet"}]
+    if {[device $name thick]} {
+        return [expr {$nfet ? $thick_n : $thick_p}]
+    }
+    return [expr {$nfet ? $thin_n : $thin_p}]
 }
 
 proc lane {x y1 y2} {
@@ -87,13 +103,14 @@ proc tie {name side toward} {
     mcon [terminal_x $name $side] [guard_y $name $toward]
 }
 
-# Substrate tap ring, li on the tap with m1 only where a lane lands
-proc tap_ring {x1 y1 x2 y2} {
+# Substrate tap ring, li on the tap with m1 only where a lane lands. A cell of 1.8 V devices
+# gives psubdiff, so that the ring brings no thick-oxide layer.
+proc tap_ring {x1 y1 x2 y2 {tap mvpsubdiff}} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
-        rect mvpsubdiff $a $b $c $d
+        rect $tap $a $b $c $d
         rect locali [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
-        rect mvpsubdiffcont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
+        rect ${tap}cont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
     }
 }
 

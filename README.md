@@ -207,12 +207,12 @@ from a finished run, and the three records on the model:
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, then channel.spice and array.spice |
-| layout/ | sample_core.tcl and hold_reset.tcl, the Magic scripts that draw the two drawn blocks, and draw.tcl, the procedures they share |
+| layout/ | sample_core.tcl, hold_reset.tcl and comparator.tcl, the Magic scripts that draw the three drawn blocks, and draw.tcl, the procedures they share |
 | rtl/ | the controller, alr_ctrl.sv |
 | model/ | channel.sv, the channel's real-number model |
 | flow/ | the controller's stock OpenROAD flow: configuration, constraints and the script that reads its reports |
 | benches/ | ngspice decks with their Tcl post-processing, the shared fixture, the d_cosim wrapper, the model bench (model.tcl and benches/model/) and the logic benches (benches/logic/) |
 | scripts/ | measure.tcl (fits and extractions used by the benches), model_fit.tcl (the model's parameter fits), the test runner, the datasheet plots, the crossing-corner run, the span record and the layout picture |
 | tests/ | tests of the Tcl measurements with their inputs in tests/cases/, the controller testbench, and the planted faults in tests/faults/ |
-| signoff/ | grisel.toml (every row, on the leaf cells), core.toml and hold_reset.toml (the drawn blocks), the locked limits and the pending list |
+| signoff/ | grisel.toml (every row, on the leaf cells), core.toml, hold_reset.toml and comparator.toml (the drawn blocks), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes, the records and the plots |
