@@ -207,6 +207,8 @@ foreach {name toward} {xtail_switch 10 xen_p 10 xtail_gate_switch 10 xsink_switc
 
 
 # pins at the edges, then the probed nets
+# The probes carry the flattened schematic names, which the extraction gives these nets after LVS,
+# so a bench probes the same names under a layout fault, when no LVS names them.
 rect metal3 -6.65 $bottom -6.35 1.9
 rect metal1 2.0 $bottom 4.0 [expr {$bottom + 0.5}]
 rect metal2 2.0 $bottom 4.0 [expr {$bottom + 0.5}]
@@ -224,10 +226,10 @@ pin vcn metal2 [expr {$left + 0.3}] 1.3 signal
 pin vcp metal2 [expr {$left + 0.3}] 48.9 signal
 pin vdd metal2 [expr {$left + 0.3}] 56.3 power
 pin vss metal2 3.0 [expr {$bottom + 0.25}] ground
-probe first metal3 0.44 30.0
-probe mirror metal3 -0.44 30.0
-probe second metal2 13.0 7.2
-probe tail metal2 -8.0 8.45
+probe xstages_first metal3 0.44 30.0
+probe xstages_mirror metal3 -0.44 30.0
+probe xstages_second metal2 13.0 7.2
+probe xstages_tail metal2 -8.0 8.45
 
 
 write_views comparator
