@@ -1,5 +1,6 @@
 * Follower settling: out after the hold steps from the dark level to each end of the span
 .include spice/bias_gen.spice
+.include spice/comparator_stages.spice
 .include spice/comparator.spice
 .include benches/fixture.spice
 
