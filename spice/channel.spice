@@ -12,9 +12,10 @@ xwiring pd out vcmp vbn vbp vcn vcp vss channel_wiring
 .ends
 
 * Estimated wiring of one channel
-* pd runs about 100 um from the photodiode pad, out about 200 um to the stimulator input, and
-* vcmp and the bias lines about 100 um across the cell, all near 0.2 fF/um. hold is drawn in the
-* core and extracted with it.
+* Only the runs between blocks are estimated. pd runs about 100 um from the photodiode pad, out
+* about 200 um to the stimulator input, and vcmp and the bias lines about 100 um across the cell,
+* all near 0.2 fF/um. Every net inside the drawn blocks, hold included, comes with their
+* extractions.
 .subckt channel_wiring pd out vcmp vbn vbp vcn vcp vss
 cwire_pd pd vss 20f
 cwire_out out vss 40f
