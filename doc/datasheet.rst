@@ -764,11 +764,12 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
 Layout
 ------
 
-Two blocks are drawn in Magic from the kit's device generators and signed off from their
-extracted layouts, the sample core and the hold reset. Each has a LEF view (``make layout`` writes
-both under build/layout/) in which every port is a pin on a stub that reaches the cell's edge and
-the rest of the cell, met5 included, is obstruction. Pin positions below are measured from the
-cell's lower left corner.
+Four blocks are drawn in Magic from the kit's device generators and signed off from their
+extracted layouts: the sample core, the hold reset, the follower and the comparator. Each has a LEF
+view (``make layout`` writes them under build/layout/) in which every port is a pin on a stub that
+reaches the cell's edge and the rest of the cell, met5 included, is obstruction. Pin positions
+below are measured from the cell's lower left corner. The photodiode reset, one thick-oxide PMOS,
+the reference buffer and the bias generator are still schematics.
 
 The sample core covers 2495 um2 (73.23 by 33.8 um), matches its schematic with 29 devices and 5
 ports, and adds 269 fF of extracted wiring. A vss sheet of met5 covers the hold array, and a met5
@@ -840,3 +841,127 @@ floorplan must keep 1.8 V lines from crossing it above hold and the boost capaci
 .. figure:: hold_reset_layout.png
 
    The drawn hold reset (``make layout-png``).
+
+The follower covers 1926 um2 (11.21 by 167.79 um) and adds 39 fF of extracted wiring, 13 fF of
+it on ``in``. The three 143 um level-shift resistors run side by side up the cell, the 16 um
+native sits beside their top end and the 16/8 sink above them. ``in`` enters at the bottom and
+runs up to the native's gate, while its source and ``out`` stay above y = 131 um. Below y = 130 um
+the cell holds only the resistors, one link between them and the ``in`` wire, so hold and pd may
+cross it there in met3 and above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - in
+     - met2
+     - bottom
+     - x 8.85 to 9.15
+   * - out
+     - met2
+     - top
+     - x 1.275 to 1.575
+   * - vbn
+     - met2
+     - top
+     - x 5.45 to 5.75
+   * - vdd
+     - met2
+     - right
+     - y 140.005 to 140.305
+   * - vss
+     - met2
+     - bottom
+     - x 1.45 to 3.55
+
+.. figure:: sf_buffer_layout.png
+
+   The drawn follower, turned a quarter turn with its bottom edge on the left (``make
+   layout-png``).
+
+The comparator covers 2853 um2 (48.9 by 58.1 um) and adds 363 fF of extracted wiring. The input
+pair is a row of 30 um fingers in the order dummy, inp, inn, inn, inp, dummy, in one n-well on the
+tail. The folding sinks' 24 um fingers stand in the order left, right, right, left about the same
+axis with their degeneration resistors beside them, and the cascodes and loads are mirrored about
+it. inp and inn each run 31.2 um on m1 and m2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - inp
+     - met2
+     - left
+     - y 42.3 to 42.6
+   * - inn
+     - met2
+     - right
+     - y 43.515 to 43.815
+   * - out
+     - met2
+     - right
+     - y 4.85 to 5.15
+   * - en
+     - met3
+     - bottom
+     - x 17.8 to 18.1
+   * - vbn
+     - met2
+     - right
+     - y 7.45 to 7.75
+   * - vbp
+     - met2
+     - left
+     - y 7.95 to 8.25
+   * - vcn
+     - met2
+     - left
+     - y 2.15 to 2.45
+   * - vcp
+     - met2
+     - left
+     - y 49.75 to 50.05
+   * - vdd
+     - met2
+     - left
+     - y 57.15 to 57.45
+   * - vss
+     - met2
+     - bottom
+     - x 26.9 to 28.0
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator (``make layout-png``).
+
+The channel's blocks are meant to sit side by side as sketched below, in a column about 86.5 by
+168 um (14,500 um2) set by the follower's length. The sketch is not drawn or checked. The follower
+stands at the left with ``in`` at the bottom, level with the sample core's hold pin, so hold runs a
+short way below the core and never past the follower's top end. The comparator is mirrored so that
+inn faces the follower's out at the top, and vcmp and the bias lines run across the channel
+between the comparator and the hold reset. The photodiode reset sits beside the core's pd pin.
+
+::
+
+     |<-11.2->|<2>|<-------------------- 73.2 --------------------->|
+     +--------+   +-------------------------------+                 ---
+     |  out   |   | comparator (mirrored)         |                  ^
+     |  vbn   |   | inn <- out          vcmp -> inp  58.1            |
+     |        |   +-------------------------------+                  |
+     |        |    vcmp, vbn, vbp, vcn, vcp across the channel       |
+     |        |   +------------+                                     |
+     |  sf_   |   | hold_reset | 21.3                               167.8
+     | buffer |   +------------+                                     |
+     |        |   +-------------------------------------------------+|
+     |        |   | sample_core                                33.8 ||
+     |        |   |                                                 ||
+     |   in   |   +------------ hold ------ pd ---------------------+|
+     +--------+                  |          |                        v
+         ^-----------------------+          +-- pd_reset, photodiode ---
+

@@ -593,7 +593,9 @@ Switching the tail alone saves nothing
    against the 6 uW of ``lp_channel_power``. The enable therefore opens the tail, both folding
    sinks and the common-source sink, and pulls ``second`` high so that sat rests low. The planted
    fault tests/faults/comparator_enable_tail_only.patch leaves the three sink switches on, and
-   ``lp_channel_power`` read 8.525 uW at tt on a patched copy.
+   ``lp_channel_power`` read 8.525 uW at tt on a patched copy. Since the comparator was drawn the
+   same slip is a patch to layout/comparator.tcl (the three switches and the sinks' bias switch
+   with their gates on vdd), which read 8.527 uW.
 
 Enable edges kicked the shared bias lines
    With switches on the sinks' drains alone, each cmp_en edge moved vbn by up to 130 mV, because
@@ -777,3 +779,103 @@ Core configuration without the hold reset
    the new ``hold_reset`` cell was not in that configuration, so ngspice met an unknown subcircuit.
    A hold reset listed with no layout fails the row as "no layout yet", so core.toml now lists the
    drawn cell, and its DRC, LVS and lef checks run in core.toml as well as in hold_reset.toml.
+
+Follower and comparator drawn
+-----------------------------
+
+The follower (layout/sf_buffer.tcl, signoff/follower.toml) and the comparator
+(layout/comparator.tcl, signoff/comparator.toml) are drawn, and every bench that holds them
+simulates their extractions. The comparator's cell holds one instance of ``comparator_stages``,
+the schematic leaf with every device, which the offset benches instantiate so that the
+specification's offset row stays on the schematic. The figures below come from single-bench runs
+with ``signoff sim`` unless a run is named.
+
+False DC states at ss_cold
+   The offset and decision benches found each trip on a fine DC sweep. Under the HSPICE
+   compatibility mode that the kit needs, ngspice solves every point of a DC sweep from scratch
+   (a full operating point with junction start-up) instead of from the point before. At ss_cold
+   gmin and source stepping failed on some points, and the fallback left the comparator in a
+   false state, with ``first`` at 0.57 V where its neighbours sat near 1.4 V and sat low against
+   2 mV of overdrive. The first crossing was early on 14 of 30 decision samples and 2 of 30
+   offset samples at ss_cold (offset 0.12 and -0.81 mV where the circuit trips at 0.59 and
+   -0.54 mV). Both benches now sweep a triangle in a transient, which follows the circuit from
+   one step to the next, and take the mean of the rising and falling trips of a slow triangle
+   (0.2 mV/ms) that a fast one places. On the schematic blocks the decision sigma at ss_cold went
+   from 3.136 to 2.966 mV at vref and from 2.964 to 3.008 mV at vref_half, and tt and ff_hot moved
+   by at most 0.002 mV. The other offsets moved by 10 to 20 uV, all the same way, and no offset
+   sigma moved by more than 0.002 mV.
+
+Lag of the triangle
+   The comparator trips late on a ramp, by the ramp rate times its delay near zero overdrive.
+   At 0.2 mV/ms the rising trip is 0.06 to 0.10 mV past the falling one (printed as
+   ``lag_*_mv``), and the mean cancels that to first order. On one ss_cold sample the means of a
+   6 ms and a 60 ms ramp over 6 mV agreed within 0.04 mV. The transient also costs less: a
+   decision run takes about 4 s of CPU, where the DC sweeps took about 50 s.
+
+Follower settling budget
+   The plan gives the follower 0.6 ms because it slews about 1.05 V into 0.92 pF at 2.2 uA, which
+   it puts at 0.44 ms. It is 0.44 us. The drawn follower settles within 1 mV in 1.8 to 1.9 us at
+   every corner, so ``follower_settle`` holds its 0.6 ms limit with more than two orders of
+   margin and would pass a follower far slower than this one. The limit is left as the plan
+   sets it.
+
+Via landings at wire ends
+   In the follower, 0.3 um landings where a wire ends failed KLayout's via.5a and m2.5 and Magic's
+   matching rules. The script's ``via_end`` gives them 0.46 um.
+
+Resistor strip and the long link
+   The three 143 um res_high_po bars are one generator strip, and each bar runs its length, so one
+   link between bars must run it too. It is ``shift_2``, which lets source and out both leave at
+   the strip's top end, away from where hold and pd may cross the cell.
+
+Guard rings of different devices
+   In the comparator, rings of different generator cells that shared a line (a sink beside its
+   resistor group, the tail beside its switch) failed Magic's rule on overlapping subcells and
+   licon.2. Only identical devices share ring lines now, and other rings keep 0.44 um between
+   their centre lines.
+
+Unused gate pads under the met1 area rule
+   On l = 0.15 um devices the generator's unused gate pad is 0.29 by 0.23 um, under the
+   0.083 um2 of met1.6. The comparator's script grows each one to 0.29 by 0.29 um.
+
+Terminal lanes of thin devices
+   The lane offset in layout/draw.tcl (half of l plus 0.35 um) fits only the g5v0d10v5 devices.
+   For 1.8 V devices the lanes now sit on the diffusion strip's outer edge, 0.14 um clear of a
+   gate lane.
+
+Sources tied only through the substrate
+   LVS refused ``inv_n``, ``en_n`` and ``cs_sink``, whose sources reached vss only through their
+   own guard rings and the substrate. Each source now runs in metal to the tap ring.
+
+Probe names under a layout fault
+   Without LVS, as under a planted layout fault, the extraction names inner nets by their labels,
+   while a matched run names them ``xstages_first`` and so on. The comparator's labels now carry
+   the flattened names, so a probe reads the same net either way.
+
+Split comparator refused
+   A configuration that listed ``comparator`` but not ``comparator_stages`` stopped with "the
+   schematic of comparator has no .subckt comparator_stages". grisel.toml lists the leaf as a cell
+   with no layout key, and comparator.toml gives both files as the cell's schematic.
+
+vcmp kicked by the decision step
+   In the decision-time bench the 1 V step on out moves vcmp down by about 280 mV through the
+   comparator's input, because only one comparator and 20 fF sit on it. It recovers in about 1 us,
+   far inside the 0.3 ms.
+
+Decision path on the extracted blocks
+   With the follower and the comparator extracted, the decision sigma reads 2.964, 3.015 and
+   2.906 mV at vref and 3.005, 3.076 and 2.936 mV at vref_half (tt, ss_cold, ff_hot, whole
+   ``signoff run`` on 8e76fbd), against 2.899, 2.966 and 2.834 mV and 2.930, 3.008 and 2.856 mV on
+   the schematic blocks with the same bench. The extraction splits the pair and the sinks into
+   fingers and adds dummies, so every sample draws its mismatch afresh, and a 30-sample sigma
+   has a standard error of about 13% (0.4 mV here), so the move of 0.05 to 0.08 mV is within the
+   spread of the sampling alone.
+
+Whole-circuit benches slower on the extracted comparator
+   With all sixteen comparators extracted, system_tt took 861 s where it took 533 s on the
+   schematic comparator, for about the same number of iterations (94,580 against 102,192), so
+   each iteration costs more. The extracted cell carries 242 capacitors, most of them between its
+   own nets and many under 1 fF, and 38 devices where the schematic has 30. Which of the two costs
+   more was not measured. The whole sign-off's spec check still fell from about
+   1,230 to 1,530 s to 912 s, because the offset and decision benches now take about a tenth of
+   their old CPU time.

@@ -398,8 +398,8 @@ The landing that judged the held value over the whole frame and from power-up wa
 clean clone, at the crossings and on whole holds that the model bench never compared. R37 to R40
 came out of that. The plan for the drawn hold reset, follower and comparator was then read by one
 fresh reviewer against the specification, the design and the sign-off tool's manual, and R41 to
-R45 are the faults shown. R42 and R43 belong to the follower and the comparator, which are not
-drawn yet, so they stand as planned.
+R45 are the faults shown. R42 and R43 belong to the follower and the comparator, which were drawn
+next.
 
 .. list-table::
    :header-rows: 1
@@ -455,16 +455,20 @@ drawn yet, so they stand as planned.
      - The offset rows would run on the extracted comparator once it is drawn, while the
        specification puts the offset row on the schematic.
      - locked row judged on the wrong netlist
-     - The drawn comparator will hold one instance of a schematic leaf that the offset benches
-       instantiate and that carries no layout key.
-     - planned with the drawn comparator, not built yet
+     - The drawn comparator holds one instance of ``comparator_stages``, a schematic leaf that
+       the offset benches instantiate and that carries no layout key.
+     - ``comparator_offset`` and ``comparator_offset_half``, whose runs list the leaf as a
+       schematic
    * - R43
      - A follower settling row at 1 ms and a comparator decision at 0.5 ms both pass a channel
        whose sat settles 1.5 ms after the sample opens, while the first strobe reads sat 0.97 ms
        after it.
      - rows that pass a failing channel
-     - ``follower_settle`` at 0.6 ms and ``comparator_decision_time`` at 0.3 ms.
-     - planned with the drawn follower and comparator, not built yet
+     - ``follower_settle`` at 0.6 ms and ``comparator_decision_time`` at 0.3 ms. The slew
+       behind the 0.6 ms is 0.44 us, not 0.44 ms, so the follower row is loose by far (the design
+       notes, "Follower settling budget").
+     - ``follower_settle`` (follower.toml) and ``comparator_decision_time`` (comparator.toml) on
+       the extracted blocks
    * - R44
      - The power bench read its block currents through device probes, which vanish from an
        extracted netlist, so ``channel_power`` and ``lp_channel_power`` would break once the
