@@ -21,17 +21,20 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on a clean clone of commit ff06aa7, read from
-the values file of its ``signoff run signoff/grisel.toml``. The Netlist column says where each figure comes
-from. "Extracted core and hold reset" means that the two drawn blocks, the sample core (the
-bootstrapped switch with its boost and hold capacitors) and the hold reset, are simulated from their
-extracted layouts and every other block from its schematic. Note that signoff's values file labels
-these rows schematic, although its run notes list both drawn blocks as extracted. The gate-source
-voltage is judged on the sample switch's schematic, where the specification puts it, and the device
-stress on that schematic and on the extracted hold reset. The model rows compare the real-number
-model with those same netlists, and the routed controller's figures come from the stock OpenROAD
-flow's own slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see Droop and
-gmin below).
+Every figure comes from one run of the project's CI on a clean clone of commit 65d7619, read from
+the values files of its ``signoff run`` of signoff/grisel.toml, follower.toml and comparator.toml.
+The Netlist column says where each figure comes from. "Extracted blocks" means that the four drawn
+blocks, the sample core (the bootstrapped switch with its boost and hold capacitors), the hold
+reset, the follower and the comparator, are simulated from their extracted layouts and every other
+block (the photodiode reset, the reference buffer and the bias generator) from its schematic. Note
+that signoff's values file for grisel.toml labels these rows schematic, although its run notes list
+the drawn blocks as extracted. The gate-source voltage is judged on the sample switch's schematic,
+where the specification puts it, and the device stress on that schematic and on the extracted hold
+reset. The offset rows run on ``comparator_stages``, the comparator's schematic leaf, since the
+specification puts the offset on a mismatch run on the schematic. The model rows compare the
+real-number model with those same netlists, and the routed controller's figures come from the stock
+OpenROAD flow's own slow and fast corners. The hold benches run with ngspice's gmin at 1e-15 S (see
+Droop and gmin below).
 
 .. list-table::
    :header-rows: 1
@@ -45,47 +48,47 @@ gmin below).
      - Netlist
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
-     - 0.0183
-     - 0.0194
-     - 0.1037
-     - extracted core and hold reset
+     - 0.0181
+     - 0.0178
+     - 0.1015
+     - extracted blocks
    * - Charge-sharing gain of the model, from charge steps
      - 0.762 to 0.828
-     - 0.791
-     - 0.772
-     - 0.809
-     - extracted core and hold reset
+     - 0.790
+     - 0.771
+     - 0.808
+     - extracted blocks
    * - Droop of the held value over 1 ms at 70 C (mV)
      - at most 20
-     - 0.021
+     - 0.022
      - 0.021
      - 0.022
-     - extracted core and hold reset
+     - extracted blocks
    * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
      - at most 20
      - 0.024
-     - 0.022
-     - 0.027
-     - extracted core and hold reset
+     - 0.021
+     - 0.026
+     - extracted blocks
    * - Change of the held value over a whole 50 ms frame at 70 C, next integration saturated (mV)
      - at most 20
-     - 1.208
-     - 1.079
-     - 1.360
-     - extracted core and hold reset
+     - 1.203
+     - 1.075
+     - 1.351
+     - extracted blocks
    * - Lowest hold from power-up until the first sample, above vref_half, rst_n released at
        50 us and at 150 us of a 100 us supply ramp (mV)
      - at least 0
-     - 479.6, 479.6
+     - 479.6, 479.7
      - 479.7, 479.7
      - 479.6, 479.6
-     - extracted core and hold reset
+     - extracted blocks
    * - Hold reset level below the supply (mV)
      - 0 to 10
-     - 0.347
-     - 0.267
-     - 0.442
-     - extracted core and hold reset
+     - 0.346
+     - 0.265
+     - 0.439
+     - extracted blocks
    * - Sample switch gate-source voltage (V)
      - at most 1.98
      - 1.673
@@ -100,104 +103,118 @@ gmin below).
      - schematic switch, extracted hold reset
    * - Comparator offset sigma at vref (mV)
      - at most 5
-     - 1.792
-     - 1.812
-     - 1.773
-     - schematic
+     - 1.793
+     - 1.813
+     - 1.774
+     - schematic leaf
    * - Comparator offset sigma at the vref_half common mode (mV)
      - at most 5
-     - 1.794
+     - 1.795
      - 1.814
      - 1.783
-     - schematic
+     - schematic leaf
    * - Decision-path sigma at vref, channel and replica followers with the comparator (mV)
      - at most 5
-     - 2.899
-     - 3.136
-     - 2.833
-     - schematic
+     - 2.964
+     - 3.015
+     - 2.906
+     - extracted follower and comparator
    * - Decision-path sigma at vref_half, channel and replica followers with the comparator (mV)
      - at most 5
-     - 2.929
-     - 2.964
-     - 2.856
-     - schematic
+     - 3.005
+     - 3.076
+     - 2.936
+     - extracted follower and comparator
    * - Replica shift, replica less channel follower at the same input (mV)
      - -5 to 5
      - 0.089
      - 0.130
      - 0.057
-     - schematic
+     - extracted follower, schematic reference buffer
    * - Channel power, with its share of the bias and reference (uW)
      - at most 15
      - 8.424
      - 
      - 
-     - extracted core and hold reset
+     - extracted blocks
    * - Channel power in low-power mode over a 50 ms frame, with its share of the bias and
        reference (uW)
      - at most 6
      - 5.239
      - 
      - 
-     - extracted core and hold reset
+     - extracted blocks
    * - Comparator decision after cmp_en rises, 5 mV of overdrive either way at both thresholds
        (ms)
      - at most 1
-     - 0.0028
-     - 0.0064
-     - 0.0030
-     - schematic
+     - 0.0036
+     - 0.0077
+     - 0.0042
+     - extracted follower and comparator
+   * - Follower alone: out within 1 mV of its final value after the hold steps from the dark
+       level to either end of the span, into the stimulator and one comparator input (ms)
+     - at most 0.6
+     - 0.0018
+     - 0.0018
+     - 0.0019
+     - extracted follower
+   * - Comparator alone: sat at its right level after out steps to 5 mV either side of vcmp,
+       from the dark and the saturated output level, at both thresholds (ms)
+     - at most 0.3
+     - 0.0161
+     - 0.0143
+     - 0.0175
+     - extracted comparator
    * - vcmp at the first strobe in low-power mode, distance from its settled value (mV)
      - at most 1
-     - 0.011
      - 0.001
-     - 0.001
-     - schematic
+     - 0.026
+     - 0.008
+     - extracted follower and comparator
    * - Bias start-up after a 10 us supply ramp (us)
      - at most 100
-     - 21.84
-     - 37.42
-     - 19.50
-     - schematic
+     - 21.54
+     - 37.60
+     - 20.20
+     - schematic bias, extracted follower and comparator
    * - Bias reference current (uA)
      - 0.5 to 1.5
      - 0.999
      - 0.847
      - 1.250
-     - schematic
+     - schematic bias, extracted follower and comparator
    * - Window position of the brightest channel, light step, lp low (``system_tt``)
      - 0 to 1
-     - 0.779
+     - 0.781
      - 
      - 
-     - extracted core and hold reset
+     - extracted blocks
    * - Window position of the brightest channel from reset, low-power mode (``system``)
      - 0 to 1
-     - 0.599
-     - 0.526
-     - 0.646
-     - extracted core and hold reset
+     - 0.600
+     - 0.527
+     - 0.649
+     - extracted blocks
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
-     - 0.874
-     - 0.867
-     - 0.879
-     - extracted core and hold reset
+     - 0.877
+     - 0.868
+     - 0.881
+     - extracted blocks
    * - Real-number model against the transistors, largest held-value difference, after the
        sample and after a whole hold (mV)
      - at most 1
      - 0.153
-     - 0.220
-     - 0.202
-     - model against extracted core and hold reset
+     - 0.222
+     - 0.201
+     - model against extracted blocks
    * - Real-number model's output against the transistors' out, settled after each sample and
        along four whole holds, one of them saturated (mV)
      - at most 1
-     - 0.063
-     - 0.103
+     - 0.064
+     - 0.101
      - 0.159
-     - model against extracted core and hold reset
+     - model against extracted blocks
    * - Logic bench around sixteen channel models, failed checks
      - 0
      - 0
@@ -257,10 +274,10 @@ switch, which leaked more than the present cell.
      - Run
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-15 S
-     - 0.021
+     - 0.022
      - 0.021
      - 0.022
-     - ff06aa7
+     - 65d7619
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-12 S
      - 2.279
@@ -269,16 +286,16 @@ switch, which leaked more than the present cell.
      - a0a9a28
    * - Over a 50 ms frame, next integration saturated (mV)
      - 1e-15 S
-     - 1.208
-     - 1.079
-     - 1.360
-     - ff06aa7
+     - 1.203
+     - 1.075
+     - 1.351
+     - 65d7619
    * - Mean rate over the 50 ms frame (mV/ms)
      - 1e-15 S
      - 0.024
      - 0.022
      - 0.027
-     - ff06aa7
+     - 65d7619
 
 The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
 frame it changes by at most 1.4 mV at ff_hot, against the specification's droop limit of 20 mV.
@@ -733,7 +750,7 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit ff06aa7.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 65d7619.
 
 .. figure:: datasheet_linearity.png
 
