@@ -55,7 +55,7 @@ set threshold_half = "$&value"
 * slow one, and the slow triangle over 4 mV (0.2 mV/ms), whose rising and falling trips the post
 * script averages.
 * A DC sweep would be the natural bench, but under the HSPICE compatibility mode ngspice solves
-* every DC point from scratch, and at ss_cold about one point in ten then lands on a false state
+* every DC point from scratch, and at ss_cold some points then land on a false state
 * of the comparator. A transient follows the circuit from one step to the next instead.
 foreach name sat half
     strcmp other "$name" "sat"

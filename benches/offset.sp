@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 xbias vbn vbp vcn vcp vdd 0 bias_gen
 
-* inputs through the source impedance of the follower outputs
+* inputs through 10 kohm source resistors
 * The swept input is a centre plus a width times a triangle from -1 to 1 and back, so the control
 * section sets an operating point (no width) or a ramp about any centre by altering two sources.
 vcentre centre 0 {vref}

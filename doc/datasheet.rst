@@ -896,7 +896,7 @@ cross it there in met3 and above.
 
 .. figure:: sf_buffer_layout.png
 
-   The drawn follower, turned a quarter turn with its bottom edge on the left (``make
+   The drawn follower, turned a quarter turn with its bottom edge on the right (``make
    layout-png``).
 
 The comparator covers 2853 um2 (48.9 by 58.1 um) and adds 363 fF of extracted wiring. The input

@@ -805,10 +805,17 @@ False DC states at ss_cold
    by at most 0.002 mV. The other offsets moved by 10 to 20 uV, all the same way, and no offset
    sigma moved by more than 0.002 mV.
 
+Bisection on single operating points
+   The first attempt at a faster decision bench halved a 600 mV bracket with single operating
+   points and swept only the last 0.15 mV. At ss_cold one sample of thirty ended with no trip in its
+   fine sweep. An operating point is solved from scratch as a DC point is, so it can land on the
+   same false state, which most likely sent the bisection the wrong way. The triangle replaced it.
+
 Lag of the triangle
    The comparator trips late on a ramp, by the ramp rate times its delay near zero overdrive.
-   At 0.2 mV/ms the rising trip is 0.06 to 0.10 mV past the falling one (printed as
-   ``lag_*_mv``), and the mean cancels that to first order. On one ss_cold sample the means of a
+   At 0.2 mV/ms the rising trip is 0.06 to 0.10 mV past the falling one in the decision bench
+   and 0.02 to 0.09 mV in the offset bench (printed as ``lag_*_mv``), and the mean cancels that to
+   first order. On one ss_cold sample the means of a
    6 ms and a 60 ms ramp over 6 mV agreed within 0.04 mV. The transient also costs less: a
    decision run takes about 4 s of CPU, where the DC sweeps took about 50 s.
 
@@ -818,6 +825,15 @@ Follower settling budget
    every corner, so ``follower_settle`` holds its 0.6 ms limit with more than two orders of
    margin and would pass a follower far slower than this one. The limit is left as the plan
    sets it.
+
+Settling figure refused as not in ms
+   signoff refused the follower's first figure, 0.0018 ms against a 0.6 ms limit, as not printed
+   in the row's unit, since it sits so far below the limit. The figure is right (the follower slews
+   in under 1 us), so follower.toml and comparator.toml list their figures in ``as_printed``.
+
+Waveform file names in the control section
+   ``wrdata settle_$case.txt`` made ngspice look for a variable named ``case.txt``, so the
+   follower bench wrote no waveforms. The name is now written ``settle_{$case}.txt``.
 
 Via landings at wire ends
    In the follower, 0.3 um landings where a wire ends failed KLayout's via.5a and m2.5 and Magic's
