@@ -76,8 +76,9 @@ Droop and gmin below).
      - 1.075
      - 1.351
      - extracted blocks
-   * - Lowest hold from power-up until the first sample, above vref_half, rst_n released at
-       50 us and at 150 us of a 100 us supply ramp (mV)
+   * - Lowest hold above vref_half, from 100 us after the later of the release of rst_n and the
+       end of the supply ramp until the first sample, rst_n released at 50 us and at 150 us of a
+       100 us ramp (mV)
      - at least 0
      - 479.6, 479.7
      - 479.7, 479.7
@@ -615,10 +616,13 @@ While rst_n is low the hold capacitors float and the outputs are undefined. Afte
 sit near 0 V, which the followers turn into the brightest stimulus, so the stimulator must not run
 while rst_n is low. From the first clock edge after rst_n rises, the controller resets every hold
 to the supply for two ticks at once, and then for two ticks in every ten until the first frame's
-own hold reset. Every output is therefore dark from the release of rst_n until the first sample,
-also while the supply is still ramping up. The start-up resets never run into the frame's own
-hold reset, so rst_hold is never high for more than two ticks in a row, and the usual idle tick
-before the sample is kept.
+own hold reset. Once the supply has settled, every output is therefore dark from the first
+start-up reset until the first sample. A start-up reset that runs while the supply is still rising
+leaves each hold near the supply of that moment, so with rst_n released during the ramp the holds
+sit below vref_half, a bright output, until the next start-up reset ten ticks later. Release rst_n
+after the supply has settled. The start-up resets never run into the frame's own hold reset, so
+rst_hold is never high for more than two ticks in a row, and the usual idle tick before the sample
+is kept.
 
 The release of rst_n must come from logic clocked by clk, because the flow constrains it as
 launched by clk. Below about 0.26 nA

@@ -524,8 +524,7 @@ brightest level until the first sample, up to 60 ms after power-on with the chip
 frame_sync. From the first clock edge after the release of rst_n the controller now gives a
 two-tick hold reset at once and then one every 10 ticks, until the first frame's own hold reset.
 A start-up pulse starts only where it can end one idle tick before that hold reset, so rst_hold is
-never high for more than two ticks in a row and never meets a sample. The pulses also carry the
-holds up with a supply that is still ramping when rst_n is released early.
+never high for more than two ticks in a row and never meets a sample.
 
 The power-up bench ramps the supply and both thresholds from 0 in 100 us and releases rst_n at
 50 us or at 150 us. The table gives powerup_dark (the lowest of the 16 holds from 100 us after the

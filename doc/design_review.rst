@@ -484,6 +484,12 @@ next.
      - The hold reset's bottom plate is driven between the rails, and the estimate is redone from
        the drawn cell's extracted dips (below).
      - the estimate below, from ``switch_vgs`` on the extracted cell
+   * - R46
+     - With rst_n released during the supply ramp, the holds sat up to 171 mV below vref_half
+       until the second start-up reset, not dark as documented.
+     - wrong documents
+     - Documents say so; release rst_n on a settled supply.
+     - no row
 
 Charge injected by the drawn hold reset (R29 and R45)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,15 +12,16 @@ shift drives the held value to the stimulator, and a comparator on every channel
 SystemVerilog controller when the brightest photodiode has left its linear span. The sample core
 (the switch with its boost and hold capacitors, under a met5 cover), the hold reset, the follower
 and the comparator are drawn in Magic, have LEF views with their pins at the cell's edge, and are
-signed off from their extracted layouts. The controller steps the integration time by 1.25 ms a frame (codes 1 to 16, 1.25 to 20
-ms) to keep it there. From the release of reset until the first sample the controller keeps every
-hold at the supply, so every output is dark after power-up. In low-power mode (pin lp) the
-comparators and the reference buffer's replica followers run only from 1 ms before the sample to the
-end of the decisions, which takes a channel from 8.4 to 5.2 uW. In manual mode (pins manual and
-code_in) the code is set from outside and the search stands still. frame_sync passes a synchroniser,
-so it may come from any clock domain. A real-number SystemVerilog model of the channel, fitted to
-the transistors at each corner, carries the controller's own bench and the long records, and the
-controller goes through the kit's stock OpenROAD flow.
+signed off from their extracted layouts. The controller steps the integration time by 1.25 ms a
+frame (codes 1 to 16, 1.25 to 20 ms) to keep it there. From the release of reset until the first
+sample the controller resets every hold to the supply, so every output is dark after power-up once
+reset is released on a settled supply. In low-power mode (pin lp) the comparators and the reference
+buffer's replica followers run only from 1 ms before the sample to the end of the decisions, which
+takes a channel from 8.4 to 5.2 uW. In manual mode (pins manual and code_in) the code is set from
+outside and the search stands still. frame_sync passes a synchroniser, so it may come from any clock
+domain. A real-number SystemVerilog model of the channel, fitted to the transistors at each corner,
+carries the controller's own bench and the long records, and the controller goes through the kit's
+stock OpenROAD flow.
 
 ```
       vdd                          vdd              vref    vref_half
@@ -120,7 +121,7 @@ its block's supply current, read at its port.
 | Channel power in low-power mode over a whole 50 ms frame (`lp_channel_power`, uW) | at most 6 | 5.239 |  |  | extracted blocks | met |
 | Comparator decision after cmp_en rises, 5 mV of overdrive (`comparator_wakeup`, ms) | at most 1 | 0.0036 | 0.0077 | 0.0042 | extracted follower and comparator | met |
 | vcmp at the first strobe in low-power mode, from its settled value (`vcmp_settle`, mV) | at most 1 | 0.001 | 0.026 | 0.008 | extracted follower and comparator | met |
-| Lowest hold from power-up until the first sample, above vref_half (`powerup_dark`, mV) | at least 0 | 479.6, 479.7 | 479.7, 479.7 | 479.6, 479.6 | extracted blocks | met |
+| Lowest hold above vref_half, from 100 us after the later of the release and the ramp's end until the first sample (`powerup_dark`, mV) | at least 0 | 479.6, 479.7 | 479.7, 479.7 | 479.6, 479.6 | extracted blocks | met |
 | Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 1.203 | 1.075 | 1.351 | extracted blocks | met |
 | Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.024 | 0.021 | 0.026 | extracted blocks | met |
 | Model's output against the transistors' out, after each sample and along four whole holds, one saturated (`model_output_agreement`, mV) | at most 1 | 0.064 | 0.101 | 0.159 | model and extracted blocks | met |
