@@ -894,3 +894,12 @@ Whole-circuit benches slower on the extracted comparator
    more was not measured. The whole sign-off's spec check still fell from about
    1,230 to 1,530 s to 912 s, because the offset and decision benches now take about a tenth of
    their old CPU time.
+
+Whole-circuit benches past their time-out on a slower host
+   The first CI run on 6ac5969, on an 8-core host whose processor reads 2.0 GHz, failed
+   grisel.toml: system and system_tt had logged frames only up to 48.7 of their 82.3 ms, at every
+   corner, when their 20-minute time-out ended them, so system, system_tt and system_recovery gave no value. The
+   power-up runs took 525 to 575 s of their 600 s (about 210 s on the host before), and the faults
+   check took 778 s (352 to 470 s before), so the benches ran about 1.7 to 2.7 times slower. The
+   other 30 rows and the five faults passed. grisel.toml now sets ``patience = 3``, which triples
+   every time-out.
