@@ -896,10 +896,11 @@ Whole-circuit benches slower on the extracted comparator
    their old CPU time.
 
 Whole-circuit benches past their time-out on a slower host
-   The first CI run on 6ac5969, on an 8-core host whose processor reads 2.0 GHz, failed
+   A clean-clone CI run on 6ac5969, on an 8-core host whose processor reads 2.0 GHz, failed
    grisel.toml: system and system_tt had logged frames only up to 48.7 of their 82.3 ms, at every
-   corner, when their 20-minute time-out ended them, so system, system_tt and system_recovery gave no value. The
-   power-up runs took 525 to 575 s of their 600 s (about 210 s on the host before), and the faults
-   check took 778 s (352 to 470 s before), so the benches ran about 1.7 to 2.7 times slower. The
-   other 30 rows and the five faults passed. grisel.toml now sets ``patience = 3``, which triples
-   every time-out.
+   corner, when their 20-minute time-out ended them, so system, system_tt and system_recovery gave
+   no value. The other 30 rows and the five faults passed. The power-up runs took 525 to 575 s of
+   their 600 s, where grisel.toml's comment gives about 3.5 minutes, and the faults check took
+   778 s against 352 to 470 s in the CI runs before, so the benches ran about 1.7 to 2.7 times
+   slower. grisel.toml now sets ``patience = 3``, which triples every time-out. In the CI run on
+   85013a4 on the same host, system and system_tt took 1597 to 1619 s and every row passed.

@@ -7,8 +7,8 @@
 // or up after a low swing. lp, manual and code_in are taken at each frame's start: lp keeps cmp_en
 // low except from 100 ticks before the sample to the end of the second look, and manual runs the
 // frame at code_in with the search idle. From the release of rst_n until the first frame's own
-// hold reset, a two-tick hold reset every 10 ticks keeps the floating holds at the dark level, and
-// each of these pulses ends at least one idle tick before that reset.
+// hold reset, a two-tick hold reset every 10 ticks keeps the floating holds at the dark level once
+// the supply has settled, and each of these pulses ends at least one idle tick before that reset.
 module alr_ctrl (
     input  logic        clk,
     input  logic        rst_n,
