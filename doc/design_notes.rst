@@ -838,6 +838,14 @@ Via landings at wire ends
    In the follower, 0.3 um landings where a wire ends failed KLayout's via.5a and m2.5 and Magic's
    matching rules. The script's ``via_end`` gives them 0.46 um.
 
+Thick-oxide marker beside thin taps
+   The kit's rule diff/tap.23 keeps hvi at least 0.18 um from any diff or tap that it does not
+   mark. Neither Magic's rules nor the KLayout deck that signoff runs check it against a tap, and
+   the native's marker ended 0.115 um from the cell's thin tap ring and the resistor strip's ring.
+   The native now sits 0.07 um further right in a cell 0.14 um wider, so the marker ends 0.185 um
+   from both. The kit's sky130A.lydrc, run by hand with its front-end rules on, finds no
+   hvdifftap.23 in any of the four drawn cells; CI does not run that deck.
+
 Resistor strip and the long link
    The three 143 um res_high_po bars are one generator strip, and each bar runs its length, so one
    link between bars must run it too. It is ``shift_2``, which lets source and out both leave at

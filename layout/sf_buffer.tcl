@@ -16,12 +16,13 @@ proc via_end {x y} {
 }
 
 # cell edges, on the outside of the tap ring, and the li of its right side
-set right 11.21
+set right 11.35
 set top 167.79
 set ring_x [expr {$right - 0.25}]
 
-# follower column, its thick-oxide tap 0.3 um from the thin taps on either side
-set follower_x 9.0
+# follower column: its thick-oxide marker (hvi) ends 0.185 um from the thin taps on either side,
+# past the 0.18 um of the kit's rule diff/tap.23
+set follower_x 9.07
 
 
 # level shift strip, three units side by side
