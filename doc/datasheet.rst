@@ -21,7 +21,7 @@ Each figure below holds at the corner named in its column. The corners are tt (t
 process, 1.98 V, 70 C, low resistors and capacitors). Droop rows run at 70 C at each corner's
 process and supply. Offset and decision rows are the sigma of 30 fixed-seed mismatch samples.
 
-Every figure comes from one run of the project's CI on a clean clone of commit 65d7619, read from
+Every figure comes from one run of the project's CI on a clean clone of commit 5c47c88, read from
 the values files of its ``signoff run`` of signoff/grisel.toml, follower.toml and comparator.toml.
 The Netlist column says where each figure comes from. "Extracted blocks" means that the four drawn
 blocks, the sample core (the bootstrapped switch with its boost and hold capacitors), the hold
@@ -49,8 +49,8 @@ Droop and gmin below).
    * - Held-value deviation from the best-fit line, 0.35 to 1.55 V (mV)
      - at most 3
      - 0.0181
-     - 0.0178
-     - 0.1015
+     - 0.0177
+     - 0.1014
      - extracted blocks
    * - Charge-sharing gain of the model, from charge steps
      - 0.762 to 0.828
@@ -62,25 +62,25 @@ Droop and gmin below).
      - at most 20
      - 0.022
      - 0.021
-     - 0.022
+     - 0.023
      - extracted blocks
    * - Droop over 1 ms at 70 C with the next photodiode saturated (mV)
      - at most 20
-     - 0.024
+     - 0.023
      - 0.021
-     - 0.026
+     - 0.027
      - extracted blocks
    * - Change of the held value over a whole 50 ms frame at 70 C, next integration saturated (mV)
      - at most 20
-     - 1.203
+     - 1.202
      - 1.075
-     - 1.351
+     - 1.352
      - extracted blocks
    * - Lowest hold above vref_half, from 100 us after the later of the release of rst_n and the
        end of the supply ramp until the first sample, rst_n released at 50 us and at 150 us of a
        100 us ramp (mV)
      - at least 0
-     - 479.6, 479.7
+     - 479.7, 479.7
      - 479.7, 479.7
      - 479.6, 479.6
      - extracted blocks
@@ -116,15 +116,15 @@ Droop and gmin below).
      - schematic leaf
    * - Decision-path sigma at vref, channel and replica followers with the comparator (mV)
      - at most 5
-     - 2.964
-     - 3.015
-     - 2.906
+     - 2.518
+     - 2.551
+     - 2.477
      - extracted follower and comparator
    * - Decision-path sigma at vref_half, channel and replica followers with the comparator (mV)
      - at most 5
-     - 3.005
-     - 3.076
-     - 2.936
+     - 2.542
+     - 2.604
+     - 2.495
      - extracted follower and comparator
    * - Replica shift, replica less channel follower at the same input (mV)
      - -5 to 5
@@ -150,7 +150,7 @@ Droop and gmin below).
      - at most 1
      - 0.0036
      - 0.0077
-     - 0.0042
+     - 0.0041
      - extracted follower and comparator
    * - Follower alone: out within 1 mV of its final value after the hold steps from the dark
        level to either end of the span, into the stimulator and one comparator input (ms)
@@ -168,13 +168,13 @@ Droop and gmin below).
      - extracted comparator
    * - vcmp at the first strobe in low-power mode, distance from its settled value (mV)
      - at most 1
-     - 0.001
+     - 0.000
      - 0.026
-     - 0.008
+     - 0.009
      - extracted follower and comparator
    * - Bias start-up after a 10 us supply ramp (us)
      - at most 100
-     - 21.54
+     - 21.40
      - 37.60
      - 20.20
      - schematic bias, extracted follower and comparator
@@ -194,11 +194,11 @@ Droop and gmin below).
      - 0 to 1
      - 0.600
      - 0.527
-     - 0.649
+     - 0.648
      - extracted blocks
    * - Window position after the light drops to 1.5 nA (``system_recovery``)
      - 0 to 1
-     - 0.877
+     - 0.876
      - 0.868
      - 0.881
      - extracted blocks
@@ -207,14 +207,14 @@ Droop and gmin below).
      - at most 1
      - 0.153
      - 0.222
-     - 0.201
+     - 0.204
      - model against extracted blocks
    * - Real-number model's output against the transistors' out, settled after each sample and
        along four whole holds, one of them saturated (mV)
      - at most 1
      - 0.064
      - 0.101
-     - 0.159
+     - 0.162
      - model against extracted blocks
    * - Logic bench around sixteen channel models, failed checks
      - 0
@@ -277,8 +277,8 @@ switch, which leaked more than the present cell.
      - 1e-15 S
      - 0.022
      - 0.021
-     - 0.022
-     - 65d7619
+     - 0.023
+     - 5c47c88
    * - Over 1 ms, largest of both ends of the span (mV)
      - 1e-12 S
      - 2.279
@@ -287,16 +287,16 @@ switch, which leaked more than the present cell.
      - a0a9a28
    * - Over a 50 ms frame, next integration saturated (mV)
      - 1e-15 S
-     - 1.203
+     - 1.202
      - 1.075
-     - 1.351
-     - 65d7619
+     - 1.352
+     - 5c47c88
    * - Mean rate over the 50 ms frame (mV/ms)
      - 1e-15 S
      - 0.024
      - 0.022
      - 0.027
-     - 65d7619
+     - 5c47c88
 
 The held value is valid from the end of the sample until the next hold reset, and over the 50 ms
 frame it changes by at most 1.4 mV at ff_hot, against the specification's droop limit of 20 mV.
@@ -678,21 +678,21 @@ each whole hold. The fitted values of the CI run are:
      - -25.26
      - -17.62
    * - Hold capacitance, C_HOLD (pF)
-     - 2.147
-     - 2.399
-     - 1.910
+     - 2.158
+     - 2.410
+     - 1.921
    * - Charge-sharing gain C_PD / (C_PD + C_HOLD)
-     - 0.7909
-     - 0.7722
-     - 0.8092
+     - 0.7900
+     - 0.7714
+     - 0.8084
    * - Pedestal at a photodiode level of 1 V (mV)
-     - 10.24
-     - 10.32
-     - 10.37
+     - 10.23
+     - 10.31
+     - 10.36
    * - Hold reset level below the supply (mV)
-     - 0.347
-     - 0.267
-     - 0.442
+     - 0.346
+     - 0.265
+     - 0.439
    * - Photodiode leakage at 1 V (pA)
      - 0.210
      - 0.002
@@ -723,24 +723,24 @@ each whole hold. The fitted values of the CI run are:
      - 296
    * - Largest held-value difference just after the sample, 16 frames (mV)
      - 0.153
-     - 0.220
-     - 0.202
+     - 0.222
+     - 0.204
    * - Largest held-value difference at the end of the whole holds (mV)
      - 0.038
-     - 0.139
-     - 0.175
+     - 0.135
+     - 0.179
    * - Same, the saturated whole hold alone (mV)
-     - 0.031
-     - 0.087
-     - 0.065
+     - 0.032
+     - 0.089
+     - 0.054
    * - Largest output difference, settled after each sample and along the whole holds (mV)
-     - 0.063
-     - 0.103
-     - 0.159
+     - 0.064
+     - 0.101
+     - 0.162
    * - Same, along the saturated whole hold alone (mV)
-     - 0.022
-     - 0.084
-     - 0.130
+     - 0.026
+     - 0.087
+     - 0.125
 
 On the model, the held value over the span in 1 mV steps stays within 0.19 mV of its best-fit line
 at every corner (Held value over the span on the model). A light sweep from 0.1 to 6 nA finds every
@@ -754,12 +754,12 @@ Curves
 ------
 
 The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folder that
-``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 65d7619.
+``signoff run signoff/grisel.toml`` writes, here that of the CI run on commit 5c47c88.
 
 .. figure:: datasheet_linearity.png
 
    Held value against the photodiode voltage at the sample (linearity bench), and its deviation
-   from the same best-fit line that the linearity row uses. The largest deviation is 0.104 mV at
+   from the same best-fit line that the linearity row uses. The largest deviation is 0.101 mV at
    ff_hot.
 
 .. figure:: datasheet_droop.png
@@ -775,7 +775,7 @@ The plots are made by ``make datasheet RUN=build/signoff/grisel`` from the folde
    2 after the low swing of frame 8 and returns to 1 after frame 10 saturates. The left panel also
    gives the brightest channel's held value as each frame ends, near 0.12 V while its photodiode
    saturates. The right panel shows the sixteen held values at the end of the run, with the
-   brightest channel at 1.170 V.
+   brightest channel at 1.171 V.
 
 .. figure:: datasheet_offset.png
 
@@ -793,7 +793,7 @@ below are measured from the cell's lower left corner. The photodiode reset, one 
 the reference buffer and the bias generator are still schematics.
 
 The sample core covers 2495 um2 (73.23 by 33.8 um), matches its schematic with 29 devices and 5
-ports, and adds 269 fF of extracted wiring. A vss sheet of met5 covers the hold array, and a met5
+ports, and adds 270 fF of extracted wiring. A vss sheet of met5 covers the hold array, and a met5
 cover on the boost capacitor's bottom plate covers the boost array, so no line routed above the
 core can couple into the held value or be kicked by the boosted net.
 
@@ -863,7 +863,7 @@ floorplan must keep 1.8 V lines from crossing it above hold and the boost capaci
 
    The drawn hold reset (``make layout-png``).
 
-The follower covers 1926 um2 (11.21 by 167.79 um) and adds 39 fF of extracted wiring, 13 fF of
+The follower covers 1949 um2 (11.35 by 167.79 um) and adds 39 fF of extracted wiring, 13 fF of
 it on ``in``. The three 143 um level-shift resistors run side by side up the cell, the 16 um
 native sits beside their top end and the 16/8 sink above them. ``in`` enters at the bottom and
 runs up to the native's gate, while its source and ``out`` stay above y = 131 um. Below y = 130 um
@@ -880,7 +880,7 @@ cross it there in met3 and above.
    * - in
      - met2
      - bottom
-     - x 8.85 to 9.15
+     - x 8.92 to 9.22
    * - out
      - met2
      - top
@@ -961,7 +961,7 @@ it. inp and inn each run 31.2 um on m1 and m2.
 
    The drawn comparator (``make layout-png``).
 
-The channel's blocks are meant to sit side by side as sketched below, in a column about 86.5 by
+The channel's blocks are meant to sit side by side as sketched below, in a column about 86.6 by
 168 um (14,500 um2) set by the follower's length. The sketch is not drawn or checked. The follower
 stands at the left with ``in`` at the bottom, level with the sample core's hold pin, so hold runs a
 short way below the core and never past the follower's top end. The comparator is mirrored so that
@@ -970,7 +970,7 @@ between the comparator and the hold reset. The photodiode reset sits beside the 
 
 ::
 
-     |<-11.2->|<2>|<-------------------- 73.2 --------------------->|
+     |<-11.35>|<2>|<-------------------- 73.2 --------------------->|
      +--------+   +-------------------------------+                 ---
      |  out   |   | comparator (mirrored)         |                  ^
      |  vbn   |   | inn <- out          vcmp -> inp  58.1            |

@@ -894,6 +894,17 @@ Decision path on the extracted blocks
    has a standard error of about 13% (0.4 mV here), so the move of 0.05 to 0.08 mV is within the
    spread of the sampling alone.
 
+Decision sigma and the order of the extracted devices
+   Each mismatch sample draws its numbers in the order that the netlist lists the devices, and
+   Magic lists the follower's native and its sink in an order that the layout sets. Since the
+   native moved 0.07 um (Thick-oxide marker beside thin taps) the native comes first, and the
+   decision sigma reads 2.518, 2.551 and 2.477 mV at vref and 2.542, 2.604 and 2.495 mV at
+   vref_half (CI run on 5c47c88), against 2.964, 3.015 and 2.906 mV and 3.005, 3.076 and
+   2.936 mV before. The tt decks of that run, rerun by hand with signoff's start-up file, give
+   2.518 and 2.542 mV as they stand, 2.967 and 3.006 mV with the two devices listed the other way
+   round, and 2.964 and 3.005 mV with the earlier layout's extraction. So the move is the
+   sampling, not the circuit. ss_cold and ff_hot were not rerun.
+
 Whole-circuit benches slower on the extracted comparator
    With all sixteen comparators extracted, system_tt took 861 s where it took 533 s on the
    schematic comparator, for about the same number of iterations (94,580 against 102,192), so

@@ -46,9 +46,9 @@ stock OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 65d7619
-(2026-12-23), which ran `signoff run` on signoff/grisel.toml, core.toml, hold_reset.toml,
-follower.toml and comparator.toml, and took 23 min 32 s on 8 cores. The figures are read from the
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5c47c88
+(2026-12-25), which ran `signoff run` on signoff/grisel.toml, core.toml, hold_reset.toml,
+follower.toml and comparator.toml, and took 23 min 30 s on 8 cores. The figures are read from the
 values files (`build/signoff/NAME/spec/values.csv`) that it writes. All five configurations ended
 SIGNOFF PASS.
 
@@ -69,16 +69,16 @@ model rows compare the real-number model with the same transistor netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0181 | 0.0178 | 0.1015 | extracted blocks | met |
+| Held-value deviation from the best-fit line (mV) | at most 3 | 0.0181 | 0.0177 | 0.1014 | extracted blocks | met |
 | Same, core's own sign-off (`core_linearity`, mV) | at most 3 | 0.0179 | 0.0194 | 0.1065 | extracted core and hold reset | met |
-| Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.022 | 0.021 | 0.022 | extracted blocks | met |
+| Droop over 1 ms at 70 C, gmin 1e-15 S (mV) | at most 20 | 0.022 | 0.021 | 0.023 | extracted blocks | met |
 | Sample switch gate-source voltage (V) | at most 1.98 | 1.673 | 1.500 | 1.829 | schematic | met |
 | Comparator offset sigma, 30 samples (mV) | at most 5 | 1.793 | 1.813 | 1.774 | schematic leaf | met |
 | Channel power, lp low (uW) | at most 15 | 8.424 |  |  | extracted blocks | met |
-| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.153 | 0.222 | 0.201 | model and extracted blocks | met |
+| Model against transistors, held value, worse of after the sample and after a whole hold (mV) | at most 1 | 0.153 | 0.222 | 0.204 | model and extracted blocks | met |
 | Whole circuit, light step, lp low, window position (`system_tt`) | 0 to 1 | 0.781 |  |  | extracted blocks | met |
-| Whole circuit from reset in low-power mode, window position (`system`) | 0 to 1 | 0.600 | 0.527 | 0.649 | extracted blocks | met |
-| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.54 | 37.60 | 20.20 | schematic bias, extracted follower and comparator | met |
+| Whole circuit from reset in low-power mode, window position (`system`) | 0 to 1 | 0.600 | 0.527 | 0.648 | extracted blocks | met |
+| Bias start-up, 10 us supply ramp (us) | at most 100 | 21.40 | 37.60 | 20.20 | schematic bias, extracted follower and comparator | met |
 | Logic bench on the model, failed checks | 0 | 0 |  |  | model and RTL | met |
 | Outputs unknown during and after reset, Icarus | 0 | 0 |  |  | RTL | met |
 | Routed controller, router, antenna and DRC violations | 0 | 0 |  |  | routed layout | met |
@@ -94,7 +94,7 @@ on that block alone.
 |---|---|---|---|---|
 | Sample core (core.toml) | 2495 | 73.23 by 33.8 | 270 | 5 |
 | Hold reset (hold_reset.toml) | 599 | 27.9 by 21.3 | 44 | 4 |
-| Follower (follower.toml) | 1926 | 11.21 by 167.79 | 39 | 5 |
+| Follower (follower.toml) | 1949 | 11.35 by 167.79 | 39 | 5 |
 | Comparator (comparator.toml) | 2853 | 48.9 by 58.1 | 363 | 10 |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
@@ -119,18 +119,18 @@ its block's supply current, read at its port.
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Channel power in low-power mode over a whole 50 ms frame (`lp_channel_power`, uW) | at most 6 | 5.239 |  |  | extracted blocks | met |
-| Comparator decision after cmp_en rises, 5 mV of overdrive (`comparator_wakeup`, ms) | at most 1 | 0.0036 | 0.0077 | 0.0042 | extracted follower and comparator | met |
-| vcmp at the first strobe in low-power mode, from its settled value (`vcmp_settle`, mV) | at most 1 | 0.001 | 0.026 | 0.008 | extracted follower and comparator | met |
-| Lowest hold above vref_half, from 100 us after the later of the release and the ramp's end until the first sample (`powerup_dark`, mV) | at least 0 | 479.6, 479.7 | 479.7, 479.7 | 479.6, 479.6 | extracted blocks | met |
-| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 1.203 | 1.075 | 1.351 | extracted blocks | met |
-| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.024 | 0.021 | 0.026 | extracted blocks | met |
-| Model's output against the transistors' out, after each sample and along four whole holds, one saturated (`model_output_agreement`, mV) | at most 1 | 0.064 | 0.101 | 0.159 | model and extracted blocks | met |
-| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 2.964 | 3.015 | 2.906 | extracted follower and comparator | met |
-| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 3.005 | 3.076 | 2.936 | extracted follower and comparator | met |
+| Comparator decision after cmp_en rises, 5 mV of overdrive (`comparator_wakeup`, ms) | at most 1 | 0.0036 | 0.0077 | 0.0041 | extracted follower and comparator | met |
+| vcmp at the first strobe in low-power mode, from its settled value (`vcmp_settle`, mV) | at most 1 | 0.000 | 0.026 | 0.009 | extracted follower and comparator | met |
+| Lowest hold above vref_half, from 100 us after the later of the release and the ramp's end until the first sample (`powerup_dark`, mV) | at least 0 | 479.7, 479.7 | 479.7, 479.7 | 479.6, 479.6 | extracted blocks | met |
+| Change of the held value over a whole 50 ms frame at 70 C, gmin 1e-15 S (`frame_hold`, mV) | at most 20 | 1.202 | 1.075 | 1.352 | extracted blocks | met |
+| Hold droop over 1 ms at 70 C with the next photodiode saturated, gmin 1e-15 S (mV) | at most 20 | 0.023 | 0.021 | 0.027 | extracted blocks | met |
+| Model's output against the transistors' out, after each sample and along four whole holds, one saturated (`model_output_agreement`, mV) | at most 1 | 0.064 | 0.101 | 0.162 | model and extracted blocks | met |
+| Decision-path sigma at vref, 30 samples (mV) | at most 5 | 2.518 | 2.551 | 2.477 | extracted follower and comparator | met |
+| Decision-path sigma at vref_half, 30 samples (mV) | at most 5 | 2.542 | 2.604 | 2.495 | extracted follower and comparator | met |
 | Comparator offset sigma at the half-span common mode (mV) | at most 5 | 1.795 | 1.814 | 1.783 | schematic leaf | met |
 | Headroom of the 1.8 V devices in both bootstrapped switches (V) | at least 0 | 1.800 | 1.620 | 1.980 | schematic switch, extracted hold reset | met, no 1.8 V device left |
 | Worst voltage across a thick-oxide device of both switches (V) | at most 5 | 3.424 | 3.214 | 3.605 | schematic switch, extracted hold reset | met |
-| Window position after the light drops to 1.5 nA, low-power mode (`system_recovery`) | 0 to 1 | 0.877 | 0.868 | 0.881 | extracted blocks | met |
+| Window position after the light drops to 1.5 nA, low-power mode (`system_recovery`) | 0 to 1 | 0.876 | 0.868 | 0.881 | extracted blocks | met |
 | Bias start-up after a 10 ms supply ramp, from the end of the ramp (us) | at most 100 | 0 | 0 | 0 | schematic bias, extracted follower and comparator | met |
 | Bias reference current after the 10 us ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic bias, extracted follower and comparator | met |
 | Bias reference current after the 10 ms ramp (uA) | 0.5 to 1.5 | 0.999 | 0.847 | 1.250 | schematic bias, extracted follower and comparator | met |
